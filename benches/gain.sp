@@ -1,0 +1,23 @@
+* gain.sp    NOACI chopped gain from the bridge's open-circuit voltage
+
+.include fixture.spice
+
+.param vcmin=0.55
+.param tper=20u
+
+vdd vdd 0 {vdd}
+
+* bridge, +2.5 mV then -2.5 mV
+vbp bp 0 pwl(0 {vcmin + 1.25m} 60u {vcmin + 1.25m} 60.005u {vcmin - 1.25m})
+vbn bn 0 pwl(0 {vcmin - 1.25m} 60u {vcmin - 1.25m} 60.005u {vcmin + 1.25m})
+
+* chopper clock, phase 1 first
+vph1 ph1s 0 pulse({vdd} 0 9.975u 5n 5n 10.04u {tper})
+vph2 ph2s 0 pulse(0 {vdd} 10.025u 5n 5n 9.945u {tper})
+
+.save v(outp) v(outn)
+.tran 20n 120u
+.meas tran vpos avg par('v(outp)-v(outn)') from=40u to=60u
+.meas tran vneg avg par('v(outp)-v(outn)') from=100u to=120u
+.meas tran gain_db param='20*log10((vpos - vneg)/5m)'
+.end

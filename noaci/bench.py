@@ -1,0 +1,389 @@
+# ============================================================================
+# bench.py    Trim and drift command benches
+# ============================================================================
+
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from noaci import ngspice
+from noaci.ngspice import SimulationError
+from noaci.trim import TrimError, find_code
+
+# ----------------------------------------------------------------------------
+# Bench conditions
+# ----------------------------------------------------------------------------
+
+GAIN            = 100        # bridge open-circuit voltage to differential output
+PERIOD          = 20e-6      # 50 kHz chopper clock
+GAP             = 50e-9      # non-overlap between ph1 and ph2
+EDGE            = 5e-9
+SAMPLE_DELAY    = 9.5e-6     # SAR sample after each clock edge
+SETTLE_PERIODS  = 4
+TYPICAL_TEMP    = 27.0
+TYPICAL_VDD     = 1.2
+READ_CM         = 0.55       # bridge common mode for the trim reads
+LOW_CM          = 0.55
+HIGH_CM         = 0.65
+DRIFT_TEMPS     = (0.0, 70.0)
+MIN_IDD         = 20e-6      # a bias that never started draws almost nothing
+
+TRIM_BITS = ["trim7", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
+
+
+class HeaderError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Header rewriting
+# ----------------------------------------------------------------------------
+
+TYPICAL_SECTIONS = [
+    (re.compile(r"^mos_(?:tt|ss|ff|sf|fs)(_mismatch|_stat)?$", re.IGNORECASE), "mos_tt"),
+    (re.compile(r"^res_(?:typ|bcs|wcs)(_mismatch|_stat)?$", re.IGNORECASE), "res_typ"),
+    (re.compile(r"^cap_(?:typ|bcs|wcs)(_mismatch|_stat)?$", re.IGNORECASE), "cap_typ"),
+    (re.compile(r"^hbt_(?:typ|bcs|wcs)(_mismatch|_stat)?$", re.IGNORECASE), "hbt_typ"),
+    (re.compile(r"^dio_(?:tt|ss|ff)(_stat)?$", re.IGNORECASE), "dio_tt"),
+]
+
+LIB_LINE   = re.compile(r"^(\s*\.lib\s+\S+\s+)(\S+)(\s*)$", re.IGNORECASE)
+TEMP_LINE  = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE)
+PARAM_LINE = re.compile(r"^\s*\.param\b", re.IGNORECASE)
+VDD_PARAM  = re.compile(r"(\bvdd\s*=\s*)([^\s]+)", re.IGNORECASE)
+
+
+def typical_section(section):
+    for pattern, typical in TYPICAL_SECTIONS:
+        match = pattern.match(section)
+        if match:
+            return typical + (match.group(1) or "")
+    raise HeaderError(f"unknown model section {section!r}")
+
+
+def rewrite_header(text, temp=TYPICAL_TEMP, vdd=TYPICAL_VDD):
+    lines = []
+    temps = vdds = 0
+    for line in text.splitlines():
+        lib = LIB_LINE.match(line)
+        if lib:
+            line = lib.group(1) + typical_section(lib.group(2)) + lib.group(3)
+        elif TEMP_LINE.match(line):
+            line = f".temp {temp:g}"
+            temps += 1
+        elif PARAM_LINE.match(line) and VDD_PARAM.search(line):
+            line, count = VDD_PARAM.subn(lambda m: f"{m.group(1)}{vdd:g}", line)
+            vdds += count
+        lines.append(line)
+    if temps != 1:
+        raise HeaderError(f"header holds {temps} .temp lines, expected one")
+    if vdds != 1:
+        raise HeaderError(f"header sets vdd {vdds} times, expected once")
+    return "\n".join(lines) + "\n"
+
+
+def header_vdd(text):
+    values = []
+    for line in text.splitlines():
+        if PARAM_LINE.match(line):
+            values += [match.group(2) for match in VDD_PARAM.finditer(line)]
+    if len(values) != 1:
+        raise HeaderError(f"header sets vdd {len(values)} times, expected once")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise HeaderError(f"vdd {values[0]!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise HeaderError(f"vdd {values[0]!r} is not a supply voltage")
+    return value
+
+
+def measurement_cm(vdd):
+    # The feedback-ratio mismatch turns the distance from vcm into offset,
+    # so the bridge sits at the end of its range farthest from vcm.
+    return HIGH_CM if vdd / 2 < 0.6 - 1e-9 else LOW_CM
+
+
+# ----------------------------------------------------------------------------
+# Deck template
+# ----------------------------------------------------------------------------
+
+def trim_levels(code):
+    if not isinstance(code, int) or abs(code) > 127:
+        raise ValueError(f"trim code {code!r} is not an integer within plus or minus 127")
+    magnitude = abs(code)
+    levels = [1 if code < 0 else 0] + [(magnitude >> bit) & 1 for bit in range(6, -1, -1)]
+    return dict(zip(TRIM_BITS, levels))
+
+
+@dataclass(frozen=True)
+class Timing:
+    settle_periods: int = SETTLE_PERIODS
+
+    @property
+    def stop(self):
+        return (self.settle_periods + 1) * PERIOD
+
+    @property
+    def window(self):
+        return self.settle_periods * PERIOD, self.stop
+
+    @property
+    def samples(self):
+        start = self.settle_periods * PERIOD + GAP / 2 + EDGE / 2
+        return start + SAMPLE_DELAY, start + PERIOD / 2 + SAMPLE_DELAY
+
+
+def clock_sources(held):
+    if held:
+        return ["vph1 ph1s 0 dc {vdd}", "vph2 ph2s 0 dc 0"]
+    # ph1 starts high so that the initial operating point is phase 1
+    half = PERIOD / 2
+    return [
+        f"vph1 ph1s 0 pulse({{vdd}} 0 {half - GAP / 2 - EDGE:.6g} {EDGE:g} {EDGE:g} "
+        f"{half + GAP:.6g} {PERIOD:g})",
+        f"vph2 ph2s 0 pulse(0 {{vdd}} {half + GAP / 2:.6g} {EDGE:g} {EDGE:g} "
+        f"{half - GAP - 2 * EDGE:.6g} {PERIOD:g})",
+    ]
+
+
+def deck(title, header, netlist, root, code, bridge_cm, control, held, vin=0.0):
+    levels = trim_levels(code)
+    cells = Path(root) / "cells"
+    lines = [
+        f"* {title}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {cells / 'noaci_core.spice'}",
+        f".include {cells / 'noaci_amp.spice'}",
+        "",
+        "* amplifier",
+        "xdut vdd 0 inp inn outp outn vcm ph1 ph2 " + " ".join(TRIM_BITS) + " noaci_amp",
+        "vsupply vdd 0 {vdd}",
+        "",
+        "* bridge, 500 ohm a leg",
+        f"vbridgep bp 0 {bridge_cm + vin / 2:.6g}",
+        f"vbridgen bn 0 {bridge_cm - vin / 2:.6g}",
+        "xrbridgep bp inp 0 rppd w=2u l=3.6u",
+        "xrbridgen bn inn 0 rppd w=2u l=3.6u",
+        "",
+        "* SAR reference at vdd/2",
+        "vreference reference 0 {vdd/2}",
+        "rreference reference vcm 10k",
+        "",
+        "* SAR sampling capacitor and wiring",
+        "xcsar outp outn cap_cmim w=36.5u l=36.5u",
+        "xwirep outp 0 cparasitic c=50f",
+        "xwiren outn 0 cparasitic c=50f",
+        "",
+        "* chopper clock",
+        *clock_sources(held),
+        "rph1 ph1s ph1 100",
+        "rph2 ph2s ph2 100",
+        "",
+        "* trim pins",
+    ]
+    for bit in TRIM_BITS:
+        level = "{vdd}" if levels[bit] else "0"
+        lines.append(f"v{bit} {bit}s 0 dc {level}")
+        lines.append(f"r{bit} {bit}s {bit} 1k")
+    lines += ["", ".control", *control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def held_control(vdd):
+    return [
+        "save outp outn vsupply#branch",
+        "op",
+        "let read_phase1 = v(outp) - v(outn)",
+        "let read_idd1 = -i(vsupply)",
+        "print read_phase1",
+        "print read_idd1",
+        "alter vph1 dc=0",
+        f"alter vph2 dc={vdd:g}",
+        "op",
+        "let read_phase2 = v(outp) - v(outn)",
+        "let read_idd2 = -i(vsupply)",
+        "print read_phase2",
+        "print read_idd2",
+    ]
+
+
+def running_control(timing):
+    start, stop = timing.window
+    sample1, sample2 = timing.samples
+    return [
+        "save outp outn",
+        f"tran 10n {stop:.6g}",
+        "let out = v(outp) - v(outn)",
+        f"meas tran period_mean avg out from={start:.6g} to={stop:.6g}",
+        f"meas tran period_phase1 find out at={sample1:.6g}",
+        f"meas tran period_phase2 find out at={sample2:.6g}",
+        "let run_mean = period_mean",
+        "let run_phase1 = period_phase1",
+        "let run_phase2 = period_phase2",
+        "print run_mean",
+        "print run_phase1",
+        "print run_phase2",
+    ]
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def held_reading(text, name="read"):
+    values = ngspice.parse_figures(text, ["read_phase1", "read_phase2", "read_idd1", "read_idd2"])
+    for key in ("read_idd1", "read_idd2"):
+        if values[key] < MIN_IDD:
+            raise SimulationError(
+                f"{name}: supply current {values[key] * 1e6:.3g} uA, the bias did not start"
+            )
+    return values["read_phase1"], values["read_phase2"]
+
+
+def running_figures(text):
+    values = ngspice.parse_figures(text, ["run_mean", "run_phase1", "run_phase2"])
+    return {
+        "offset_uv": values["run_mean"] / GAIN * 1e6,
+        "step_mv": abs(values["run_phase1"] - values["run_phase2"]) * 1e3,
+        "phase1_mv": values["run_phase1"] * 1e3,
+        "phase2_mv": values["run_phase2"] * 1e3,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Setup:
+    root: Path
+    folder: Path
+    header: str
+    netlist: Path
+
+
+def setup_from_environment(environment=None):
+    environment = os.environ if environment is None else environment
+    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+               if not environment.get(key)]
+    if missing:
+        raise SimulationError("environment lacks " + ", ".join(missing))
+    header = Path(environment["SIGNOFF_HEADER"])
+    netlist = Path(environment["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"missing file {path}")
+    root = Path.cwd().resolve()
+    for cell in ("noaci_core", "noaci_amp"):
+        if not (root / "cells" / f"{cell}.spice").is_file():
+            raise SimulationError(f"missing cells/{cell}.spice under {root}")
+    folder = Path(environment["SIGNOFF_DIR"]).resolve()
+    ngspice.write_spiceinit(folder, environment.get("PDK_ROOT"))
+    return Setup(root, folder, header.read_text(), netlist.resolve())
+
+
+# ----------------------------------------------------------------------------
+# Trim and measurement
+# ----------------------------------------------------------------------------
+
+def make_reader(setup, header_path, vdd, log):
+    def read(code):
+        name = f"read_{'m' if code < 0 else 'p'}{abs(code):03d}"
+        text = ngspice.run(
+            deck(f"noaci trim read, code {code}", header_path, setup.netlist, setup.root,
+                 code, READ_CM, held_control(vdd), held=True),
+            name, setup.folder,
+        )
+        reading = held_reading(text, name)
+        log.append((code, *reading))
+        return reading
+    return read
+
+
+def write_header(setup, name, text):
+    path = setup.folder / name
+    path.write_text(text)
+    return path
+
+
+def trim_at_typical(setup):
+    typical = write_header(setup, "typical_header.spice", rewrite_header(setup.header))
+    log = []
+    try:
+        result = find_code(make_reader(setup, typical, TYPICAL_VDD, log))
+    except TrimError:
+        for code, phase1, phase2 in log:
+            print(f"read code {code:4d}: phase 1 {phase1 * 1e3:9.3f} mV, "
+                  f"phase 2 {phase2 * 1e3:9.3f} mV", file=sys.stderr)
+        raise
+    print(f"code = {result.code}")
+    print(f"reads = {result.read_count}")
+    print(f"rejected = {int(result.rejected)}")
+    print(f"read_step_mv = {result.step * 1e3:.6g}")
+    return result
+
+
+def measure(setup, header_path, vdd, code, name):
+    timing = Timing()
+    text = ngspice.run(
+        deck(f"noaci offset measurement, code {code}", header_path, setup.netlist, setup.root,
+             code, measurement_cm(vdd), running_control(timing), held=False),
+        name, setup.folder,
+    )
+    return running_figures(text)
+
+
+def run_trim(setup):
+    result = trim_at_typical(setup)
+
+    header_path = write_header(setup, "corner_header.spice", setup.header)
+    figures = measure(setup, header_path, header_vdd(setup.header), result.code, "measure")
+    for name in ("offset_uv", "step_mv", "phase1_mv", "phase2_mv"):
+        print(f"{name} = {figures[name]:.6g}")
+
+
+def run_drift(setup):
+    result = trim_at_typical(setup)
+
+    offsets = []
+    for temp in DRIFT_TEMPS:
+        header = rewrite_header(setup.header, temp=temp)
+        header_path = write_header(setup, f"typical_{temp:g}c_header.spice", header)
+        figures = measure(setup, header_path, TYPICAL_VDD, result.code, f"measure_{temp:g}c")
+        offsets.append(figures["offset_uv"])
+        print(f"offset_{temp:g}c_uv = {figures['offset_uv']:.6g}")
+    print(f"drift_uv_per_c = {drift_slope(offsets, DRIFT_TEMPS):.6g}")
+
+
+def drift_slope(offsets, temps):
+    (low, high), (cold, hot) = offsets, temps
+    return (high - low) / (hot - cold)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+COMMANDS = {"trim": run_trim, "drift": run_drift}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in COMMANDS:
+        print("usage: python3 -m noaci.bench trim|drift", file=sys.stderr)
+        return 2
+    try:
+        COMMANDS[argv[0]](setup_from_environment())
+    except (SimulationError, HeaderError, TrimError) as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,101 @@
+# ============================================================================
+# ngspice.py    Batch ngspice runs and figure parsing
+# ============================================================================
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+# ngspice often exits 0 after a failed analysis inside .control, so the log
+# is searched as well
+FAILURE_PATTERNS = [
+    re.compile(r"^\s*error\b", re.IGNORECASE),
+    re.compile(r"fatal", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"is not available", re.IGNORECASE),
+    re.compile(r"^\s*meas\b.*\bfailed", re.IGNORECASE),
+]
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Run folder
+# ----------------------------------------------------------------------------
+
+def write_spiceinit(folder, pdk_root=None):
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SimulationError("PDK_ROOT is not set")
+    osdi_dir = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ngbehavior=hsa"]
+    for model in OSDI_MODELS:
+        path = osdi_dir / model
+        if not path.is_file():
+            raise SimulationError(f"missing OSDI model {path}")
+        lines.append(f"osdi {path}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def run(deck, name, folder, ngspice="ngspice"):
+    folder = Path(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    try:
+        completed = subprocess.run(
+            [ngspice, "-b", deck_path.name], cwd=folder, env=environment,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+        )
+    except OSError as error:
+        raise SimulationError(f"{name}: cannot start ngspice ({error})") from None
+    log_path.write_text(completed.stdout)
+
+    if completed.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {completed.returncode}, see {log_path}")
+    check_log(completed.stdout, name)
+    return completed.stdout
+
+
+# ----------------------------------------------------------------------------
+# Log checks and figures
+# ----------------------------------------------------------------------------
+
+def check_log(text, name="run"):
+    for line in text.splitlines():
+        for pattern in FAILURE_PATTERNS:
+            if pattern.search(line):
+                raise SimulationError(f"{name}: {line.strip()}")
+
+
+def parse_figures(text, names):
+    figures = {}
+    for name in names:
+        pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(.*?)\s*$", re.MULTILINE)
+        found = pattern.findall(text)
+        if not found:
+            raise SimulationError(f"figure {name} is missing")
+        if len(found) > 1:
+            raise SimulationError(f"figure {name} is printed {len(found)} times")
+        if not re.fullmatch(NUMBER, found[0]):
+            raise SimulationError(f"figure {name} is not a number: {found[0]!r}")
+        value = float(found[0])
+        if not math.isfinite(value):
+            raise SimulationError(f"figure {name} is not finite: {found[0]!r}")
+        figures[name] = value
+    return figures

@@ -1,0 +1,146 @@
+# ============================================================================
+# trim.py    Production ripple trim search
+# ============================================================================
+
+import math
+import numbers
+from dataclasses import dataclass, field
+
+# ----------------------------------------------------------------------------
+# Limits
+# ----------------------------------------------------------------------------
+
+FULL_SCALE      = 0.5        # V differential at the output
+CLIP_LEVEL      = 0.475      # V, 5% inside full scale
+CODE_LIMIT      = 127
+REJECT_STEP     = 8e-3       # V, largest step a trimmed part may keep
+FIRST_DISTANCE  = 32
+CLIPPED_NEAR    = 64
+CLIPPED_FAR     = 96
+MAX_ROUNDS      = 3
+
+
+class TrimError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Reading:
+    code: int
+    phase1: float
+    phase2: float
+
+    @property
+    def step(self):
+        return self.phase1 - self.phase2
+
+    @property
+    def clipped(self):
+        return max(abs(self.phase1), abs(self.phase2)) >= CLIP_LEVEL
+
+
+@dataclass
+class TrimResult:
+    code: int
+    step: float
+    phase1: float
+    phase2: float
+    rejected: bool
+    reads: list = field(default_factory=list)
+
+    @property
+    def read_count(self):
+        return len(self.reads)
+
+
+# ----------------------------------------------------------------------------
+# Reader checks
+# ----------------------------------------------------------------------------
+
+def _check_reading(code, values):
+    try:
+        values = tuple(values)
+    except TypeError:
+        raise TrimError(f"code {code}: reading {values!r} is not a pair of numbers") from None
+    if len(values) != 2:
+        raise TrimError(f"code {code}: reading {values!r} does not hold two phases")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, numbers.Real):
+            raise TrimError(f"code {code}: reading {values!r} is not numeric")
+        if not math.isfinite(value):
+            raise TrimError(f"code {code}: reading {values!r} is not finite")
+    return Reading(code, float(values[0]), float(values[1]))
+
+
+def _nearest_integer(value):
+    return int(math.floor(value + 0.5))
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+def find_code(read, expected_sign=+1, reject_step=REJECT_STEP):
+    """Return the TrimResult for a part read through read(code) -> (phase1, phase2).
+
+    expected_sign is the sign of d(step)/d(code). The default is the circuit's:
+    code +N sinks at dp, a positive input-referred offset in phase 1.
+    """
+    if expected_sign not in (+1, -1):
+        raise ValueError("expected_sign must be +1 or -1")
+
+    reads = []
+    by_code = {}
+
+    def take(code):
+        if abs(code) > CODE_LIMIT:
+            raise TrimError(f"code {code} is beyond plus or minus {CODE_LIMIT}")
+        if code not in by_code:
+            reading = _check_reading(code, read(code))
+            by_code[code] = reading
+            reads.append(reading)
+        return by_code[code]
+
+    def in_range_nearest_null():
+        usable = sorted((r for r in reads if not r.clipped), key=lambda r: (abs(r.step), r.code))
+        if len(usable) < 2:
+            raise TrimError("fewer than two in-range readings, the offset is beyond the trim span")
+        return usable[0], usable[1]
+
+    def null_code(first, second):
+        slope = (second.step - first.step) / (second.code - first.code)
+        if slope == 0 or (slope > 0) != (expected_sign > 0):
+            raise TrimError(
+                f"slope of the wrong sign between codes {first.code} and {second.code} "
+                f"({slope * 1e3:.4g} mV per code, expected sign {expected_sign:+d})"
+            )
+        code = _nearest_integer(first.code - first.step / slope)
+        if abs(code) > CODE_LIMIT:
+            raise TrimError(f"null code {code} is beyond plus or minus {CODE_LIMIT}")
+        return code
+
+    # coarse reads toward the null
+    start = take(0)
+    direction = -expected_sign if start.step > 0 else expected_sign
+    if start.clipped:
+        take(CLIPPED_NEAR * direction)
+        take(CLIPPED_FAR * direction)
+    else:
+        take(FIRST_DISTANCE * direction)
+
+    # refine from the two in-range reads nearest the null
+    code = null_code(*in_range_nearest_null())
+    for _ in range(MAX_ROUNDS):
+        take(code)
+        refined = null_code(*in_range_nearest_null())
+        if refined == code:
+            break
+        code = refined
+
+    # confirm against the neighbours
+    neighbours = sorted({max(-CODE_LIMIT, code - 1), code, min(CODE_LIMIT, code + 1)})
+    candidates = [take(c) for c in neighbours]
+    best = min(candidates, key=lambda r: (r.clipped, abs(r.step)))
+
+    rejected = best.clipped or abs(best.step) > reject_step
+    return TrimResult(best.code, best.step, best.phase1, best.phase2, rejected, list(reads))

@@ -1,0 +1,30 @@
+* ============================================================================
+* behavioural_amp.spice    Chopped amplifier stand-in for bench tests
+* ============================================================================
+
+* Test double only. The part is set by .param lines in the header:
+* part_offset (V, chopped), part_lsb (V per code), part_residual (V at the
+* output, not chopped), part_drift (V per C at the output) and part_load.
+
+.subckt noaci_amp vdd vss inp inn outp outn vcm ph1 ph2 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
+
+* trim code from the pins
+bcode code vss v = (v(trim7) > 0.6 ? -1 : 1) * ((v(trim6) > 0.6) * 64 + (v(trim5) > 0.6) * 32
++ + (v(trim4) > 0.6) * 16 + (v(trim3) > 0.6) * 8 + (v(trim2) > 0.6) * 4 + (v(trim1) > 0.6) * 2
++ + (v(trim0) > 0.6))
+
+* chopper sign, phase 1 positive, zero while both clocks are low
+bsign sign vss v = v(ph1) > 0.6 ? 1 : (v(ph2) > 0.6 ? -1 : 0)
+
+* differential output
+bout diff vss v = 101 * (part_offset + part_lsb * v(code)) * v(sign) + 100 * v(inp, inn)
++ + part_residual + part_drift * (temper - 27)
+eoutp outp vcm diff vss 0.5
+eoutn outn vcm diff vss -0.5
+
+* supply load
+rload vdd vss {part_load}
+rinp inp vss 1g
+rinn inn vss 1g
+
+.ends noaci_amp

@@ -1,0 +1,421 @@
+# ============================================================================
+# test_bench.py    Trim and drift bench plumbing and figures
+# ============================================================================
+
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from noaci import bench, ngspice
+from noaci.bench import HeaderError
+from noaci.ngspice import SimulationError
+
+CASES = Path(__file__).parent / "cases"
+MODELS = "/opt/kit/ihp-sg13g2/libs.tech/ngspice/models"
+
+SLOW_HEADER = f"""\
+* slow sample 3
+.lib {MODELS}/cornerMOSlv.lib mos_ss_mismatch
+.lib {MODELS}/cornerMOShv.lib mos_ss_mismatch
+.lib {MODELS}/cornerRES.lib res_wcs_mismatch
+.lib {MODELS}/cornerCAP.lib cap_wcs_mismatch
+.lib {MODELS}/cornerHBT.lib hbt_wcs_mismatch
+.lib {MODELS}/cornerDIO.lib dio_ss
+.include {MODELS}/sg13g2_bondpad.lib
+.option seed=3 reltol=1e-4 method=gear
+.temp 0
+.param vdd=1.14
+"""
+
+FAST_HEADER = (SLOW_HEADER.replace("_ss", "_ff").replace("wcs", "bcs")
+               .replace(".temp 0", ".temp 70").replace("vdd=1.14", "vdd=1.26"))
+
+
+# ----------------------------------------------------------------------------
+# Header rewriting
+# ----------------------------------------------------------------------------
+
+def _sections(text):
+    return [line.split()[2] for line in text.splitlines() if line.startswith(".lib")]
+
+
+@pytest.mark.parametrize("header", [SLOW_HEADER, FAST_HEADER])
+def test_typical_header(header):
+    typical = bench.rewrite_header(header)
+    assert _sections(typical) == [
+        "mos_tt_mismatch", "mos_tt_mismatch", "res_typ_mismatch",
+        "cap_typ_mismatch", "hbt_typ_mismatch", "dio_tt",
+    ]
+    assert ".temp 27\n" in typical
+    assert ".param vdd=1.2\n" in typical
+    assert ".option seed=3 reltol=1e-4 method=gear\n" in typical
+    assert f".include {MODELS}/sg13g2_bondpad.lib\n" in typical
+    assert len(typical.splitlines()) == len(header.splitlines())
+
+
+def test_typical_header_keeps_paths_and_other_params():
+    header = SLOW_HEADER + ".param vddio=3.3 vdd=1.14 part=2\n"
+    header = header.replace(".param vdd=1.14\n", "")
+    typical = bench.rewrite_header(header, temp=70)
+    assert ".param vddio=3.3 vdd=1.2 part=2" in typical
+    assert ".temp 70\n" in typical
+    assert f"{MODELS}/cornerMOSlv.lib mos_tt_mismatch" in typical
+
+
+def test_plain_corner_sections():
+    header = SLOW_HEADER.replace("_mismatch", "")
+    assert _sections(bench.rewrite_header(header))[:5] == [
+        "mos_tt", "mos_tt", "res_typ", "cap_typ", "hbt_typ",
+    ]
+
+
+@pytest.mark.parametrize("broken, message", [
+    (SLOW_HEADER.replace(".temp 0\n", ""), "temp"),
+    (SLOW_HEADER + ".temp 27\n", "temp"),
+    (SLOW_HEADER.replace(".param vdd=1.14\n", ""), "vdd"),
+    (SLOW_HEADER + ".param vdd=1.2\n", "vdd"),
+    (SLOW_HEADER.replace("mos_ss_mismatch", "mos_nokit", 1), "mos_nokit"),
+])
+def test_broken_header_fails(broken, message):
+    with pytest.raises(HeaderError, match=message):
+        bench.rewrite_header(broken)
+
+
+def test_header_vdd():
+    assert bench.header_vdd(SLOW_HEADER) == 1.14
+    assert bench.header_vdd(FAST_HEADER) == 1.26
+    for broken in (SLOW_HEADER.replace("vdd=1.14", "vdd=low"),
+                   SLOW_HEADER.replace("vdd=1.14", "vdd=-1"),
+                   SLOW_HEADER.replace(".param vdd=1.14\n", "")):
+        with pytest.raises(HeaderError):
+            bench.header_vdd(broken)
+
+
+@pytest.mark.parametrize("vdd, common_mode", [(1.14, 0.65), (1.2, 0.55), (1.26, 0.55), (1.19, 0.65)])
+def test_measurement_common_mode(vdd, common_mode):
+    assert bench.measurement_cm(vdd) == common_mode
+
+
+# ----------------------------------------------------------------------------
+# Deck template
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("code, levels", [
+    (0, "00000000"),
+    (5, "00000101"),
+    (-5, "10000101"),
+    (64, "01000000"),
+    (-127, "11111111"),
+    (127, "01111111"),
+])
+def test_trim_levels(code, levels):
+    bits = bench.trim_levels(code)
+    assert "".join(str(bits[name]) for name in bench.TRIM_BITS) == levels
+
+
+@pytest.mark.parametrize("code", [128, -128, 1.0, "3"])
+def test_trim_levels_out_of_range(code):
+    with pytest.raises(ValueError):
+        bench.trim_levels(code)
+
+
+def _pulse(line):
+    values = re.search(r"pulse\((.*)\)", line).group(1).split()
+    return [float(value) if "{" not in value else value for value in values]
+
+
+def _level(pulse, time):
+    initial, pulsed, delay, rise, fall, width, period = pulse
+    local = (time - delay) % period if time >= delay else None
+    high = lambda level: level == "{vdd}"
+    if local is None:
+        return high(initial)
+    if local < rise:
+        return None
+    if local <= rise + width:
+        return high(pulsed)
+    if local < rise + width + fall:
+        return None
+    return high(initial)
+
+
+def test_clock_phases_and_samples():
+    ph1, ph2 = (_pulse(line) for line in bench.clock_sources(held=False))
+    timing = bench.Timing()
+    assert timing.window == pytest.approx((80e-6, 100e-6))
+    phase1_sample, phase2_sample = timing.samples
+    assert phase1_sample == pytest.approx(89.5275e-6)
+    assert phase2_sample == pytest.approx(99.5275e-6)
+
+    # phase 1 at t = 0 and at its sample, phase 2 at its sample
+    assert _level(ph1, 0.0) and not _level(ph2, 0.0)
+    assert _level(ph1, phase1_sample) and not _level(ph2, phase1_sample)
+    assert _level(ph2, phase2_sample) and not _level(ph1, phase2_sample)
+
+    # 50 ns between one clock falling low and the other starting to rise
+    assert _level(ph1, 90e-6 - 30.01e-9) and _level(ph1, 90e-6 - 24.99e-9) is False
+    assert _level(ph2, 90e-6 + 24.99e-9) is False and _level(ph2, 90e-6 + 30e-9)
+    assert _level(ph2, 100e-6 - 30.01e-9) and _level(ph2, 100e-6 - 24.99e-9) is False
+    assert _level(ph1, 100e-6 + 24.99e-9) is False and _level(ph1, 100e-6 + 30e-9)
+
+    # both low across every gap
+    for time in (90e-6, 100e-6, 10e-6, 20e-6):
+        assert not _level(ph1, time) and not _level(ph2, time)
+
+
+def test_deck_text():
+    text = bench.deck("title", "/h/header.spice", "/h/cells.spice", "/project", -6, 0.65,
+                      ["op"], held=True, vin=2e-3)
+    lines = text.splitlines()
+    assert lines[0] == "* title"
+    includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    assert includes == ["/h/header.spice", "/h/cells.spice",
+                        "/project/cells/noaci_core.spice", "/project/cells/noaci_amp.spice"]
+    assert ("xdut vdd 0 inp inn outp outn vcm ph1 ph2 trim7 trim6 trim5 trim4 trim3 trim2 "
+            "trim1 trim0 noaci_amp") in lines
+    assert "vbridgep bp 0 0.651" in lines
+    assert "vbridgen bn 0 0.649" in lines
+    assert "vtrim7 trim7s 0 dc {vdd}" in lines
+    assert "vtrim2 trim2s 0 dc {vdd}" in lines
+    assert "vtrim1 trim1s 0 dc {vdd}" in lines
+    assert "vtrim0 trim0s 0 dc 0" in lines
+    assert "vph1 ph1s 0 dc {vdd}" in lines
+    assert "vph2 ph2s 0 dc 0" in lines
+    assert lines.index(".control") < lines.index("op") < lines.index(".endc")
+    assert lines[-1] == ".end"
+    assert "m=" not in text
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+HELD_LOG = """\
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+read_phase1 = 1.250000e-01
+read_idd1 = 3.024084e-04
+read_phase2 = -8.5e-02
+read_idd2 = 3.024008e-04
+"""
+
+
+def test_held_reading():
+    assert bench.held_reading(HELD_LOG) == (0.125, -0.085)
+
+
+@pytest.mark.parametrize("broken", [
+    HELD_LOG.replace("read_phase2 = -8.5e-02\n", ""),
+    HELD_LOG.replace("-8.5e-02", "-8.5e-0x"),
+    HELD_LOG.replace("-8.5e-02", "nan"),
+    HELD_LOG + "read_phase1 = 1.0\n",
+    HELD_LOG.replace("read_idd2 = 3.024008e-04", "read_idd2 = 1.0e-09"),
+    "",
+])
+def test_held_reading_fails(broken):
+    with pytest.raises(SimulationError):
+        bench.held_reading(broken)
+
+
+RUN_LOG = """\
+period_mean         =  -9.406320e-05 from=  8.000000e-05 to=  1.000000e-04
+period_phase1       =  2.0e-03
+period_phase2       =  -1.5e-03
+run_mean = -9.40632e-04
+run_phase1 = 2.0e-03
+run_phase2 = -1.5e-03
+"""
+
+
+def test_running_figures():
+    figures = bench.running_figures(RUN_LOG)
+    assert figures["offset_uv"] == pytest.approx(-9.40632)
+    assert figures["step_mv"] == pytest.approx(3.5)
+    assert figures["phase1_mv"] == pytest.approx(2.0)
+    assert figures["phase2_mv"] == pytest.approx(-1.5)
+
+
+def test_running_figures_step_is_a_magnitude_in_both_orders():
+    swapped = RUN_LOG.replace("run_phase1 = 2.0e-03", "run_phase1 = X").replace(
+        "run_phase2 = -1.5e-03", "run_phase2 = 2.0e-03").replace("run_phase1 = X", "run_phase1 = -1.5e-03")
+    figures = bench.running_figures(swapped)
+    assert figures["step_mv"] == pytest.approx(3.5)
+    assert figures["phase1_mv"] == pytest.approx(-1.5)
+
+
+@pytest.mark.parametrize("broken", [
+    RUN_LOG.replace("run_mean = -9.40632e-04\n", ""),
+    RUN_LOG.replace("run_phase2 = -1.5e-03", "run_phase2 = "),
+    RUN_LOG.replace("run_phase1 = 2.0e-03", "run_phase1 = inf"),
+])
+def test_running_figures_fail(broken):
+    with pytest.raises(SimulationError):
+        bench.running_figures(broken)
+
+
+def test_drift_slope():
+    assert bench.drift_slope([1.0, 8.0], (0.0, 70.0)) == pytest.approx(0.1)
+    assert bench.drift_slope([8.0, 1.0], (0.0, 70.0)) == pytest.approx(-0.1)
+
+
+def test_parse_figures_reads_exact_names():
+    text = "gain = 1.5\ngain_db = 40.1\n  offset =  -2e-6  \n"
+    assert ngspice.parse_figures(text, ["gain_db", "offset", "gain"]) == {
+        "gain_db": 40.1, "offset": -2e-6, "gain": 1.5,
+    }
+    with pytest.raises(SimulationError, match="missing"):
+        ngspice.parse_figures(text, ["gain_d"])
+    with pytest.raises(SimulationError, match="not finite"):
+        ngspice.parse_figures("big = 1e999\n", ["big"])
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  s2  find(AT) : out of interval",
+    " meas tran s2 find out at=30u failed!",
+    "Warning from checkvalid: vector nothere is not available or has zero length.",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-05, timestep = 1e-21: trouble with node",
+    "tran simulation(s) aborted",
+    "ERROR: unknown subckt: xdut vdd 0 noaci_amp",
+])
+def test_check_log_failures(line):
+    with pytest.raises(SimulationError):
+        ngspice.check_log("Circuit: test\n" + line + "\nNote: done\n")
+
+
+def test_check_log_passes_notes_and_warnings():
+    ngspice.check_log(
+        "Note: Compatibility modes selected: hs a\n"
+        "Warning: m=xx on .subckt line will override multiplier m hierarchy!\n"
+        "Note: Simulation executed from .control section\n"
+    )
+
+
+def test_spiceinit(tmp_path):
+    osdi = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    osdi.mkdir(parents=True)
+    for model in ngspice.OSDI_MODELS[:-1]:
+        (osdi / model).write_text("")
+    with pytest.raises(SimulationError, match="mosvar"):
+        ngspice.write_spiceinit(tmp_path / "run", tmp_path / "kit")
+    (osdi / "mosvar.osdi").write_text("")
+    ngspice.write_spiceinit(tmp_path / "run", tmp_path / "kit")
+    lines = (tmp_path / "run" / ".spiceinit").read_text().splitlines()
+    assert lines[:2] == ["set num_threads=1", "set ngbehavior=hsa"]
+    assert [line.split("/")[-1] for line in lines[2:]] == list(ngspice.OSDI_MODELS)
+
+
+# ----------------------------------------------------------------------------
+# Whole bench on a behavioural stand-in
+# ----------------------------------------------------------------------------
+
+def _kit_models():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT must point at the kit"
+    return Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+
+def _project(tmp_path, corner_header, part):
+    models = _kit_models()
+    project = tmp_path / "project"
+    (project / "cells").mkdir(parents=True)
+    shutil.copy(CASES / "behavioural_amp.spice", project / "cells" / "noaci_amp.spice")
+    (project / "cells" / "noaci_core.spice").write_text("* stand-in core, empty\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    header = run / "header.spice"
+    header.write_text(corner_header.replace(MODELS, str(models)) + part)
+    netlist = run / "cells.spice"
+    netlist.write_text("* no leaf cells\n")
+    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                   "SIGNOFF_DIR": str(run)}
+    return project, environment
+
+
+def _run(monkeypatch, capsys, project, environment, command):
+    monkeypatch.chdir(project)
+    for key, value in environment.items():
+        monkeypatch.setenv(key, value)
+    status = bench.main([command])
+    out, err = capsys.readouterr()
+    figures = {}
+    for line in out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return status, figures, err
+
+
+TT_HEADER = SLOW_HEADER.replace("_ss", "_tt").replace("wcs", "typ").replace(
+    ".temp 0", ".temp 27").replace("vdd=1.14", "vdd=1.2")
+
+
+def _part(offset, residual=1e-3, drift=0.0, load="20k"):
+    return (f".param part_offset={offset} part_lsb=50.3e-6 part_residual={residual} "
+            f"part_drift={drift} part_load={load}\n")
+
+
+def test_trim_bench_known_answer(tmp_path, monkeypatch, capsys):
+    # chopped offset 4.3 mV nulls at code -85 and leaves 202 x 24.5 uV
+    project, environment = _project(tmp_path, SLOW_HEADER, _part(4.3e-3, drift=2e-6))
+    status, figures, err = _run(monkeypatch, capsys, project, environment, "trim")
+    assert status == 0, err
+
+    leftover = 4.3e-3 - 85 * 50.3e-6
+    assert figures["code"] == -85
+    assert figures["rejected"] == 0
+    assert figures["read_step_mv"] == pytest.approx(202 * leftover * 1e3, rel=1e-3)
+    assert figures["step_mv"] == pytest.approx(abs(202 * leftover) * 1e3, rel=1e-3)
+
+    # measured at the slow header, 0 C, where the residual has moved by -27 C x 2 uV
+    residual = 1e-3 - 27 * 2e-6
+    assert figures["phase1_mv"] == pytest.approx((101 * leftover + residual) * 1e3, rel=1e-3)
+    assert figures["phase2_mv"] == pytest.approx((-101 * leftover + residual) * 1e3, rel=1e-3)
+    assert figures["offset_uv"] == pytest.approx(residual / 100 * 1e6, rel=1e-3)
+
+    run = Path(environment["SIGNOFF_DIR"])
+    assert "mos_tt_mismatch" in (run / "typical_header.spice").read_text()
+    assert "vbridgep bp 0 0.65" in (run / "measure.sp").read_text()
+    assert "vbridgep bp 0 0.55" in (run / "read_p000.sp").read_text()
+    assert figures["reads"] == len(list(run.glob("read_*.log")))
+
+
+def test_drift_bench_known_answer(tmp_path, monkeypatch, capsys):
+    project, environment = _project(tmp_path, TT_HEADER, _part(-2.1e-3, drift=-5e-6))
+    status, figures, err = _run(monkeypatch, capsys, project, environment, "drift")
+    assert status == 0, err
+    assert figures["code"] == 42
+    assert figures["drift_uv_per_c"] == pytest.approx(-5e-6 / 100 * 1e6, rel=1e-3)
+    assert figures["offset_0c_uv"] == pytest.approx((1e-3 + 27 * 5e-6) / 100 * 1e6, rel=1e-3)
+
+
+def test_bench_fails_on_dead_bias(tmp_path, monkeypatch, capsys):
+    project, environment = _project(tmp_path, TT_HEADER, _part(1e-3, load="1meg"))
+    status, _, err = _run(monkeypatch, capsys, project, environment, "trim")
+    assert status == 1
+    assert "did not start" in err
+
+
+def test_bench_fails_on_ngspice_error(tmp_path, monkeypatch, capsys):
+    project, environment = _project(tmp_path, TT_HEADER, _part(1e-3))
+    amp = project / "cells" / "noaci_amp.spice"
+    amp.write_text(amp.read_text().replace("rload vdd vss", "xload vdd vss nokit_load"))
+    status, _, err = _run(monkeypatch, capsys, project, environment, "trim")
+    assert status == 1
+    assert "read_p000" in err
+
+
+def test_bench_fails_out_of_span(tmp_path, monkeypatch, capsys):
+    project, environment = _project(tmp_path, TT_HEADER, _part(7e-3))
+    status, figures, err = _run(monkeypatch, capsys, project, environment, "trim")
+    assert status == 1
+    assert "beyond" in err
+    assert "offset_uv" not in figures
+
+
+def test_bench_fails_without_environment(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(key, raising=False)
+    assert bench.main(["trim"]) == 1
+    assert bench.main(["trims"]) == 2

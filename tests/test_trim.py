@@ -1,0 +1,255 @@
+# ============================================================================
+# test_trim.py    Trim search against synthetic parts
+# ============================================================================
+
+import math
+
+import pytest
+
+from noaci.trim import CODE_LIMIT, TrimError, find_code
+
+NOISE_GAIN  = 101
+LSB         = 50.3e-6
+RESIDUAL    = 15e-3
+FULL_SCALE  = 0.5
+CLIP_LEVEL  = 0.475
+
+
+# ----------------------------------------------------------------------------
+# Synthetic parts
+# ----------------------------------------------------------------------------
+
+def _clip(value):
+    return max(-FULL_SCALE, min(FULL_SCALE, value))
+
+
+def dac_voltage(code, lsb=LSB, weights=None):
+    weights = weights or [2 ** bit for bit in range(7)]
+    magnitude = sum(weight for bit, weight in enumerate(weights) if (abs(code) >> bit) & 1)
+    return math.copysign(magnitude * lsb, code) if code else 0.0
+
+
+def chopped_part(offset, lsb=LSB, residual=RESIDUAL, weights=None, polarity=+1, log=None):
+    # The core offset and the trim current sit between the choppers, so both
+    # change sign together from phase 1 to phase 2. The residual does not.
+    def read(code):
+        if log is not None:
+            log.append(code)
+        core = offset + polarity * dac_voltage(code, lsb, weights)
+        return _clip(NOISE_GAIN * core + residual), _clip(-NOISE_GAIN * core + residual)
+    return read
+
+
+def table_part(steps, residual=RESIDUAL):
+    def read(code):
+        step = steps(code)
+        return residual + step / 2, residual - step / 2
+    return read
+
+
+def best_code(read):
+    usable = {}
+    for code in range(-CODE_LIMIT, CODE_LIMIT + 1):
+        phase1, phase2 = read(code)
+        if max(abs(phase1), abs(phase2)) < CLIP_LEVEL:
+            usable[code] = phase1 - phase2
+    return min(usable, key=lambda code: abs(usable[code]))
+
+
+# ----------------------------------------------------------------------------
+# Parts inside the span
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset_mv", [4.0, 5.0, 5.5, 6.3, -4.0, -5.0, -5.5, -6.3])
+def test_offsets_inside_span(offset_mv):
+    offset = offset_mv * 1e-3
+    read = chopped_part(offset)
+    result = find_code(read)
+
+    assert result.code == best_code(read)
+    assert result.code == round(-offset / LSB)
+    assert abs(result.step) < 8e-3
+    assert not result.rejected
+
+    codes = [reading.code for reading in result.reads]
+    side = -1 if offset > 0 else +1
+    if abs(offset_mv) >= 4.7:
+        assert codes[:3] == [0, 64 * side, 96 * side]
+    else:
+        assert codes[:2] == [0, 32 * side]
+
+
+def test_known_answer():
+    offset = 1.3e-3
+    log = []
+    result = find_code(chopped_part(offset, log=log))
+
+    residual_core = offset - 26 * LSB
+    assert result.code == -26
+    assert result.step == pytest.approx(2 * NOISE_GAIN * residual_core, rel=1e-9)
+    assert result.phase1 == pytest.approx(NOISE_GAIN * residual_core + RESIDUAL, rel=1e-9)
+    assert result.phase2 == pytest.approx(-NOISE_GAIN * residual_core + RESIDUAL, rel=1e-9)
+    assert log[:2] == [0, -32]
+    assert result.read_count == len(log)
+    assert [reading.code for reading in result.reads] == log
+
+
+def test_no_code_read_twice():
+    log = []
+    find_code(chopped_part(-3.7e-3, log=log))
+    assert len(log) == len(set(log))
+    assert len(log) <= 8
+
+
+def test_expected_sign_parameter():
+    read = chopped_part(2.2e-3, polarity=-1)
+    result = find_code(read, expected_sign=-1)
+    assert result.code == best_code(read) == 44
+    assert not result.rejected
+
+
+# ----------------------------------------------------------------------------
+# Neighbour confirmation, best on either side
+# ----------------------------------------------------------------------------
+
+def _linear_step(code):
+    return 10e-3 * (code - 10.3)
+
+
+@pytest.mark.parametrize("better, expected", [(None, 10), (9, 9), (11, 11)])
+def test_neighbour_confirmation(better, expected):
+    def steps(code):
+        if code == better:
+            return 1e-3 if better < 10 else -1e-3
+        return _linear_step(code)
+
+    result = find_code(table_part(steps))
+    assert result.code == expected
+    assert {9, 10, 11} <= {reading.code for reading in result.reads}
+
+
+def test_bowed_dac_converges():
+    # The first interpolation from codes 0 and 32 lands at 11, six codes
+    # short, so only the rounds from the reads nearest the null reach 18.
+    def steps(code):
+        return 30e-3 * (math.exp((code - 17.6) / 20) - 1)
+
+    read = table_part(steps)
+    result = find_code(read)
+    assert result.code == best_code(read) == 18
+    assert 11 in {reading.code for reading in result.reads}
+
+
+def test_neighbours_clamped_at_end_of_span():
+    log = []
+    read = chopped_part(-6.35e-3, lsb=50e-6, log=log)
+    result = find_code(read)
+    assert result.code == 127
+    assert max(log) == 127
+    assert min(abs(code) for code in log) == 0
+
+
+# ----------------------------------------------------------------------------
+# Per-bit DNL
+# ----------------------------------------------------------------------------
+
+DNL_WEIGHTS = [1.03, 1.97, 4.06, 7.91, 16.12, 31.84, 64.25]
+
+
+@pytest.mark.parametrize("offset_mv", [-5.9, -3.21, -1.62, 0.07, 0.83, 3.18, 4.9, 6.1])
+def test_dnl_part(offset_mv):
+    read = chopped_part(offset_mv * 1e-3, weights=DNL_WEIGHTS)
+    result = find_code(read)
+    assert result.code == best_code(read)
+    assert not result.rejected
+
+
+def test_major_carry_gap_is_rejected():
+    # bit 6 long by 2.8 LSB leaves 28 mV between codes 63 and 64
+    weights = [1, 2, 4, 8, 16, 32, 66.8]
+    offset = -(63 + 1.9) * LSB
+    read = chopped_part(offset, weights=weights)
+    result = find_code(read)
+    assert result.code in (63, 64)
+    assert result.rejected
+    assert abs(result.step) > 8e-3
+
+
+def test_coarse_lsb_is_rejected():
+    # 100 uV per code gives 20.2 mV per code, code -20 leaves 8.08 mV
+    read = chopped_part(2.04e-3, lsb=100e-6, residual=0.0)
+    result = find_code(read)
+    assert result.code == -20
+    assert result.step == pytest.approx(8.08e-3, rel=1e-6)
+    assert result.rejected
+    assert result.read_count >= 4
+
+
+# ----------------------------------------------------------------------------
+# Parts that must fail
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset_mv", [7.0, -7.0])
+def test_null_beyond_span_fails(offset_mv):
+    with pytest.raises(TrimError, match="beyond"):
+        find_code(chopped_part(offset_mv * 1e-3))
+
+
+@pytest.mark.parametrize("offset_mv", [8.0, -8.0])
+def test_too_few_in_range_reads_fails(offset_mv):
+    with pytest.raises(TrimError, match="fewer than two"):
+        find_code(chopped_part(offset_mv * 1e-3))
+
+
+@pytest.mark.parametrize("offset_mv", [2.0, -2.0, -0.4])
+def test_wrong_sign_fails(offset_mv):
+    with pytest.raises(TrimError, match="wrong sign"):
+        find_code(chopped_part(offset_mv * 1e-3, polarity=-1))
+
+
+def test_wrong_sign_fails_when_clipped():
+    with pytest.raises(TrimError):
+        find_code(chopped_part(5.2e-3, polarity=-1))
+
+
+def test_flat_part_fails():
+    with pytest.raises(TrimError, match="wrong sign"):
+        find_code(table_part(lambda code: 40e-3))
+
+
+def test_bad_expected_sign():
+    with pytest.raises(ValueError):
+        find_code(chopped_part(1e-3), expected_sign=0)
+
+
+# ----------------------------------------------------------------------------
+# Garbled readings
+# ----------------------------------------------------------------------------
+
+GARBLED = [
+    None,
+    (0.1,),
+    (0.1, 0.2, 0.3),
+    (0.1, float("nan")),
+    (float("inf"), 0.1),
+    ("0.1", 0.2),
+    (True, 0.2),
+    0.1,
+]
+
+
+@pytest.mark.parametrize("reading", GARBLED)
+def test_garbled_first_read_fails(reading):
+    with pytest.raises(TrimError):
+        find_code(lambda code: reading)
+
+
+@pytest.mark.parametrize("reading", GARBLED)
+def test_garbled_later_read_fails(reading):
+    good = chopped_part(1.1e-3)
+
+    def read(code):
+        return reading if code == -32 else good(code)
+
+    with pytest.raises(TrimError):
+        find_code(read)
