@@ -159,6 +159,7 @@ def deck(title, header, netlist, root, code, bridge_cm, control, held, vin=0.0):
         f".include {netlist}",
         f".include {cells / 'noaci_core.spice'}",
         f".include {cells / 'noaci_amp.spice'}",
+        ".options reltol=1e-4 method=gear",
         "",
         "* amplifier",
         "xdut vdd 0 inp inn outp outn vcm ph1 ph2 " + " ".join(TRIM_BITS) + " noaci_amp",

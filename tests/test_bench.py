@@ -157,9 +157,9 @@ def test_clock_phases_and_samples():
 
     # 50 ns between one clock falling low and the other starting to rise
     assert _level(ph1, 90e-6 - 30.01e-9) and _level(ph1, 90e-6 - 24.99e-9) is False
-    assert _level(ph2, 90e-6 + 24.99e-9) is False and _level(ph2, 90e-6 + 30e-9)
+    assert _level(ph2, 90e-6 + 24.99e-9) is False and _level(ph2, 90e-6 + 30.01e-9)
     assert _level(ph2, 100e-6 - 30.01e-9) and _level(ph2, 100e-6 - 24.99e-9) is False
-    assert _level(ph1, 100e-6 + 24.99e-9) is False and _level(ph1, 100e-6 + 30e-9)
+    assert _level(ph1, 100e-6 + 24.99e-9) is False and _level(ph1, 100e-6 + 30.01e-9)
 
     # both low across every gap
     for time in (90e-6, 100e-6, 10e-6, 20e-6):

@@ -189,12 +189,16 @@ def test_coarse_lsb_is_rejected():
 # Parts that must fail
 # ----------------------------------------------------------------------------
 
+# A part whose null lies beyond the DAC span fails outright. A reject is kept
+# for a part that has a code in range but whose best step is still too large.
+
 @pytest.mark.parametrize("offset_mv", [7.0, -7.0])
 def test_null_beyond_span_fails(offset_mv):
     with pytest.raises(TrimError, match="beyond"):
         find_code(chopped_part(offset_mv * 1e-3))
 
 
+# at 8 mV codes 0 and 64 clip, which leaves code 96 alone in range
 @pytest.mark.parametrize("offset_mv", [8.0, -8.0])
 def test_too_few_in_range_reads_fails(offset_mv):
     with pytest.raises(TrimError, match="fewer than two"):

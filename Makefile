@@ -1,0 +1,36 @@
+# ============================================================================
+# Makefile    NOACI simulation, tests and sign-off
+# ============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: setup demo test check signoff pending clean
+
+# tools
+setup:
+	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not installed"; exit 1; }
+	@$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy
+
+# typical corner, 5 mV bridge
+demo: setup
+	@mkdir -p build && $(SIGNOFF) sim signoff/noaci.toml function --corner tt | tee build/demo.log | grep -E "^function tt|^row function_tt"
+
+# unit tests, then every configuration
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+check: test signoff
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build
