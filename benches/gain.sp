@@ -19,5 +19,6 @@ vph2 ph2s 0 pulse(0 {vdd} 10.025u 5n 5n 9.945u {tper})
 .tran 20n 120u
 .meas tran vpos avg par('v(outp)-v(outn)') from=40u to=60u
 .meas tran vneg avg par('v(outp)-v(outn)') from=100u to=120u
-.meas tran gain_db param='20*log10((vpos - vneg)/5m)'
+* A response of the wrong sign or none at all is floored at 1 pV, so it still prints a failing gain.
+.meas tran gain_db param='20*log10(max(vpos - vneg, 1p)/5m)'
 .end
