@@ -8,13 +8,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup demo test check signoff pending clean
+.PHONY: setup cells demo test check signoff pending clean
 
 # tools
 setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not installed"; exit 1; }
 	@$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy
+
+# regular cells
+cells:
+	$(PYTHON) cells/typeout.py
 
 # typical corner, 5 mV bridge
 demo: setup

@@ -62,6 +62,7 @@ itgn  gn  0  pulse(0 10u 2u 100n 100n 6.8u 10u)
 itxp  xp  0  pulse(0 10u 2u 100n 100n 6.8u 10u)
 itxn  xn  0  pulse(0 10u 2u 100n 100n 6.8u 10u)
 
+* supply value for the control block
 vtop  top  0  {vdd}
 rtop  top  0  1meg
 
@@ -69,7 +70,6 @@ rtop  top  0  1meg
 save time v(top) v(c1) v(c1b) v(c2) v(c2b) i(vclk)
 + v(sump) v(sumn) v(gp) v(gn) v(dp) v(dn) v(xp) v(xn)
 
-let bad = 0
 let ron_in = 0
 let ron_out = 0
 let edge = 0
@@ -108,6 +108,7 @@ foreach run 0 1 2
   let drop_dn_xn = v(dn) - v(xn)
   let drop_dp_xn = v(dp) - v(xn)
   let drop_dn_xp = v(dn) - v(xp)
+
   * A failed measure keeps its old value, so every result is preset to a
   * value that fails loudly.
   let d0 = 1e3

@@ -36,13 +36,13 @@ let k_p   = rf_p / (rin_p + 500)
 let k_n   = rf_n / (rin_n + 500)
 let dk_pct = 100 * (k_p - k_n) / (0.5 * (k_p + k_n))
 let offset_uv = 1e6 * (dk_pct / 100) * 0.08 / 101
-echo fbmatch.rin_p_ohm = $&rin_p
-echo fbmatch.rin_n_ohm = $&rin_n
-echo fbmatch.rf_p_ohm = $&rf_p
-echo fbmatch.k_p = $&k_p
-echo fbmatch.k_n = $&k_n
-echo fbmatch.dk_pct = $&dk_pct
-echo fbmatch.offset_uv = $&offset_uv
+echo rin_p_ohm = $&rin_p
+echo rin_n_ohm = $&rin_n
+echo rf_p_ohm = $&rf_p
+echo k_p = $&k_p
+echo k_n = $&k_n
+echo dk_pct = $&dk_pct
+echo offset_uv = $&offset_uv
 .endc
 
 .include ../cells/noaci_fb.spice

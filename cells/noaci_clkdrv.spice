@@ -4,30 +4,41 @@
 
 .subckt noaci_clkdrv vdd vss ph1 ph2 c1 c1b c2 c2b
 
-* phase 1, true path
-xn1a  a1   ph1  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ small input load on the 100 ohm clock line
-xp1a  a1   ph1  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1    $ twice the NMOS for a centred threshold
-xn1b  c1   a1   vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ about 0.3 pF of switch gates in under 5 ns at slow
-xp1b  c1   a1   vdd  vdd  sg13_lv_pmos w=4u l=0.13u ng=1    $ twice the NMOS for equal edges
+* The clock pins have 5 ns edges, so each phase is first squared by one
+* inverter. Both outputs then come from that sharp edge, one through a pass
+* gate and one through an inverter, which keeps c1 and c1b within 0.1 ns at
+* every corner and lets the switch charges cancel.
 
-* phase 1, complement path
-* The pass gate stands in for the first inverter of the true path, so c1 and
-* c1b switch together and the switch charges cancel.
-xn1t  b1   vdd  ph1  vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ always on, delay matched to xn1a and xp1a
-xp1t  b1   vss  ph1  vdd  sg13_lv_pmos w=1u l=0.13u ng=1    $ always on, delay matched to xn1a and xp1a
-xn1c  c1b  b1   vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ same as xn1b
-xp1c  c1b  b1   vdd  vdd  sg13_lv_pmos w=4u l=0.13u ng=1    $ same as xp1b
+* phase 1 input
+xn1i  p1   ph1  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ small load on the 100 ohm clock line
+xp1i  p1   ph1  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1    $ twice the NMOS for a centred threshold
 
-* phase 2, true path
-xn2a  a2   ph2  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ same as xn1a
-xp2a  a2   ph2  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1    $ same as xp1a
-xn2b  c2   a2   vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ same as xn1b
-xp2b  c2   a2   vdd  vdd  sg13_lv_pmos w=4u l=0.13u ng=1    $ same as xp1b
+* phase 1 true, c1
+xn1t  t1   vdd  p1   vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ always on, delay matched to xn1a and xp1a
+xp1t  t1   vss  p1   vdd  sg13_lv_pmos w=1u l=0.13u ng=1    $ always on, delay matched to xn1a and xp1a
+xn1b  c1   t1   vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ 0.3 pF of switch gates in under 1 ns at slow
+xp1b  c1   t1   vdd  vdd  sg13_lv_pmos w=4u l=0.13u ng=1    $ twice the NMOS for equal edges
 
-* phase 2, complement path
-xn2t  b2   vdd  ph2  vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ same as xn1t
-xp2t  b2   vss  ph2  vdd  sg13_lv_pmos w=1u l=0.13u ng=1    $ same as xp1t
-xn2c  c2b  b2   vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ same as xn1b
-xp2c  c2b  b2   vdd  vdd  sg13_lv_pmos w=4u l=0.13u ng=1    $ same as xp1b
+* phase 1 complement, c1b
+xn1a  m1   p1   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ same as xn1i
+xp1a  m1   p1   vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1    $ same as xp1i
+xn1c  c1b  m1   vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ same as xn1b
+xp1c  c1b  m1   vdd  vdd  sg13_lv_pmos w=4u l=0.13u ng=1    $ same as xp1b
+
+* phase 2 input
+xn2i  p2   ph2  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ same as xn1i
+xp2i  p2   ph2  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1    $ same as xp1i
+
+* phase 2 true, c2
+xn2t  t2   vdd  p2   vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ same as xn1t
+xp2t  t2   vss  p2   vdd  sg13_lv_pmos w=1u l=0.13u ng=1    $ same as xp1t
+xn2b  c2   t2   vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ same as xn1b
+xp2b  c2   t2   vdd  vdd  sg13_lv_pmos w=4u l=0.13u ng=1    $ same as xp1b
+
+* phase 2 complement, c2b
+xn2a  m2   p2   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ same as xn1i
+xp2a  m2   p2   vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1    $ same as xp1i
+xn2c  c2b  m2   vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ same as xn1b
+xp2c  c2b  m2   vdd  vdd  sg13_lv_pmos w=4u l=0.13u ng=1    $ same as xp1b
 
 .ends noaci_clkdrv

@@ -1,5 +1,5 @@
 * ============================================================================
-* noaci_fb.spice    Input and feedback resistors of rppd
+* noaci_fb.spice    Input and feedback rppd, typed out by typeout.py
 * ============================================================================
 
 .subckt noaci_fb inp inn sump sumn outp outn vss

@@ -1,5 +1,5 @@
 * ============================================================================
-* noaci_trimdac.spice    Sign-magnitude ripple trim current DAC
+* noaci_trimdac.spice    Sign-magnitude trim DAC, typed out by typeout.py
 * ============================================================================
 
 .subckt noaci_trimdac fp fn trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbp vdd vss

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_bench.py    Trim and drift bench plumbing and figures
+# test_bench.py    Command bench plumbing, trim and drift figures
 # ============================================================================
 
 import os
@@ -350,9 +350,10 @@ TT_HEADER = SLOW_HEADER.replace("_ss", "_tt").replace("wcs", "typ").replace(
     ".temp 0", ".temp 27").replace("vdd=1.14", "vdd=1.2")
 
 
-def _part(offset, residual=1e-3, drift=0.0, load="20k"):
+def _part(offset, residual=1e-3, drift=0.0, load="20k", supply_in=0.0, supply_out=0.0):
     return (f".param part_offset={offset} part_lsb=50.3e-6 part_residual={residual} "
-            f"part_drift={drift} part_load={load}\n")
+            f"part_drift={drift} part_load={load} part_supply_in={supply_in} "
+            f"part_supply_out={supply_out}\n")
 
 
 def test_trim_bench_known_answer(tmp_path, monkeypatch, capsys):

@@ -4,7 +4,9 @@
 
 * Test double only. The part is set by .param lines in the header:
 * part_offset (V, chopped), part_lsb (V per code), part_residual (V at the
-* output, not chopped), part_drift (V per C at the output) and part_load.
+* output, not chopped), part_drift (V per C at the output), part_supply_in
+* (V per V of supply change, chopped, at the input), part_supply_out (V per V
+* of supply change at the output, not chopped) and part_load.
 
 .subckt noaci_amp vdd vss inp inn outp outn vcm ph1 ph2 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 
@@ -14,11 +16,17 @@ bcode code vss v = (v(trim7) > 0.6 ? -1 : 1) * ((v(trim6) > 0.6) * 64 + (v(trim5
 + + (v(trim0) > 0.6))
 
 * chopper sign, phase 1 positive, zero while both clocks are low
-bsign sign vss v = v(ph1) > 0.6 ? 1 : (v(ph2) > 0.6 ? -1 : 0)
+* The sign ramps across each clock edge, because a step in it stops long
+* transients with 'timestep too small'.
+bsign sign vss v = max(-1, min(1, v(ph1, ph2) / 0.6))
+
+* supply change from its nominal value
+bripple ripple vss v = v(vdd, vss) - {vdd}
 
 * differential output
-bout diff vss v = 101 * (part_offset + part_lsb * v(code)) * v(sign) + 100 * v(inp, inn)
-+ + part_residual + part_drift * (temper - 27)
+bout diff vss v = 101 * (part_offset + part_lsb * v(code) + part_supply_in * v(ripple)) * v(sign)
++ + 100 * v(inp, inn) + part_residual + part_drift * (temper - 27)
++ + part_supply_out * v(ripple)
 eoutp outp vcm diff vss 0.5
 eoutn outn vcm diff vss -0.5
 

@@ -1,0 +1,272 @@
+# ============================================================================
+# test_psrr.py    Supply-tone terms, sample pairs and the psrr bench
+# ============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from noaci import bench
+from noaci.ngspice import SimulationError
+from test_bench import TT_HEADER, _part, _project, _run
+
+OMEGA = 2 * np.pi * bench.TONE_FREQUENCY
+SIN18 = math.sin(math.radians(18))
+COS18 = math.cos(math.radians(18))
+
+
+def _grid(stop=500e-6, step=20e-9):
+    return np.linspace(0.0, stop, round(stop / step) + 1)
+
+
+def _chopper(time):
+    # +1 in phase 1, -1 in phase 2, a grid point on an edge starts the next phase
+    half_periods = np.floor(time / (bench.PERIOD / 2) + 1e-6)
+    return np.where(half_periods % 2 == 0, 1.0, -1.0)
+
+
+def _db(output_amplitude):
+    return 20 * math.log10(20e-3 / (output_amplitude / 100))
+
+
+def _write(path, time, value, header="time out"):
+    lines = [header] + [f" {t:.15e}  {v:.15e}" for t, v in zip(time, value)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Window and sample instants
+# ----------------------------------------------------------------------------
+
+def test_tone_window_and_pairs():
+    start, stop = bench.tone_window()
+    assert (start, stop) == pytest.approx((100e-6, 500e-6))
+
+    pairs = bench.tone_pairs(start, stop)
+    assert len(pairs) == 20
+    assert pairs[0] == pytest.approx((109.5275e-6, 119.5275e-6))
+    assert pairs[-1] == pytest.approx((489.5275e-6, 499.5275e-6))
+    assert pairs[0] == pytest.approx(bench.sample_instants(5))
+    assert pairs[0] == pytest.approx(bench.Timing(settle_periods=5).samples)
+
+
+def test_tone_pairs_need_whole_periods():
+    with pytest.raises(ValueError):
+        bench.tone_pairs(100e-6, 510e-6)
+
+
+def test_tone_control_writes_the_waveform():
+    lines = bench.tone_control("wave.txt")
+    assert "tran 2e-08 0.0005 0 2e-08" in lines
+    assert lines[-1] == "wrdata wave.txt out"
+    assert lines.index("set wr_singlescale") < len(lines) - 1
+    assert lines.index("set wr_vecnames") < len(lines) - 1
+    assert bench.tone_supply() == "sin({vdd} 0.02 10000)"
+
+
+# ----------------------------------------------------------------------------
+# Fourier terms
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("phase", [0.0, 40.0, 135.0, -90.0])
+def test_tone_of_known_amplitude(phase):
+    # DC and chopper ripple must not leak into the 10 kHz terms
+    time = _grid()
+    value = 3e-3 * np.cos(OMEGA * time + math.radians(phase)) + 1e-3 + 2e-3 * _chopper(time)
+    start, stop = bench.tone_window()
+    assert bench.continuous_term(time, value, start, stop) == pytest.approx(3e-3, rel=1e-2)
+
+    # samples 10 us apart average a tone down by cos(18 deg)
+    pairs = bench.tone_pairs(start, stop)
+    assert bench.pair_term(time, value, pairs) == pytest.approx(3e-3 * COS18, rel=1e-2)
+
+
+def test_pairs_take_late_samples_phase1_first():
+    # Phase 2 repeats the phase-1 tone 10 us late, so only pairs of a phase-1
+    # sample and the following phase-2 sample see the full amplitude. The first
+    # 2 us of each phase carry a larger tone that an early sample would read.
+    time = _grid()
+    local = time % bench.PERIOD
+    late = np.where(local < bench.PERIOD / 2, np.cos(OMEGA * time),
+                    np.cos(OMEGA * (time - bench.PERIOD / 2)))
+    early = 3 * np.cos(OMEGA * time)
+    value = 1e-3 * np.where(local % (bench.PERIOD / 2) < 2e-6, early, late)
+
+    figures = bench.tone_figures(time, value)
+    assert figures["pairs_db"] == pytest.approx(_db(1e-3), abs=0.05)
+
+    # a phase-2 sample followed by the next phase-1 sample reads cos(36 deg)
+    start, stop = bench.tone_window()
+    swapped = [(second - bench.PERIOD, first)
+               for first, second in bench.tone_pairs(start, stop)]
+    assert bench.pair_term(time, value, swapped) == pytest.approx(
+        1e-3 * math.cos(math.radians(36)), rel=1e-2)
+
+
+@pytest.mark.parametrize("phase", [0.0, 70.0])
+def test_chopped_tone_reaches_only_the_pairs(phase):
+    # C sin(wt) chopped: the pair is C/2 (sin(wt1) - sin(wt1 + 36 deg)),
+    # which is -C sin(18 deg) cos(wt1 + 18 deg)
+    time = _grid()
+    value = 5e-3 * np.sin(OMEGA * time + math.radians(phase)) * _chopper(time)
+    start, stop = bench.tone_window()
+    assert bench.continuous_term(time, value, start, stop) < 5e-3 * 1e-3
+    pairs = bench.tone_pairs(start, stop)
+    assert bench.pair_term(time, value, pairs) == pytest.approx(5e-3 * SIN18, rel=1e-2)
+
+
+def test_40khz_term_reaches_only_the_pairs():
+    # A 40 kHz sine advances 144 deg between the samples of a pair, so the pair
+    # holds A cos(72 deg) = A sin(18 deg), aliased to 10 kHz by the 50 kHz pairs.
+    time = _grid()
+    value = 4e-3 * np.sin(4 * OMEGA * time + 0.3)
+    start, stop = bench.tone_window()
+    assert bench.continuous_term(time, value, start, stop) < 4e-3 * 1e-3
+    pairs = bench.tone_pairs(start, stop)
+    assert bench.pair_term(time, value, pairs) == pytest.approx(4e-3 * SIN18, rel=1e-2)
+
+
+def test_terms_need_the_whole_window():
+    time = _grid(stop=400e-6)
+    value = np.cos(OMEGA * time)
+    start, stop = bench.tone_window()
+    with pytest.raises(SimulationError):
+        bench.continuous_term(time, value, start, stop)
+    with pytest.raises(SimulationError):
+        bench.pair_term(time, value, bench.tone_pairs(start, stop))
+
+
+# ----------------------------------------------------------------------------
+# Rejection
+# ----------------------------------------------------------------------------
+
+def test_rejection_of_known_terms():
+    # 2 mV at the output is 20 uV at the input, 1000 times under 20 mV
+    assert bench.rejection_db(2e-3) == pytest.approx(60.0)
+    assert bench.rejection_db(1e-3) == pytest.approx(66.0206)
+
+
+@pytest.mark.parametrize("continuous, pairs", [(1e-4, 2e-4), (2e-4, 1e-4)])
+def test_rejection_is_the_lower_in_both_orders(continuous, pairs):
+    figures = bench.rejection_figures(continuous, pairs)
+    assert figures["cont_db"] == pytest.approx(_db(continuous))
+    assert figures["pairs_db"] == pytest.approx(_db(pairs))
+    assert figures["rejection_db"] == pytest.approx(80.0)
+
+
+@pytest.mark.parametrize("steady, chopped, lower", [
+    (2e-3, 1e-3, "cont_db"),
+    (1e-4, 5e-3, "pairs_db"),
+])
+def test_waveform_rejection_is_the_lower(steady, chopped, lower):
+    time = _grid()
+    value = steady * np.sin(OMEGA * time) + chopped * np.sin(OMEGA * time) * _chopper(time)
+    figures = bench.tone_figures(time, value)
+    assert figures["cont_db"] == pytest.approx(_db(steady), abs=0.1)
+    # the steady and chopped parts of a pair are in quadrature
+    assert figures["pairs_db"] == pytest.approx(
+        _db(math.hypot(steady * COS18, chopped * SIN18)), abs=0.1)
+    assert figures["rejection_db"] == figures[lower]
+
+
+@pytest.mark.parametrize("term", [0.0, -1e-3, float("nan"), float("inf")])
+def test_rejection_of_no_term_fails(term):
+    with pytest.raises(SimulationError):
+        bench.rejection_db(term)
+
+
+# ----------------------------------------------------------------------------
+# Waveform file
+# ----------------------------------------------------------------------------
+
+def test_waveform_file_round_trip(tmp_path):
+    time = _grid()
+    value = 2e-3 * np.cos(OMEGA * time)
+    path = _write(tmp_path / "wave.txt", time, value)
+    read_time, read_value = bench.tone_waveform(path)
+    assert read_time == pytest.approx(time, rel=1e-12, abs=1e-18)
+    assert bench.tone_figures(read_time, read_value)["cont_db"] == pytest.approx(
+        _db(2e-3), abs=0.05)
+
+
+def _garble(path, line, text):
+    lines = path.read_text().splitlines()
+    lines[line] = text
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda path: path.unlink(), "missing"),
+    (lambda path: path.write_text(""), "header"),
+    (lambda path: path.write_text("time out\n"), "data lines"),
+    (lambda path: _garble(path, 0, "time v(outp)"), "header"),
+    (lambda path: _garble(path, 5000, " 9.998e-05  0.0x1"), "unparsed"),
+    (lambda path: _garble(path, 5000, " 9.998e-05"), "unparsed"),
+    (lambda path: _garble(path, 5000, " 9.998e-05  nan"), "unparsed"),
+    (lambda path: _garble(path, 5000, " 9.998e-05  1e999"), "out of range"),
+    (lambda path: _garble(path, 5000, " 1.0e-05  0.0"), "increase"),
+])
+def test_broken_waveform_fails(tmp_path, damage, message):
+    time = _grid()
+    path = _write(tmp_path / "wave.txt", time, np.cos(OMEGA * time))
+    damage(path)
+    with pytest.raises(SimulationError, match=message):
+        bench.tone_waveform(path)
+
+
+def test_short_waveform_fails(tmp_path):
+    time = _grid(stop=499e-6)
+    path = _write(tmp_path / "wave.txt", time, np.cos(OMEGA * time))
+    with pytest.raises(SimulationError, match="covers"):
+        bench.tone_waveform(path)
+
+
+def test_coarse_waveform_fails(tmp_path):
+    time = _grid(step=100e-9)
+    path = _write(tmp_path / "wave.txt", time, np.cos(OMEGA * time))
+    with pytest.raises(SimulationError, match="coarser"):
+        bench.tone_waveform(path)
+
+
+# ----------------------------------------------------------------------------
+# Whole bench on a behavioural stand-in
+# ----------------------------------------------------------------------------
+
+def test_psrr_bench_known_answer(tmp_path, monkeypatch, capsys):
+    # 1% of the supply at the output and 1% chopped at the input
+    part = _part(-2.1e-3, supply_in=0.01, supply_out=0.01)
+    project, environment = _project(tmp_path, TT_HEADER, part)
+    status, figures, err = _run(monkeypatch, capsys, project, environment, "psrr")
+    assert status == 0, err
+
+    steady = 0.01 * 20e-3
+    chopped = 101 * 0.01 * 20e-3
+    assert figures["code"] == 42
+    assert figures["cont_db"] == pytest.approx(80.0, abs=0.1)
+    assert figures["pairs_db"] == pytest.approx(
+        _db(math.hypot(steady * COS18, chopped * SIN18)), abs=0.1)
+    assert figures["rejection_db"] == figures["pairs_db"]
+
+    run = Path(environment["SIGNOFF_DIR"])
+    deck = (run / "psrr.sp").read_text()
+    assert "vsupply vdd 0 sin({vdd} 0.02 10000)" in deck
+    assert "vbridgep bp 0 0.55" in deck
+    assert "vtrim7 trim7s 0 dc 0" in deck and "vtrim6 trim6s 0 dc 0" in deck
+    assert "vtrim5 trim5s 0 dc {vdd}" in deck
+    assert "mos_tt_mismatch" in (run / "typical_header.spice").read_text()
+
+
+def test_psrr_bench_never_reads_a_stale_waveform(tmp_path, monkeypatch, capsys):
+    project, environment = _project(tmp_path, TT_HEADER, _part(1e-3, supply_out=0.01))
+    run = Path(environment["SIGNOFF_DIR"])
+    time = _grid()
+    _write(run / bench.TONE_WAVEFORM, time, 1e-3 * np.cos(OMEGA * time))
+
+    monkeypatch.setattr(bench, "tone_control", lambda waveform: ["tran 20n 500u 0 20n"])
+    status, figures, err = _run(monkeypatch, capsys, project, environment, "psrr")
+    assert status == 1
+    assert "missing waveform" in err
+    assert "rejection_db" not in figures

@@ -1,0 +1,29 @@
+# ============================================================================
+# test_typeout.py    Typed-out cells match their generator
+# ============================================================================
+
+import importlib.util
+from pathlib import Path
+
+CELLS = Path(__file__).resolve().parents[1] / "cells"
+
+
+def load_generator():
+    spec = importlib.util.spec_from_file_location("typeout", CELLS / "typeout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_feedback_cell_is_current():
+    assert (CELLS / "noaci_fb.spice").read_text() == load_generator().feedback()
+
+
+def test_trimdac_cell_is_current():
+    assert (CELLS / "noaci_trimdac.spice").read_text() == load_generator().trimdac()
+
+
+def test_feedback_ratio_counts():
+    text = load_generator().feedback()
+    assert text.count("rppd w=2u   l=18.1u") == 8
+    assert text.count("rppd w=0.5u l=18.1u") == 214
