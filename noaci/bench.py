@@ -1,5 +1,5 @@
 # ============================================================================
-# bench.py    Trim and drift command benches
+# bench.py    Trim, drift and supply-rejection command benches
 # ============================================================================
 
 import math
@@ -8,6 +8,8 @@ import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from noaci import ngspice
 from noaci.ngspice import SimulationError
@@ -30,6 +32,14 @@ LOW_CM          = 0.55
 HIGH_CM         = 0.65
 DRIFT_TEMPS     = (0.0, 70.0)
 MIN_IDD         = 20e-6      # a bias that never started draws almost nothing
+
+TONE_AMPLITUDE  = 20e-3      # supply tone
+TONE_FREQUENCY  = 10e3
+TONE_SETTLE     = 100e-6
+TONE_PERIODS    = 4
+TONE_STEP       = 20e-9      # largest transient step, also the waveform grid
+TONE_CM         = 0.55
+TONE_WAVEFORM   = "psrr_wave.txt"
 
 TRIM_BITS = ["trim7", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 
@@ -133,8 +143,13 @@ class Timing:
 
     @property
     def samples(self):
-        start = self.settle_periods * PERIOD + GAP / 2 + EDGE / 2
-        return start + SAMPLE_DELAY, start + PERIOD / 2 + SAMPLE_DELAY
+        return sample_instants(self.settle_periods)
+
+
+def sample_instants(period):
+    # phase 1 and phase 2 samples of one clock period, timed from the edge midpoints
+    start = period * PERIOD + GAP / 2 + EDGE / 2
+    return start + SAMPLE_DELAY, start + PERIOD / 2 + SAMPLE_DELAY
 
 
 def clock_sources(held):
@@ -150,7 +165,8 @@ def clock_sources(held):
     ]
 
 
-def deck(title, header, netlist, root, code, bridge_cm, control, held, vin=0.0):
+def deck(title, header, netlist, root, code, bridge_cm, control, held, vin=0.0,
+         supply="{vdd}"):
     levels = trim_levels(code)
     cells = Path(root) / "cells"
     lines = [
@@ -163,7 +179,7 @@ def deck(title, header, netlist, root, code, bridge_cm, control, held, vin=0.0):
         "",
         "* amplifier",
         "xdut vdd 0 inp inn outp outn vcm ph1 ph2 " + " ".join(TRIM_BITS) + " noaci_amp",
-        "vsupply vdd 0 {vdd}",
+        f"vsupply vdd 0 {supply}",
         "",
         "* bridge, 500 ohm a leg",
         f"vbridgep bp 0 {bridge_cm + vin / 2:.6g}",
@@ -232,6 +248,27 @@ def running_control(timing):
     ]
 
 
+def tone_window():
+    return TONE_SETTLE, TONE_SETTLE + TONE_PERIODS / TONE_FREQUENCY
+
+
+def tone_supply():
+    return f"sin({{vdd}} {TONE_AMPLITUDE:g} {TONE_FREQUENCY:g})"
+
+
+def tone_control(waveform):
+    _, stop = tone_window()
+    return [
+        "save outp outn",
+        f"tran {TONE_STEP:g} {stop:.6g} 0 {TONE_STEP:g}",
+        "let out = v(outp) - v(outn)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=15",
+        f"wrdata {waveform} out",
+    ]
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -254,6 +291,79 @@ def running_figures(text):
         "phase1_mv": values["run_phase1"] * 1e3,
         "phase2_mv": values["run_phase2"] * 1e3,
     }
+
+
+# ----------------------------------------------------------------------------
+# Supply tone
+# ----------------------------------------------------------------------------
+
+def tone_pairs(start, stop):
+    first, last = start / PERIOD, stop / PERIOD
+    if abs(first - round(first)) > 1e-6 or abs(last - round(last)) > 1e-6:
+        raise ValueError("the tone window must hold whole clock periods")
+    return [sample_instants(period) for period in range(round(first), round(last))]
+
+
+def _check_span(time, earliest, latest):
+    if earliest < time[0] or latest > time[-1]:
+        raise SimulationError(
+            f"waveform covers {time[0]:.6g} to {time[-1]:.6g} s, "
+            f"not {earliest:.6g} to {latest:.6g} s"
+        )
+
+
+def continuous_term(time, value, start, stop, frequency=TONE_FREQUENCY):
+    _check_span(time, start, stop)
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    level = np.interp(grid, time, value)
+    product = level * np.exp(-2j * np.pi * frequency * grid)
+    integral = np.sum((product[1:] + product[:-1]) * np.diff(grid)) / 2
+    return 2 * abs(integral) / (stop - start)
+
+
+def pair_term(time, value, pairs, frequency=TONE_FREQUENCY):
+    instants = np.asarray(pairs, dtype=float)
+    if instants.ndim != 2 or instants.shape[1] != 2 or len(instants) == 0:
+        raise ValueError("pairs must be (phase 1, phase 2) sample instants")
+    _check_span(time, instants.min(), instants.max())
+    averages = np.interp(instants, time, value).mean(axis=1)
+    middles = instants.mean(axis=1)
+    phasor = np.sum(averages * np.exp(-2j * np.pi * frequency * middles))
+    return 2 * abs(phasor) / len(averages)
+
+
+def rejection_db(term):
+    # term is the output amplitude at the tone frequency
+    if not math.isfinite(term) or term <= 0:
+        raise SimulationError(f"tone term {term!r} is not a positive amplitude")
+    return 20 * math.log10(TONE_AMPLITUDE / (term / GAIN))
+
+
+def rejection_figures(continuous, pairs):
+    figures = {"cont_db": rejection_db(continuous), "pairs_db": rejection_db(pairs)}
+    figures["rejection_db"] = min(figures.values())
+    return figures
+
+
+def tone_waveform(path):
+    time, value = ngspice.read_wrdata(path, ["out"])
+    start, stop = tone_window()
+    _check_span(time, 0.0, stop * (1 - 1e-9))
+    inside = (time >= start) & (time <= stop)
+    widest = np.diff(time[inside]).max(initial=0.0)
+    if inside.sum() < 2 or widest > 1.5 * TONE_STEP:
+        raise SimulationError(
+            f"{path}: steps up to {widest:.3g} s in the tone window, "
+            f"coarser than {TONE_STEP:g} s"
+        )
+    return time, value
+
+
+def tone_figures(time, value):
+    start, stop = tone_window()
+    return rejection_figures(continuous_term(time, value, start, stop),
+                             pair_term(time, value, tone_pairs(start, stop)))
 
 
 # ----------------------------------------------------------------------------
@@ -366,21 +476,40 @@ def drift_slope(offsets, temps):
     return (high - low) / (hot - cold)
 
 
+def run_psrr(setup):
+    result = trim_at_typical(setup)
+
+    header_path = write_header(setup, "corner_header.spice", setup.header)
+    # A stale waveform from an earlier run must never be read as this one.
+    waveform = setup.folder / TONE_WAVEFORM
+    waveform.unlink(missing_ok=True)
+    ngspice.run(
+        deck(f"noaci supply tone, code {result.code}", header_path, setup.netlist, setup.root,
+             result.code, TONE_CM, tone_control(TONE_WAVEFORM), held=False,
+             supply=tone_supply()),
+        "psrr", setup.folder,
+    )
+
+    figures = tone_figures(*tone_waveform(waveform))
+    for name in ("cont_db", "pairs_db", "rejection_db"):
+        print(f"{name} = {figures[name]:.6g}")
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
-COMMANDS = {"trim": run_trim, "drift": run_drift}
+COMMANDS = {"trim": run_trim, "drift": run_drift, "psrr": run_psrr}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in COMMANDS:
-        print("usage: python3 -m noaci.bench trim|drift", file=sys.stderr)
+        print("usage: python3 -m noaci.bench trim|drift|psrr", file=sys.stderr)
         return 2
     try:
         COMMANDS[argv[0]](setup_from_environment())
-    except (SimulationError, HeaderError, TrimError) as error:
+    except (SimulationError, HeaderError, TrimError, ValueError) as error:
         print(f"{argv[0]}: {error}", file=sys.stderr)
         return 1
     return 0

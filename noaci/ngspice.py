@@ -1,5 +1,5 @@
 # ============================================================================
-# ngspice.py    Batch ngspice runs and figure parsing
+# ngspice.py    Batch ngspice runs, figures and waveforms
 # ============================================================================
 
 import math
@@ -7,6 +7,8 @@ import os
 import re
 import subprocess
 from pathlib import Path
+
+import numpy as np
 
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -99,3 +101,36 @@ def parse_figures(text, names):
             raise SimulationError(f"figure {name} is not finite: {found[0]!r}")
         figures[name] = value
     return figures
+
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+
+def read_wrdata(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing waveform {path}")
+    lines = path.read_text().splitlines()
+    expected = ["time", *names]
+    if not lines or lines[0].split() != expected:
+        raise SimulationError(f"{path}: header is not {' '.join(expected)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(expected) or not all(re.fullmatch(NUMBER, f) for f in fields):
+            raise SimulationError(f"{path}:{number}: unparsed line {line.strip()!r}")
+        rows.append([float(field) for field in fields])
+    if len(rows) < 2:
+        raise SimulationError(f"{path}: {len(rows)} data lines")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: values out of range")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise SimulationError(f"{path}: time does not increase")
+    return tuple(data.T)

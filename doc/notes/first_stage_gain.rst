@@ -13,4 +13,4 @@ Fix
 ---
 The first stage is a folded cascode. The pair's drains (fp, fn) are held near vdd - 0.28 V by PMOS cascodes, and the first-stage outputs (dp, dn) are NMOS-cascoded current sinks below them. The first cascodes at L = 0.5 um gave only gm x ro of 6, so they were lengthened to 1 um. Then the PMOS cascode was pushed into triode at fast and 70 C, where the stage-2 gate rose to 0.82 V, so the cascode bias diode was widened to W/L 1 (vcp near vdd - 0.78 V) and the stage-2 PMOS narrowed to 100 um for a larger Vsg.
 
-An operating point of the macro with the choppers held in phase 1, before the top-source split of cmfb_loop.rst, then gave an open-loop gain of 84 dB at tt, 85 dB at slow and 79 dB at fast (schematic, lead's run folder, not a CI bench). The trim DAC was moved to the fold nodes, where its PMOS sign switches see about 0.9 V of drive.
+An operating point of the macro with the choppers held in phase 1, before the top-source split of cmfb_loop.rst, then gave an open-loop gain of 84 dB at tt, 85 dB at slow and 79 dB at fast (schematic, an operating point run by hand outside CI). The trim DAC was moved to the fold nodes, where its PMOS sign switches see about 0.9 V of drive.
