@@ -41,7 +41,7 @@ The first review gave the following seven findings.
      - Rin and Rf sit outside the choppers, so a feedback-ratio mismatch times the 80 mV between vcm and the bridge common mode is a DC offset. 1% of ratio mismatch gives 8 uV sigma.
      - moderate
      - The term is in the offset budget, Rin is drawn 2 um wide from unit segments, and the offset bench runs at the bridge common mode farthest from vcm.
-     - Mismatch run of one Rin and Rf pair, recorded in doc/notes/rppd_mismatch.rst. Offset row in CI at the worst common mode.
+     - Mismatch run of one Rin and Rf pair (30 seeds, res_typ_mismatch, 27 C), recorded in doc/notes/rppd_mismatch.rst: the term is 1.59 uV sigma. Offset row in CI at the worst common mode.
    * - 6
      - The CPU budget counted every planted fault as one gain bench. The model fault reruns the model bench at three corners, and a layout fault that only the offset row caught would rerun 30 trim runs.
      - moderate
@@ -51,7 +51,7 @@ The first review gave the following seven findings.
      - The pole rule was set for a unity-gain loop, and the common-mode loop had no pole budget.
      - moderate
      - The differential loop crosses near 150 kHz with a margin near 90 degrees. The common-mode loop crosses near 1 MHz with its error amplifier pole at least three times higher.
-     - stability bench in CI at every corner. It prints both crossovers and the error amplifier's pole (ea_pole_mhz).
+     - stability bench in CI at every corner. It prints both crossovers and the error amplifier's pole. The differential loop crossed at 101 to 190 kHz and the common-mode loop at 0.74 to 0.92 MHz, with the error amplifier's pole at 41 to 65 MHz.
 
 Findings of the second review
 -----------------------------
@@ -76,9 +76,34 @@ The second review gave three cases.
      - A 10 us supply ramp can start the bias loop through the lagging mirror gate line, so a start-up leg that is missing or too weak passes both start-up rows. In the meter the supply rises over 10 ms.
      - serious
      - The startup bench runs a second start-up with vdd at its final value and the loop held at zero current, and prints the worse result.
-     - startup bench in CI at every corner. A copy of the bias without its start-up leg failed the slow corner (the loop never started), while at tt and fast the loop started from leakage alone.
+     - startup bench in CI at every corner. A copy of the bias without its start-up leg, run outside CI, never started at the slow corner and failed the ramp run at tt. At fast it started from leakage alone, so the rows catch a missing leg at slow.
    * - 10
      - When code 0 is clipped, the trim has only one in-range read (code 64) for a core offset between about 4.7 and 6.3 mV, so it rejects a good part or interpolates through a clipped read.
      - moderate
      - The code 96 away on the same side is read too, and the interpolation starts from codes 64 and 96.
      - tests/test_trim.py at offsets of plus and minus 5.5 mV.
+
+Measured CPU time
+-----------------
+
+The CPU time of each bench was read from the run folders of one `signoff run signoff/noaci.toml` on 8 cores, one ngspice thread a run. The whole run took 7.1 minutes of wall time and 50 CPU minutes, with pytest included.
+
+==========  ====  ===========  ===========
+Bench       Runs  Each (s)     Total (min)
+==========  ====  ===========  ===========
+trim        30    30           14.8
+drift       10    50           8.4
+psrr_trim   15    78           19.6
+psrr        3     61           3.0
+settling    3     23           1.1
+gain        3     18           0.9
+function    3     17           0.8
+supply      1     5            0.1
+stability   3     4            0.2
+span        1     3            0.0
+startup     3     2            0.1
+noise       3     1            0.0
+headroom    1     1            0.0
+==========  ====  ===========  ===========
+
+The planted output-chopper fault reruns the gain bench at three corners, about one CPU minute (16 s of wall time).
