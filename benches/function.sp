@@ -1,4 +1,7 @@
-* function.sp    NOACI power-up with a 5 mV bridge, chopped at 50 kHz
+NOACI power-up with a 5 mV bridge, chopped at 50 kHz
+* ============================================================================
+* function.sp    Power-up with a 5 mV bridge, chopped at 50 kHz
+* ============================================================================
 
 .include fixture.spice
 

@@ -1,4 +1,7 @@
-* gain.sp    NOACI chopped gain from the bridge's open-circuit voltage
+NOACI chopped gain from the bridge's open-circuit voltage
+* ============================================================================
+* gain.sp    Chopped gain from the bridge's open-circuit voltage
+* ============================================================================
 
 .include fixture.spice
 

@@ -1,4 +1,7 @@
-* headroom.sp    NOACI input pair and tail saturation margin
+NOACI input pair and tail saturation margin
+* ============================================================================
+* headroom.sp    Input pair and tail saturation margin
+* ============================================================================
 
 .include fixture.spice
 

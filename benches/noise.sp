@@ -1,4 +1,7 @@
-* noise.sp    NOACI input noise density, unchopped, referred to the bridge
+NOACI input noise density, unchopped, referred to the bridge
+* ============================================================================
+* noise.sp    Input noise density, unchopped, referred to the bridge
+* ============================================================================
 
 .include fixture.spice
 

@@ -1,4 +1,7 @@
-* psrr.sp    NOACI rejection of a 20 mV 10 kHz supply tone
+NOACI rejection of a 20 mV 10 kHz supply tone
+* ============================================================================
+* psrr.sp    Rejection of a 20 mV 10 kHz supply tone
+* ============================================================================
 
 .include fixture.spice
 

@@ -1,4 +1,7 @@
-* settling.sp    NOACI settling after chopper edges into the SAR load
+NOACI settling after chopper edges into the SAR load
+* ============================================================================
+* settling.sp    Settling after chopper edges into the SAR load
+* ============================================================================
 
 .include fixture.spice
 

@@ -1,4 +1,7 @@
-* span.sp    NOACI trim span by bridge counter-voltage
+NOACI trim span by bridge counter-voltage
+* ============================================================================
+* span.sp    Trim span by bridge counter-voltage
+* ============================================================================
 
 .include fixture.spice
 

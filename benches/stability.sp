@@ -1,4 +1,7 @@
-* stability.sp    NOACI differential and common-mode loop gain by injection
+NOACI differential and common-mode loop gain by injection
+* ============================================================================
+* stability.sp    Differential and common-mode loop gain by injection
+* ============================================================================
 
 .include ../cells/noaci_core.spice
 

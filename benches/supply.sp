@@ -1,4 +1,7 @@
-* supply.sp    NOACI supply current over one chopper period
+NOACI supply current over one chopper period
+* ============================================================================
+* supply.sp    Supply current over one chopper period
+* ============================================================================
 
 .include fixture.spice
 
