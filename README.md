@@ -36,14 +36,14 @@ The figures below come from one `signoff run signoff/noaci.toml` (the sign-off s
 | Row | Limit | Worst (where) | Range | Status |
 |---|---|---|---|---|
 | Gain from the bridge's open-circuit voltage | 39.5 to 40.5 dB | 39.81 dB (fast) | 39.81 to 39.98 dB | met |
-| Residual input offset after trim, 10 samples | -40 to 40 uV | -14.8 uV (tt, sample 6) | -14.8 to 8.4 uV | met on the schematic; the extracted core is not built |
+| Residual input offset after trim, 10 samples | -40 to 40 uV | -13.5 uV (tt, sample 6) | -13.5 to 9.3 uV | met on the schematic; the extracted core is not built |
 | Output step between phases after trim, 10 samples | at most 8 mV | 4.36 mV (tt, sample 2) | 1.94 to 4.36 mV | met |
 | Rejection of a 20 mV, 10 kHz supply tone | at least 60 dB | 121.2 dB (fast) | 121.2 to 127.4 dB | met |
-| The same on trimmed mismatch samples (project row psrr_trimmed), 5 samples | at least 60 dB | 82.6 dB (slow, sample 1) | 82.6 to 104.9 dB | met |
+| The same on trimmed mismatch samples (project row psrr_trimmed), 5 samples | at least 60 dB | 82.6 dB (slow, sample 1) | 82.6 to 104.7 dB | met |
 | Input noise density at 50 kHz, estimated from .noise of the unchopped amplifier | at most 40 nV/rtHz | 31.5 nV/rtHz (slow) | 30.5 to 31.5 nV/rtHz | met |
 | Settling error 8 us after a chopper edge | at most 0.8 mV | 0.0041 mV (slow) | 0.0003 to 0.0041 mV | met on the schematic; the extracted core is not built |
 | Supply current at typical | at most 450 uA | 295 uA (tt) | | met |
-| Offset drift, 0 C to 70 C (stretch), 10 samples | -0.3 to 0.3 uV/C | 0.135 uV/C (tt, sample 6) | -0.017 to 0.135 uV/C | met |
+| Offset drift, 0 C to 70 C (stretch), 10 samples | -0.3 to 0.3 uV/C | 0.124 uV/C (tt, sample 6) | -0.020 to 0.124 uV/C | met |
 | Least Vds - Vdsat of the pair and tail | at least 0 mV | 176 mV (slow) | | met |
 | Trim span at code -127 and +127 | at most -6 mV, at least 6 mV | -7.03 mV, 7.03 mV (tt) | | met |
 | Settled output for a 5 mV bridge after power-up | 472 to 529.7 mV | 489.2 mV (fast) | 489.2 to 499.1 mV (496.5 mV at tt) | met |
