@@ -3,6 +3,7 @@
 * ============================================================================
 
 .include ../cells/noaci_core.spice
+.include ../cells/noaci_ota.spice
 .include ../cells/noaci_amp.spice
 
 .param code=0

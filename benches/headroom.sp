@@ -18,11 +18,11 @@ vph1 ph1s 0 {vdd}
 vph2 ph2s 0 0
 
 * replicas held at the measured terminal voltages
-egp rgp 0 xdut.xcore.gp 0 1
-egn rgn 0 xdut.xcore.gn 0 1
-efp rfp 0 xdut.fp 0 1
-efn rfn 0 xdut.fn 0 1
-etail rtail 0 xdut.xcore.xpair.tail 0 1
+egp rgp 0 xdut.xota.xcore.gp 0 1
+egn rgn 0 xdut.xota.xcore.gn 0 1
+efp rfp 0 xdut.xota.fp 0 1
+efn rfn 0 xdut.xota.fn 0 1
+etail rtail 0 xdut.xota.xcore.xpair.tail 0 1
 evbn rvbn 0 xdut.vbn 0 1
 xrp rfp rgp rtail 0 sg13_lv_nmos w=200u l=1u ng=20
 xrn rfn rgn rtail 0 sg13_lv_nmos w=200u l=1u ng=20

@@ -4,6 +4,7 @@ NOACI differential and common-mode loop gain by injection
 * ============================================================================
 
 .include ../cells/noaci_core.spice
+.include ../cells/noaci_ota.spice
 
 .param vcmin=0.55
 .param kv=1 ki=0 side=-1
@@ -11,37 +12,22 @@ NOACI differential and common-mode loop gain by injection
 
 vdd vdd 0 {vdd}
 
-* amplifier, assembled from its blocks with both outputs broken
-xbias vdd 0 vbn vbp noaci_bias
-xclkdrv vdd 0 ph1 ph2 c1 c1b c2 c2b noaci_clkdrv
-xfb inp inn sump sumn lp ln 0 noaci_fb
-xcore sump sumn fp fn c1 c1b c2 c2b 0 0 0 0 0 0 0 0 vbn vbp vdd 0 noaci_core
-xload1 fp fn dp dn vcmfb vbn vbp vdd 0 noaci_load1
-xoutchop dp dn xp xn c1 c1b c2 c2b vdd 0 noaci_outchop
-xstage2 xp xn ap an vbp vdd 0 noaci_stage2
+* amplifier with both outputs broken, stage 2 on the a side
+xota sump sumn ap an vcmfb vbn ph1 ph2 0 0 0 0 0 0 0 0 vdd 0 noaci_ota
 xcmfb lp ln vcm vcmfb vbn vdd 0 noaci_cmfb
+xfb inp inn sump sumn lp ln 0 noaci_fb
 
-* injection at the outputs, stage 2 on the a side
+* injection at the outputs
 vzp lp ap dc 0 ac {kv}
 vzn ln an dc 0 ac {kvn}
 izp 0 ap dc 0 ac {ki}
 izn 0 an dc 0 ac {kin}
 
-* wire loads as in the macro
-xwsp sump 0 cparasitic c=20f
-xwsn sumn 0 cparasitic c=20f
-xwdp dp 0 cparasitic c=20f
-xwdn dn 0 cparasitic c=20f
-xwxp xp 0 cparasitic c=30f
-xwxn xn 0 cparasitic c=30f
-xwap ap 0 cparasitic c=40f
-xwan an 0 cparasitic c=40f
-
 * bridge, SAR load and reference
-rbp bp inp 500
-rbn bn inn 500
-vbp bp 0 {vcmin}
-vbn bn 0 {vcmin}
+rbp bridgep inp 500
+rbn bridgen inn 500
+vbridgep bridgep 0 {vcmin}
+vbridgen bridgen 0 {vcmin}
 xcsar lp ln cap_cmim w=36.5u l=36.5u
 xwlp lp 0 cparasitic c=50f
 xwln ln 0 cparasitic c=50f

@@ -41,6 +41,8 @@ TONE_STEP       = 20e-9      # largest transient step, also the waveform grid
 TONE_CM         = 0.55
 TONE_WAVEFORM   = "psrr_wave.txt"
 
+PARENTS = ("noaci_core", "noaci_ota", "noaci_amp")
+
 TRIM_BITS = ["trim7", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 
 
@@ -173,8 +175,7 @@ def deck(title, header, netlist, root, code, bridge_cm, control, held, vin=0.0,
         f"* {title}",
         f".include {header}",
         f".include {netlist}",
-        f".include {cells / 'noaci_core.spice'}",
-        f".include {cells / 'noaci_amp.spice'}",
+        *(f".include {cells / (parent + '.spice')}" for parent in PARENTS),
         ".options reltol=1e-4 method=gear",
         "",
         "* amplifier",
@@ -390,7 +391,7 @@ def setup_from_environment(environment=None):
         if not path.is_file():
             raise SimulationError(f"missing file {path}")
     root = Path.cwd().resolve()
-    for cell in ("noaci_core", "noaci_amp"):
+    for cell in PARENTS:
         if not (root / "cells" / f"{cell}.spice").is_file():
             raise SimulationError(f"missing cells/{cell}.spice under {root}")
     folder = Path(environment["SIGNOFF_DIR"]).resolve()

@@ -77,7 +77,7 @@ The project needs these tools, which the `chip` machine provides:
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block; noaci_core and noaci_amp are the parents |
+| cells/ | one SPICE subcircuit a block; noaci_core, noaci_ota and noaci_amp are the parents |
 | benches/ | plain ngspice decks, one a figure, around benches/fixture.spice |
 | noaci/ | the production trim procedure and the command benches trim, drift and psrr_trim |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
