@@ -11,4 +11,4 @@ The chain of 107 rppd segments holds many internal nodes of the r3_cmc model tha
 
 Fix
 ---
-The sign-off options carry rshunt = 1e12, which puts 1 Tohm from every node to ground. The leakage it adds is below 1 pA a node, which moves the summing nodes by nanovolts and the first-stage outputs by under 1 uV, far below every row's resolution. With it, the same deck ran the whole 500 us transient, and the bench gave 85.2 and 99.0 dB for samples 1 and 2 at slow (signoff sim of psrr_trim, schematic).
+The sign-off options carry rshunt = 1e12, which puts 1 Tohm from every node to ground. The leakage it adds is below 1 pA a node. By estimate that moves the summing nodes by nanovolts and the first-stage outputs by under 1 uV, far below the resolution of every row. With it, the same deck ran the whole 500 us transient, and the bench gave 85.2 and 99.0 dB for samples 1 and 2 at slow (signoff sim of psrr_trim, schematic).

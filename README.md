@@ -36,24 +36,24 @@ The figures below come from one `signoff run signoff/noaci.toml` (the sign-off s
 | Row | Limit | Worst (where) | Range | Status |
 |---|---|---|---|---|
 | Gain from the bridge's open-circuit voltage | 39.5 to 40.5 dB | 39.81 dB (fast) | 39.81 to 39.98 dB | met |
-| Residual input offset after trim, 10 samples | -40 to 40 uV | -13.5 uV (tt, sample 6) | -13.5 to 9.3 uV | met on the schematic; the extracted core is not built |
-| Output step between phases after trim, 10 samples | at most 8 mV | 4.36 mV (tt, sample 2) | 1.94 to 4.36 mV | met |
+| Residual input offset after trim, 10 samples | -40 to 40 uV | 10.0 uV (fast, sample 9) | -3.6 to 10.0 uV | met on the schematic; the extracted core is not built |
+| Output step between phases after trim, 10 samples | at most 8 mV | 5.74 mV (tt, sample 2) | 0.27 to 5.74 mV | met |
 | Rejection of a 20 mV, 10 kHz supply tone | at least 60 dB | 121.2 dB (fast) | 121.2 to 127.4 dB | met |
-| The same on trimmed mismatch samples (project row psrr_trimmed), 5 samples | at least 60 dB | 82.6 dB (slow, sample 1) | 82.6 to 104.7 dB | met |
+| The same on trimmed mismatch samples (project row psrr_trimmed), 5 samples | at least 60 dB | 82.2 dB (fast, sample 5) | 82.2 to 111.5 dB | met |
 | Input noise density at 50 kHz, estimated from .noise of the unchopped amplifier | at most 40 nV/rtHz | 31.5 nV/rtHz (slow) | 30.5 to 31.5 nV/rtHz | met |
 | Settling error 8 us after a chopper edge | at most 0.8 mV | 0.0041 mV (slow) | 0.0003 to 0.0041 mV | met on the schematic; the extracted core is not built |
 | Supply current at typical | at most 450 uA | 295 uA (tt) | | met |
-| Offset drift, 0 C to 70 C (stretch), 10 samples | -0.3 to 0.3 uV/C | 0.124 uV/C (tt, sample 6) | -0.020 to 0.124 uV/C | met |
+| Offset drift, 0 C to 70 C (stretch), 10 samples | -0.3 to 0.3 uV/C | 0.033 uV/C (tt, sample 9) | -0.011 to 0.033 uV/C | met |
 | Least Vds - Vdsat of the pair and tail | at least 0 mV | 176 mV (slow) | | met |
 | Trim span at code -127 and +127 | at most -6 mV, at least 6 mV | -7.03 mV, 7.03 mV (tt) | | met |
-| Settled output for a 5 mV bridge after power-up | 472 to 529.7 mV | 489.2 mV (fast) | 489.2 to 499.1 mV (496.5 mV at tt) | met |
+| Settled output for a 5 mV bridge after power-up | 472 to 529.7 mV | 489.2 mV (fast) | 489.2 to 499.1 mV (496.6 mV at tt) | met |
 | Phase margin, differential loop | at least 45 deg | 87.8 deg (fast) | 87.8 to 88.3 deg | met |
-| Phase margin, common-mode loop | at least 45 deg | 75.8 deg (tt) | 75.8 to 77.3 deg | met |
+| Phase margin, common-mode loop | at least 45 deg | 75.7 deg (tt) | 75.7 to 77.3 deg | met |
 | Bias settling after power-up, ramp and zero-current start | at most 50 us | 8.7 us (slow) | 0.33 to 8.7 us | met |
 | Bias reference current | at least 1 uA | 3.64 uA (slow) | 3.64 to 7.09 uA | met |
 | Model against transistors | at most 2% | | | open: the model is not built |
 
-The verdict of that run was SIGNOFF OPEN, with the model row on the list in signoff/pending. The planted fault, which swaps the output chopper's phases, failed the gain row as it must. The stability bench also gave a differential crossover of 140 kHz and a common-mode crossover of 0.92 MHz at tt, with the CMFB error amplifier's pole at 54 MHz.
+The verdict of that run was SIGNOFF OPEN, with the model row on the list in signoff/pending. The planted fault, which swaps the output chopper's phases, failed the gain row as it must. The stability bench also gave a differential crossover of 140 kHz and a common-mode crossover of 0.92 MHz at tt, with the CMFB error amplifier's pole at 51 MHz.
 
 ## 3. Use
 
