@@ -46,27 +46,64 @@ The first review gave the following seven findings.
      - The CPU budget counted every planted fault as one gain bench. The model fault reruns the model bench at three corners, and a layout fault that only the offset row caught would rerun 30 trim runs.
      - moderate
      - Each fault is listed with its row and runs. The layout fault is a missing substrate tie, which the kit's DRC catches.
-     - Measured CPU time
+     - Measured CPU time of each bench, in the table below.
+   * - 7
+     - The pole rule was set for a unity-gain loop, and the common-mode loop had no pole budget.
+     - moderate
+     - The differential loop crosses near 150 kHz with a margin near 90 degrees. The common-mode loop crosses near 1 MHz with its error amplifier pole at least three times higher.
+     - stability bench in CI at every corner. It prints both crossovers and the error amplifier's pole. The differential loop crossed at 101 to 190 kHz and the common-mode loop at 0.74 to 0.92 MHz, with the error amplifier's pole at 38 to 62 MHz.
+
+Findings of the second review
+-----------------------------
+
+The second review gave three cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 8
+     - The psrr row runs nominal devices, so a 20 mV supply tone moves both halves alike and the row passes however strongly the supply couples in. Supply-dependent first-stage offset is chopped up to 40 and 60 kHz, which a 10 kHz Fourier term of the continuous output misses, while the meter's averaged sample pairs return part of it at 10 kHz.
+     - serious
+     - The psrr deck takes the 10 kHz term of both the continuous output and the averaged sample pairs. A command bench trims fixed-seed mismatch samples at tt and 27 C and measures both terms at each corner.
+     - psrr row (plain deck) and the project's psrr_trimmed row (bench psrr_trim, 5 samples at each corner) in CI.
+   * - 9
+     - A 10 us supply ramp can start the bias loop through the lagging mirror gate line, so a start-up leg that is missing or too weak passes both start-up rows. In the meter the supply rises over 10 ms.
+     - serious
+     - The startup bench runs a second start-up with vdd at its final value and the loop held at zero current, and prints the worse result.
+     - startup bench in CI at every corner. A copy of the bias without its start-up leg, run outside CI, never started at the slow corner and failed the ramp run at tt. At fast it started from leakage alone, so the rows catch a missing leg at slow.
+   * - 10
+     - When code 0 is clipped, the trim has only one in-range read (code 64) for a core offset between about 4.7 and 6.3 mV, so it rejects a good part or interpolates through a clipped read.
+     - moderate
+     - The code 96 away on the same side is read too, and the interpolation starts from codes 64 and 96.
+     - tests/test_trim.py at offsets of plus and minus 5.5 mV.
+
+Measured CPU time
 -----------------
 
-The CPU time of each bench was read from the run folders of one `signoff run signoff/noaci.toml` on 8 cores, one ngspice thread a run. The whole CI run took 7.3 minutes of wall time and 52 CPU minutes, with pytest included.
+The CPU time of each bench was read from the run folders of one `signoff run signoff/noaci.toml` on 8 cores, one ngspice thread a run. The whole CI run took 7.0 minutes of wall time and 50 CPU minutes, with pytest included.
 
 ==========  ====  ===========  ===========
 Bench       Runs  Each (s)     Total (min)
 ==========  ====  ===========  ===========
-psrr_trim   15    77           19.3
-trim        30    33           16.3
-drift       10    51           8.6
-psrr        3     65           3.3
-settling    3     25           1.3
-gain        3     22           1.1
-function    3     13           0.6
-stability   3     3            0.1
-supply      1     5            0.1
+psrr_trim   15    66           16.5
+trim        30    32           16.1
+drift       10    56           9.4
+psrr        3     76           3.8
+settling    3     26           1.3
+gain        3     18           0.9
+function    3     18           0.9
+stability   3     4            0.2
 startup     3     2            0.1
-noise       3     1            0.1
+supply      1     6            0.1
+noise       3     2            0.1
 span        1     4            0.1
 headroom    1     1            0.0
 ==========  ====  ===========  ===========
 
-The planted output-chopper fault reruns the gain bench at three corners, about one CPU minute (21 s of wall time).
+The planted output-chopper fault reruns the gain bench at three corners, about one CPU minute (17 s of wall time).

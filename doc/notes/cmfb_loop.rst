@@ -11,4 +11,4 @@ With the whole top current under CMFB control the common-mode transconductance i
 
 Fix
 ---
-Each top source is split. Seven bias units (35 uA) are mirrored from vbp, and only 5 uA comes from a small device on the CMFB line. The common-mode loop then crosses at 0.92 MHz with 76 degrees of margin, and the error amplifier's pole moved to 54 MHz, 58 times the crossover (stability bench, tt, schematic). The CMFB can correct up to about 5 uA of imbalance a side between the vbp and vbn mirrors.
+Each top source is split. Seven bias units (35 uA) are mirrored from vbp, and only 5 uA comes from a small device on the CMFB line. The common-mode loop then crosses at 0.92 MHz with 76 degrees of margin, and the error amplifier's pole moved to 51 MHz, 55 times the crossover (stability bench, tt, schematic, with the 20 fF wire load of the CMFB line). The CMFB can correct up to about 5 uA of imbalance a side between the vbp and vbn mirrors.
