@@ -31,7 +31,7 @@ The macro (`noaci_amp`, cells/noaci_amp.spice) has the following ports.
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/noaci.toml` (the sign-off step of `make check`) at the revision that added this table. Every cell was simulated from its schematic with estimated wire loads, because no layout exists yet, so no figure comes from an extracted layout and none from the model. Rows with samples ran a fixed-seed mismatch run. The worst figure and the corner or sample where it occurred are given first, then the range over all runs.
+The figures below come from one `signoff run signoff/noaci.toml`, the sign-off step of `make check` in CI, on the cells as committed here. Every cell was simulated from its schematic with estimated wire loads, because no layout exists yet, so no figure comes from an extracted layout and none from the model. Rows with samples ran a fixed-seed mismatch run. The worst figure and the corner or sample where it occurred are given first, then the range over all runs.
 
 | Row | Limit | Worst (where) | Range | Status |
 |---|---|---|---|---|
