@@ -491,6 +491,10 @@ def run_psrr(setup):
         "psrr", setup.folder,
     )
 
+    print_tone(waveform)
+
+
+def print_tone(waveform):
     figures = tone_figures(*tone_waveform(waveform))
     for name in ("cont_db", "pairs_db", "rejection_db"):
         print(f"{name} = {figures[name]:.6g}")
@@ -503,13 +507,24 @@ def run_psrr(setup):
 COMMANDS = {"trim": run_trim, "drift": run_drift, "psrr": run_psrr}
 
 
+def tone_folder(environment=None):
+    # After the plain psrr deck, only its run folder is needed.
+    environment = os.environ if environment is None else environment
+    if not environment.get("SIGNOFF_DIR"):
+        raise SimulationError("environment lacks SIGNOFF_DIR")
+    return Path(environment["SIGNOFF_DIR"])
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in COMMANDS:
-        print("usage: python3 -m noaci.bench trim|drift|psrr", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in (*COMMANDS, "tone"):
+        print("usage: python3 -m noaci.bench trim|drift|psrr|tone", file=sys.stderr)
         return 2
     try:
-        COMMANDS[argv[0]](setup_from_environment())
+        if argv[0] == "tone":
+            print_tone(tone_folder() / TONE_WAVEFORM)
+        else:
+            COMMANDS[argv[0]](setup_from_environment())
     except (SimulationError, HeaderError, TrimError, ValueError) as error:
         print(f"{argv[0]}: {error}", file=sys.stderr)
         return 1

@@ -270,3 +270,26 @@ def test_psrr_bench_never_reads_a_stale_waveform(tmp_path, monkeypatch, capsys):
     assert status == 1
     assert "missing waveform" in err
     assert "rejection_db" not in figures
+
+
+# ----------------------------------------------------------------------------
+# Post step of the plain psrr deck
+# ----------------------------------------------------------------------------
+
+def test_tone_step_reads_the_deck_waveform(tmp_path, monkeypatch, capsys):
+    # a steady 2 mV output tone is 20 uV at the input, 60 dB; the pairs see cos(18 deg) of it
+    time = _grid()
+    _write(tmp_path / bench.TONE_WAVEFORM, time, 2e-3 * np.sin(OMEGA * time))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["tone"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["cont_db"]) == pytest.approx(60.0, abs=0.1)
+    assert float(printed["pairs_db"]) == pytest.approx(_db(2e-3 * COS18), abs=0.1)
+    assert float(printed["rejection_db"]) == pytest.approx(60.0, abs=0.1)
+
+
+def test_tone_step_without_waveform_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["tone"]) == 1
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert bench.main(["tone"]) == 1
