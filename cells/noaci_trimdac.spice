@@ -1,33 +1,198 @@
 * ============================================================================
-* noaci_trimdac.spice    Sign-magnitude trim DAC, typed out by typeout.py
+* noaci_trimdac.spice    Sign-magnitude unit-cell trim DAC, typed out by typeout.py
 * ============================================================================
 
 .subckt noaci_trimdac fp fn trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbp vdd vss
 
-* reference, 32 units at 0.9 uA
-xref vdac vbp vdd vdd sg13_lv_pmos w=1.35u l=1u ng=1    $ a sixth of a bias unit, 0.9 uA into 32 units
-xdiode vdac vdac vss vss sg13_lv_nmos w=0.5u l=20u ng=1 m=32    $ 32 units, so one unit mirrors 28 nA, 55 uV at the input
+* reference, 4 units
+xptat    vdac   vbp    vdd    vdd    sg13_lv_pmos w=1u l=9.5u ng=1                 $ 87 nA off the bias unit, 70% of the reference; long l tracks the unit over corners
+xref0    vdac   vdd    vdd    vss    vdac   vss  noaci_dacunit                     $ diode unit, the same cell as the bits
+xref1    vdac   vdd    vdd    vss    vdac   vss  noaci_dacunit                     $ diode unit, the same cell as the bits
+xref2    vdac   vdd    vdd    vss    vdac   vss  noaci_dacunit                     $ diode unit, the same cell as the bits
+xref3    vdac   vdd    vdd    vss    vdac   vss  noaci_dacunit                     $ diode unit, the same cell as the bits
 
-* binary-weighted sinks, trim6 to trim0
-xsink0 b0 vdac vss vss sg13_lv_nmos w=0.5u l=20u ng=1 m=1    $ 1 unit, 28 nA
-xsw0 sum trim0 b0 vss sg13_lv_nmos w=0.5u l=0.5u ng=1    $ bit switch, also cascodes the sink
-xsink1 b1 vdac vss vss sg13_lv_nmos w=0.5u l=20u ng=1 m=2    $ 2 units, 56 nA
-xsw1 sum trim1 b1 vss sg13_lv_nmos w=0.5u l=0.5u ng=1    $ bit switch, also cascodes the sink
-xsink2 b2 vdac vss vss sg13_lv_nmos w=0.5u l=20u ng=1 m=4    $ 4 units, 112 nA
-xsw2 sum trim2 b2 vss sg13_lv_nmos w=0.5u l=0.5u ng=1    $ bit switch, also cascodes the sink
-xsink3 b3 vdac vss vss sg13_lv_nmos w=0.5u l=20u ng=1 m=8    $ 8 units, 224 nA
-xsw3 sum trim3 b3 vss sg13_lv_nmos w=0.5u l=0.5u ng=1    $ bit switch, also cascodes the sink
-xsink4 b4 vdac vss vss sg13_lv_nmos w=0.5u l=20u ng=1 m=16    $ 16 units, 448 nA
-xsw4 sum trim4 b4 vss sg13_lv_nmos w=0.5u l=0.5u ng=1    $ bit switch, also cascodes the sink
-xsink5 b5 vdac vss vss sg13_lv_nmos w=0.5u l=20u ng=1 m=32    $ 32 units, 896 nA
-xsw5 sum trim5 b5 vss sg13_lv_nmos w=0.5u l=0.5u ng=1    $ bit switch, also cascodes the sink
-xsink6 b6 vdac vss vss sg13_lv_nmos w=0.5u l=20u ng=1 m=64    $ 64 units, 1792 nA
-xsw6 sum trim6 b6 vss sg13_lv_nmos w=0.5u l=0.5u ng=1    $ bit switch, also cascodes the sink
+* Vgs share
+* The pair's gm per ampere falls as temperature rises, so a reference that only
+* follows the bias current gives an LSB 6% low at slow and 11% high at fast.
+* A third of the reference is therefore the Vgs of xsense over rppd, which falls
+* with temperature and with the fast process.
+xfeed    sense  vbp    vdd    vdd    sg13_lv_pmos w=1u l=2u ng=1                   $ about 0.4 uA into xsense
+xsense   sense  vgs    vss    vss    sg13_lv_nmos w=1u l=2u ng=1                   $ 0.27 V at tt, falling 0.43 mV per degree
+xfollow  mirror sense  vgs    vss    sg13_lv_nmos w=2u l=1u ng=1                   $ holds the Vgs of xsense across xvgsres
+xvgsres  vgs    vss    vss           rppd w=0.5u l=1750u                           $ about 0.9 Mohm, 0.3 uA; rppd like the bias resistor, so both scale alike
+xcomp    sense  vss                  cap_cmim w=15u l=15u                          $ 0.34 pF, dominant pole of the xsense loop; 10 um left 6% overshoot at fast
+xmirror  mirror mirror vdd    vdd    sg13_lv_pmos w=1u l=2u ng=1 m=2               $ two units take the Vgs current
+xshare1  share1 mirror vdd    vdd    sg13_lv_pmos w=1u l=2u ng=1                   $ 4 units in series give an eighth of the Vgs current, 37 nA
+xshare2  share2 mirror share1 vdd    sg13_lv_pmos w=1u l=2u ng=1                   $ same as xshare1
+xshare3  share3 mirror share2 vdd    sg13_lv_pmos w=1u l=2u ng=1                   $ same as xshare1
+xshare4  vdac   mirror share3 vdd    sg13_lv_pmos w=1u l=2u ng=1                   $ same as xshare1
+
+* power-up kick
+xkup     kick   vbp    vdd    vdd    sg13_lv_pmos w=0.3u l=20u ng=1                $ a few nA, lifts kick while vdac is low
+xksense  kick   vdac   vss    vss    sg13_lv_nmos w=1u l=10u ng=1                  $ outruns xkup once vdac nears its final value, so kick falls
+xkick    vdd    kick   vdac   vss    sg13_lv_nmos w=1u l=0.5u ng=1                 $ charges the unit gates at power-up, off once running
+
+* bit complements
+xinvp0   trim0b trim0  vdd    vdd    sg13_lv_pmos w=1u l=0.13u ng=1                $ static
+xinvn0   trim0b trim0  vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1              $ static
+xinvp1   trim1b trim1  vdd    vdd    sg13_lv_pmos w=1u l=0.13u ng=1                $ static
+xinvn1   trim1b trim1  vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1              $ static
+xinvp2   trim2b trim2  vdd    vdd    sg13_lv_pmos w=1u l=0.13u ng=1                $ static
+xinvn2   trim2b trim2  vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1              $ static
+xinvp3   trim3b trim3  vdd    vdd    sg13_lv_pmos w=1u l=0.13u ng=1                $ static
+xinvn3   trim3b trim3  vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1              $ static
+xinvp4   trim4b trim4  vdd    vdd    sg13_lv_pmos w=1u l=0.13u ng=1                $ static
+xinvn4   trim4b trim4  vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1              $ static
+xinvp5   trim5b trim5  vdd    vdd    sg13_lv_pmos w=1u l=0.13u ng=1                $ static
+xinvn5   trim5b trim5  vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1              $ static
+xinvp6   trim6b trim6  vdd    vdd    sg13_lv_pmos w=1u l=0.13u ng=1                $ static
+xinvn6   trim6b trim6  vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1              $ static
+xinvp7   trim7b trim7  vdd    vdd    sg13_lv_pmos w=1u l=0.13u ng=1                $ static
+xinvn7   trim7b trim7  vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1              $ static
 
 * sign steering
-xsp fp trim7 sum vdd sg13_lv_pmos w=2u l=0.5u ng=1    $ on at trim7 low, positive code sinks at fp
-xsn fn trim7b sum vdd sg13_lv_pmos w=2u l=0.5u ng=1    $ on at trim7 high, negative code sinks at fn
-xinvp trim7b trim7 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    $ sign inverter, static
-xinvn trim7b trim7 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ sign inverter, static
+xsp      fp     trim7  sum    vdd    sg13_lv_pmos w=2u l=0.5u ng=1                 $ on at trim7 low, positive code sinks at fp
+xsn      fn     trim7b sum    vdd    sg13_lv_pmos w=2u l=0.5u ng=1                 $ on at trim7 high, negative code sinks at fn
+
+* bit 0, 1 unit
+xb0u0    sum    vdd    trim0  trim0b vdac   vss  noaci_dacunit
+
+* bit 1, 2 units
+xb1u0    sum    vdd    trim1  trim1b vdac   vss  noaci_dacunit
+xb1u1    sum    vdd    trim1  trim1b vdac   vss  noaci_dacunit
+
+* bit 2, 4 units
+xb2u0    sum    vdd    trim2  trim2b vdac   vss  noaci_dacunit
+xb2u1    sum    vdd    trim2  trim2b vdac   vss  noaci_dacunit
+xb2u2    sum    vdd    trim2  trim2b vdac   vss  noaci_dacunit
+xb2u3    sum    vdd    trim2  trim2b vdac   vss  noaci_dacunit
+
+* bit 3, 8 units
+xb3u0    sum    vdd    trim3  trim3b vdac   vss  noaci_dacunit
+xb3u1    sum    vdd    trim3  trim3b vdac   vss  noaci_dacunit
+xb3u2    sum    vdd    trim3  trim3b vdac   vss  noaci_dacunit
+xb3u3    sum    vdd    trim3  trim3b vdac   vss  noaci_dacunit
+xb3u4    sum    vdd    trim3  trim3b vdac   vss  noaci_dacunit
+xb3u5    sum    vdd    trim3  trim3b vdac   vss  noaci_dacunit
+xb3u6    sum    vdd    trim3  trim3b vdac   vss  noaci_dacunit
+xb3u7    sum    vdd    trim3  trim3b vdac   vss  noaci_dacunit
+
+* bit 4, 16 units
+xb4u0    sum    vdd    trim4  trim4b vdac   vss  noaci_dacunit
+xb4u1    sum    vdd    trim4  trim4b vdac   vss  noaci_dacunit
+xb4u2    sum    vdd    trim4  trim4b vdac   vss  noaci_dacunit
+xb4u3    sum    vdd    trim4  trim4b vdac   vss  noaci_dacunit
+xb4u4    sum    vdd    trim4  trim4b vdac   vss  noaci_dacunit
+xb4u5    sum    vdd    trim4  trim4b vdac   vss  noaci_dacunit
+xb4u6    sum    vdd    trim4  trim4b vdac   vss  noaci_dacunit
+xb4u7    sum    vdd    trim4  trim4b vdac   vss  noaci_dacunit
+xb4u8    sum    vdd    trim4  trim4b vdac   vss  noaci_dacunit
+xb4u9    sum    vdd    trim4  trim4b vdac   vss  noaci_dacunit
+xb4u10   sum    vdd    trim4  trim4b vdac   vss  noaci_dacunit
+xb4u11   sum    vdd    trim4  trim4b vdac   vss  noaci_dacunit
+xb4u12   sum    vdd    trim4  trim4b vdac   vss  noaci_dacunit
+xb4u13   sum    vdd    trim4  trim4b vdac   vss  noaci_dacunit
+xb4u14   sum    vdd    trim4  trim4b vdac   vss  noaci_dacunit
+xb4u15   sum    vdd    trim4  trim4b vdac   vss  noaci_dacunit
+
+* bit 5, 32 units
+xb5u0    sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u1    sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u2    sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u3    sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u4    sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u5    sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u6    sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u7    sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u8    sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u9    sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u10   sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u11   sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u12   sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u13   sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u14   sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u15   sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u16   sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u17   sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u18   sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u19   sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u20   sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u21   sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u22   sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u23   sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u24   sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u25   sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u26   sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u27   sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u28   sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u29   sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u30   sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+xb5u31   sum    vdd    trim5  trim5b vdac   vss  noaci_dacunit
+
+* bit 6, 64 units
+xb6u0    sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u1    sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u2    sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u3    sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u4    sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u5    sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u6    sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u7    sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u8    sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u9    sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u10   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u11   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u12   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u13   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u14   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u15   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u16   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u17   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u18   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u19   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u20   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u21   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u22   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u23   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u24   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u25   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u26   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u27   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u28   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u29   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u30   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u31   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u32   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u33   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u34   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u35   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u36   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u37   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u38   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u39   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u40   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u41   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u42   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u43   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u44   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u45   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u46   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u47   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u48   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u49   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u50   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u51   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u52   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u53   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u54   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u55   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u56   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u57   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u58   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u59   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u60   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u61   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u62   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
+xb6u63   sum    vdd    trim6  trim6b vdac   vss  noaci_dacunit
 
 .ends noaci_trimdac

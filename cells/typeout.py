@@ -52,36 +52,81 @@ def feedback():
 # Trim DAC
 # ----------------------------------------------------------------------------
 
-UNIT_NA = 28
+BITS        = 7
+REF_UNITS   = 4
+SHARE_STACK = 4
+
+
+def device(name, nodes, model, size, note):
+    columns = "".join(f"{node:<7}" for node in nodes)
+    return f"{name:<9}{columns:<28}{model + ' ' + size:<46}$ {note}"
+
+
+def unit(name, sum_node, on, off, note=None):
+    row = f"{name:<9}{sum_node:<7}{'vdd':<7}{on:<7}{off:<7}{'vdac':<7}{'vss':<5}noaci_dacunit"
+    return row if note is None else f"{row:<83}$ {note}"
 
 
 def trimdac():
-    rows = []
-    for bit in range(7):
+    body = [banner("noaci_trimdac.spice", "Sign-magnitude unit-cell trim DAC, typed out by typeout.py").rstrip("\n"), "",
+            ".subckt noaci_trimdac fp fn trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbp vdd vss", ""]
+
+    body += [f"* reference, {REF_UNITS} units",
+             device("xptat", ["vdac", "vbp", "vdd", "vdd"], "sg13_lv_pmos", "w=1u l=9.5u ng=1",
+                    "87 nA off the bias unit, 70% of the reference; long l tracks the unit over corners")]
+    body += [unit(f"xref{k}", "vdac", "vdd", "vss", "diode unit, the same cell as the bits") for k in range(REF_UNITS)]
+
+    body += ["", "* Vgs share",
+             "* The pair's gm per ampere falls as temperature rises, so a reference that only",
+             "* follows the bias current gives an LSB 6% low at slow and 11% high at fast.",
+             "* A third of the reference is therefore the Vgs of xsense over rppd, which falls",
+             "* with temperature and with the fast process.",
+             device("xfeed", ["sense", "vbp", "vdd", "vdd"], "sg13_lv_pmos", "w=1u l=2u ng=1",
+                    "about 0.4 uA into xsense"),
+             device("xsense", ["sense", "vgs", "vss", "vss"], "sg13_lv_nmos", "w=1u l=2u ng=1",
+                    "0.27 V at tt, falling 0.43 mV per degree"),
+             device("xfollow", ["mirror", "sense", "vgs", "vss"], "sg13_lv_nmos", "w=2u l=1u ng=1",
+                    "holds the Vgs of xsense across xvgsres"),
+             device("xvgsres", ["vgs", "vss", "vss"], "rppd", "w=0.5u l=1750u",
+                    "about 0.9 Mohm, 0.3 uA; rppd like the bias resistor, so both scale alike"),
+             device("xcomp", ["sense", "vss"], "cap_cmim", "w=15u l=15u",
+                    "0.34 pF, dominant pole of the xsense loop; 10 um left 6% overshoot at fast"),
+             device("xmirror", ["mirror", "mirror", "vdd", "vdd"], "sg13_lv_pmos", "w=1u l=2u ng=1 m=2",
+                    "two units take the Vgs current")]
+    for k in range(1, SHARE_STACK + 1):
+        drain = "vdac" if k == SHARE_STACK else f"share{k}"
+        source = "vdd" if k == 1 else f"share{k - 1}"
+        note = f"{SHARE_STACK} units in series give an eighth of the Vgs current, 37 nA" if k == 1 else "same as xshare1"
+        body.append(device(f"xshare{k}", [drain, "mirror", source, "vdd"], "sg13_lv_pmos", "w=1u l=2u ng=1", note))
+
+    body += ["", "* power-up kick",
+             device("xkup", ["kick", "vbp", "vdd", "vdd"], "sg13_lv_pmos", "w=0.3u l=20u ng=1",
+                    "a few nA, lifts kick while vdac is low"),
+             device("xksense", ["kick", "vdac", "vss", "vss"], "sg13_lv_nmos", "w=1u l=10u ng=1",
+                    "outruns xkup once vdac nears its final value, so kick falls"),
+             device("xkick", ["vdd", "kick", "vdac", "vss"], "sg13_lv_nmos", "w=1u l=0.5u ng=1",
+                    "charges the unit gates at power-up, off once running")]
+
+    body += ["", "* bit complements"]
+    for bit in range(BITS + 1):
+        body.append(device(f"xinvp{bit}", [f"trim{bit}b", f"trim{bit}", "vdd", "vdd"], "sg13_lv_pmos",
+                           "w=1u l=0.13u ng=1", "static"))
+        body.append(device(f"xinvn{bit}", [f"trim{bit}b", f"trim{bit}", "vss", "vss"], "sg13_lv_nmos",
+                           "w=0.5u l=0.13u ng=1", "static"))
+
+    body += ["", "* sign steering",
+             device("xsp", ["fp", "trim7", "sum", "vdd"], "sg13_lv_pmos", "w=2u l=0.5u ng=1",
+                    "on at trim7 low, positive code sinks at fp"),
+             device("xsn", ["fn", "trim7b", "sum", "vdd"], "sg13_lv_pmos", "w=2u l=0.5u ng=1",
+                    "on at trim7 high, negative code sinks at fn")]
+
+    for bit in range(BITS):
         units = 2 ** bit
-        plural = "s" if units > 1 else ""
-        rows.append(f"xsink{bit} b{bit} vdac vss vss sg13_lv_nmos w=0.5u l=20u ng=1 m={units}    $ {units} unit{plural}, {units * UNIT_NA} nA")
-        rows.append(f"xsw{bit} sum trim{bit} b{bit} vss sg13_lv_nmos w=0.5u l=0.5u ng=1    $ bit switch, also cascodes the sink")
-    text = banner("noaci_trimdac.spice", "Sign-magnitude trim DAC, typed out by typeout.py")
-    text += f"""
-.subckt noaci_trimdac fp fn trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbp vdd vss
+        body += ["", f"* bit {bit}, {units} unit{'s' if units > 1 else ''}"]
+        body += [unit(f"xb{bit}u{k}", "sum", f"trim{bit}", f"trim{bit}b") for k in range(units)]
 
-* reference, 32 units at 0.9 uA
-xref vdac vbp vdd vdd sg13_lv_pmos w=1.35u l=1u ng=1    $ a sixth of a bias unit, 0.9 uA into 32 units
-xdiode vdac vdac vss vss sg13_lv_nmos w=0.5u l=20u ng=1 m=32    $ 32 units, so one unit mirrors {UNIT_NA} nA, 55 uV at the input
-
-* binary-weighted sinks, trim6 to trim0
-""" + "\n".join(rows) + """
-
-* sign steering
-xsp fp trim7 sum vdd sg13_lv_pmos w=2u l=0.5u ng=1    $ on at trim7 low, positive code sinks at fp
-xsn fn trim7b sum vdd sg13_lv_pmos w=2u l=0.5u ng=1    $ on at trim7 high, negative code sinks at fn
-xinvp trim7b trim7 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    $ sign inverter, static
-xinvn trim7b trim7 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ sign inverter, static
-
-.ends noaci_trimdac
-"""
-    return text
+    body += ["", ".ends noaci_trimdac"]
+    return "\n".join(body) + "\n"
 
 
 if __name__ == "__main__":

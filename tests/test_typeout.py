@@ -27,3 +27,17 @@ def test_feedback_ratio_counts():
     text = load_generator().feedback()
     assert text.count("rppd w=2u   l=18.1u") == 8
     assert text.count("rppd w=0.5u l=18.1u") == 214
+
+
+def test_trimdac_bits_are_binary_units():
+    rows = load_generator().trimdac().splitlines()
+    for bit in range(7):
+        units = [row.split() for row in rows if row.startswith(f"xb{bit}u")]
+        assert len(units) == 2 ** bit
+        assert all(unit[3:5] == [f"trim{bit}", f"trim{bit}b"] for unit in units)
+
+
+def test_trimdac_units_are_repeated_not_multiplied():
+    units = [row for row in load_generator().trimdac().splitlines() if "noaci_dacunit" in row]
+    assert len(units) == 127 + 4
+    assert not any(" m=" in row for row in units)
