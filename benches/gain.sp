@@ -18,10 +18,12 @@ vbn bn 0 pwl(0 {vcmin - 1.25m} 60u {vcmin - 1.25m} 60.005u {vcmin + 1.25m})
 vph1 ph1s 0 pulse({vdd} 0 9.975u 5n 5n 10.04u {tper})
 vph2 ph2s 0 pulse(0 {vdd} 10.025u 5n 5n 9.945u {tper})
 
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(vcm)
 .tran 20n 120u
 .meas tran vpos avg par('v(outp)-v(outn)') from=40u to=60u
 .meas tran vneg avg par('v(outp)-v(outn)') from=100u to=120u
 * A response of the wrong sign or none at all is floored at 1 pV, so it still prints a failing gain.
 .meas tran gain_db param='20*log10(max(vpos - vneg, 1p)/5m)'
+* output common mode against vcm over the first input's last chopper period
+.meas tran cm_mv avg par('1000*((v(outp)+v(outn))/2-v(vcm))') from=40u to=60u
 .end

@@ -23,6 +23,9 @@ op
 let out0 = v(outp) - v(outn)
 let swing_mv = 1000 * out0
 print swing_mv
+* output common mode against vcm at code 0
+let cm_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
+print cm_mv
 
 alterparam code=127
 reset

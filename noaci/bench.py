@@ -6,14 +6,14 @@ import math
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from noaci import ngspice
 from noaci.ngspice import SimulationError
-from noaci.trim import TrimError, find_code
+from noaci.trim import FULL_SCALE, TrimError, find_code
 
 # ----------------------------------------------------------------------------
 # Bench conditions
@@ -32,6 +32,7 @@ LOW_CM          = 0.55
 HIGH_CM         = 0.65
 DRIFT_TEMPS     = (0.0, 70.0)
 MIN_IDD         = 20e-6      # a bias that never started draws almost nothing
+REJECTED_STEP   = 2 * FULL_SCALE   # V, printed for a rejected part
 
 TONE_AMPLITUDE  = 20e-3      # supply tone
 TONE_FREQUENCY  = 10e3
@@ -40,6 +41,7 @@ TONE_PERIODS    = 4
 TONE_STEP       = 20e-9      # largest transient step, also the waveform grid
 TONE_CM         = 0.55
 TONE_WAVEFORM   = "psrr_wave.txt"
+DRAWS           = 5          # fixed-seed mismatch draws of the psrr bench
 
 PARENTS = ("noaci_core", "noaci_ota", "noaci_amp")
 
@@ -62,10 +64,16 @@ TYPICAL_SECTIONS = [
     (re.compile(r"^dio_(?:tt|ss|ff)(_stat)?$", re.IGNORECASE), "dio_tt"),
 ]
 
-LIB_LINE   = re.compile(r"^(\s*\.lib\s+\S+\s+)(\S+)(\s*)$", re.IGNORECASE)
-TEMP_LINE  = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE)
-PARAM_LINE = re.compile(r"^\s*\.param\b", re.IGNORECASE)
-VDD_PARAM  = re.compile(r"(\bvdd\s*=\s*)([^\s]+)", re.IGNORECASE)
+DRAWN_SECTION = re.compile(
+    r"^(mos_(?:tt|ss|ff|sf|fs)|(?:res|cap|hbt)_(?:typ|bcs|wcs))(_mismatch)?$", re.IGNORECASE)
+DIODE_SECTION = re.compile(r"^dio_(?:tt|ss|ff)$", re.IGNORECASE)
+
+LIB_LINE    = re.compile(r"^(\s*\.lib\s+\S+\s+)(\S+)(\s*)$", re.IGNORECASE)
+TEMP_LINE   = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE)
+PARAM_LINE  = re.compile(r"^\s*\.param\b", re.IGNORECASE)
+VDD_PARAM   = re.compile(r"(\bvdd\s*=\s*)([^\s]+)", re.IGNORECASE)
+OPTION_LINE = re.compile(r"^\s*\.options?\b", re.IGNORECASE)
+SEED_OPTION = re.compile(r"(\bseed\s*=\s*)([^\s]+)", re.IGNORECASE)
 
 
 def typical_section(section):
@@ -111,6 +119,48 @@ def header_vdd(text):
     if not math.isfinite(value) or value <= 0:
         raise HeaderError(f"vdd {values[0]!r} is not a supply voltage")
     return value
+
+
+def header_seed(text):
+    values = [match.group(2) for line in text.splitlines() if OPTION_LINE.match(line)
+              for match in SEED_OPTION.finditer(line)]
+    if len(values) != 1:
+        raise HeaderError(f"header sets the seed {len(values)} times, expected once")
+    if not values[0].isdigit():
+        raise HeaderError(f"seed {values[0]!r} is not a whole number")
+    return int(values[0])
+
+
+def mismatch_header(text, seed):
+    header_seed(text)
+    lines, kinds, suffixes = [], set(), set()
+    for line in text.splitlines():
+        lib = LIB_LINE.match(line)
+        if lib:
+            section = DRAWN_SECTION.match(lib.group(2))
+            if section:
+                kinds.add(section.group(1)[:3].lower())
+                suffixes.add(bool(section.group(2)))
+                line = lib.group(1) + section.group(1) + "_mismatch" + lib.group(3)
+            elif not DIODE_SECTION.match(lib.group(2)):
+                raise HeaderError(f"model section {lib.group(2)!r} has no mismatch section")
+        elif OPTION_LINE.match(line):
+            line = SEED_OPTION.sub(lambda match: f"{match.group(1)}{seed}", line)
+        lines.append(line)
+    if "mos" not in kinds:
+        raise HeaderError("header holds no MOS model section")
+    if len(suffixes) > 1:
+        raise HeaderError("header mixes sections with and without mismatch")
+    return "\n".join(lines) + "\n"
+
+
+def mismatch_draws(text, count=DRAWS):
+    seed = header_seed(text)
+    sections = [lib.group(2) for lib in map(LIB_LINE.match, text.splitlines()) if lib]
+    # A run with samples already holds one draw, that of its own seed.
+    if any(section.lower().endswith("_mismatch") for section in sections):
+        return [(seed, mismatch_header(text, seed))]
+    return [(draw, mismatch_header(text, draw)) for draw in range(1, count + 1)]
 
 
 def measurement_cm(vdd):
@@ -230,11 +280,20 @@ def held_control(vdd):
     ]
 
 
+def cm_control(start, stop):
+    return [
+        "let cm = (v(outp) + v(outn)) / 2 - v(vcm)",
+        f"meas tran period_cm avg cm from={start:.6g} to={stop:.6g}",
+        "let run_cm = period_cm",
+        "print run_cm",
+    ]
+
+
 def running_control(timing):
     start, stop = timing.window
     sample1, sample2 = timing.samples
     return [
-        "save outp outn",
+        "save outp outn vcm",
         f"tran 10n {stop:.6g}",
         "let out = v(outp) - v(outn)",
         f"meas tran period_mean avg out from={start:.6g} to={stop:.6g}",
@@ -246,6 +305,7 @@ def running_control(timing):
         "print run_mean",
         "print run_phase1",
         "print run_phase2",
+        *cm_control(start, stop),
     ]
 
 
@@ -258,11 +318,12 @@ def tone_supply():
 
 
 def tone_control(waveform):
-    _, stop = tone_window()
+    start, stop = tone_window()
     return [
-        "save outp outn",
+        "save outp outn vcm",
         f"tran {TONE_STEP:g} {stop:.6g} 0 {TONE_STEP:g}",
         "let out = v(outp) - v(outn)",
+        *cm_control(start, stop),
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=15",
@@ -284,6 +345,11 @@ def held_reading(text, name="read"):
     return values["read_phase1"], values["read_phase2"]
 
 
+def cm_figures(text):
+    cm = ngspice.parse_figures(text, ["run_cm"])["run_cm"]
+    return {"cm_error_mv": abs(cm) * 1e3, "cm_mv": cm * 1e3}
+
+
 def running_figures(text):
     values = ngspice.parse_figures(text, ["run_mean", "run_phase1", "run_phase2"])
     return {
@@ -291,7 +357,29 @@ def running_figures(text):
         "step_mv": abs(values["run_phase1"] - values["run_phase2"]) * 1e3,
         "phase1_mv": values["run_phase1"] * 1e3,
         "phase2_mv": values["run_phase2"] * 1e3,
+        **cm_figures(text),
     }
+
+
+def trim_figures(result):
+    return {
+        "code": result.code,
+        "reads": result.read_count,
+        "rejected": int(result.rejected),
+        "read_step_mv": result.step * 1e3,
+        "slope_ratio": result.slope_ratio,
+    }
+
+
+def worst_draw(rejections):
+    if not rejections:
+        raise SimulationError("no draw was measured")
+    return min(rejections, key=rejections.get)
+
+
+def print_figures(figures, prefix=""):
+    for name, value in figures.items():
+        print(f"{prefix}{name} = {value:.6g}")
 
 
 # ----------------------------------------------------------------------------
@@ -433,10 +521,6 @@ def trim_at_typical(setup):
             print(f"read code {code:4d}: phase 1 {phase1 * 1e3:9.3f} mV, "
                   f"phase 2 {phase2 * 1e3:9.3f} mV", file=sys.stderr)
         raise
-    print(f"code = {result.code}")
-    print(f"reads = {result.read_count}")
-    print(f"rejected = {int(result.rejected)}")
-    print(f"read_step_mv = {result.step * 1e3:.6g}")
     return result
 
 
@@ -452,15 +536,21 @@ def measure(setup, header_path, vdd, code, name):
 
 def run_trim(setup):
     result = trim_at_typical(setup)
+    print_figures(trim_figures(result))
 
     header_path = write_header(setup, "corner_header.spice", setup.header)
     figures = measure(setup, header_path, header_vdd(setup.header), result.code, "measure")
-    for name in ("offset_uv", "step_mv", "phase1_mv", "phase2_mv"):
-        print(f"{name} = {figures[name]:.6g}")
+    # A part with a collapsed slope measures a small step, so a rejected part
+    # is printed at the full-scale step, with its measured step beside it.
+    if result.rejected:
+        figures["measured_step_mv"] = figures["step_mv"]
+        figures["step_mv"] = REJECTED_STEP * 1e3
+    print_figures(figures)
 
 
 def run_drift(setup):
     result = trim_at_typical(setup)
+    print_figures(trim_figures(result))
 
     offsets = []
     for temp in DRIFT_TEMPS:
@@ -477,27 +567,36 @@ def drift_slope(offsets, temps):
     return (high - low) / (hot - cold)
 
 
-def run_psrr(setup):
+def psrr_draw(setup):
     result = trim_at_typical(setup)
 
     header_path = write_header(setup, "corner_header.spice", setup.header)
     # A stale waveform from an earlier run must never be read as this one.
     waveform = setup.folder / TONE_WAVEFORM
     waveform.unlink(missing_ok=True)
-    ngspice.run(
+    text = ngspice.run(
         deck(f"noaci supply tone, code {result.code}", header_path, setup.netlist, setup.root,
              result.code, TONE_CM, tone_control(TONE_WAVEFORM), held=False,
              supply=tone_supply()),
         "psrr", setup.folder,
     )
+    return {**trim_figures(result), **tone_figures(*tone_waveform(waveform)), **cm_figures(text)}
 
-    print_tone(waveform)
 
+def run_psrr(setup):
+    rejections = {}
+    for seed, header in mismatch_draws(setup.header):
+        folder = ngspice.write_spiceinit(setup.folder / f"draw{seed}")
+        try:
+            figures = psrr_draw(replace(setup, folder=folder, header=header))
+        except (SimulationError, HeaderError, TrimError) as error:
+            raise type(error)(f"draw {seed}: {error}") from None
+        print_figures(figures, prefix=f"draw{seed}_")
+        rejections[seed] = figures["rejection_db"]
 
-def print_tone(waveform):
-    figures = tone_figures(*tone_waveform(waveform))
-    for name in ("cont_db", "pairs_db", "rejection_db"):
-        print(f"{name} = {figures[name]:.6g}")
+    worst = worst_draw(rejections)
+    print(f"worst_draw = {worst}")
+    print(f"rejection_db = {rejections[worst]:.6g}")
 
 
 # ----------------------------------------------------------------------------
@@ -507,24 +606,13 @@ def print_tone(waveform):
 COMMANDS = {"trim": run_trim, "drift": run_drift, "psrr": run_psrr}
 
 
-def tone_folder(environment=None):
-    # After the plain psrr deck, only its run folder is needed.
-    environment = os.environ if environment is None else environment
-    if not environment.get("SIGNOFF_DIR"):
-        raise SimulationError("environment lacks SIGNOFF_DIR")
-    return Path(environment["SIGNOFF_DIR"])
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in (*COMMANDS, "tone"):
-        print("usage: python3 -m noaci.bench trim|drift|psrr|tone", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in COMMANDS:
+        print("usage: python3 -m noaci.bench trim|drift|psrr", file=sys.stderr)
         return 2
     try:
-        if argv[0] == "tone":
-            print_tone(tone_folder() / TONE_WAVEFORM)
-        else:
-            COMMANDS[argv[0]](setup_from_environment())
+        COMMANDS[argv[0]](setup_from_environment())
     except (SimulationError, HeaderError, TrimError, ValueError) as error:
         print(f"{argv[0]}: {error}", file=sys.stderr)
         return 1

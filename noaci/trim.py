@@ -19,6 +19,12 @@ CLIPPED_NEAR    = 64
 CLIPPED_FAR     = 96
 MAX_ROUNDS      = 3
 
+# step between phases per code
+NOMINAL_LSB     = 55e-6      # V per code, input-referred
+NOISE_GAIN      = 101
+NOMINAL_SLOPE   = 2 * NOISE_GAIN * NOMINAL_LSB
+SLOPE_TOLERANCE = 0.30       # largest relative slope error of a good part
+
 
 class TrimError(Exception):
     pass
@@ -46,11 +52,16 @@ class TrimResult:
     phase1: float
     phase2: float
     rejected: bool
+    slope: float
     reads: list = field(default_factory=list)
 
     @property
     def read_count(self):
         return len(self.reads)
+
+    @property
+    def slope_ratio(self):
+        return abs(self.slope) / NOMINAL_SLOPE
 
 
 # ----------------------------------------------------------------------------
@@ -107,13 +118,17 @@ def find_code(read, expected_sign=+1, reject_step=REJECT_STEP):
             raise TrimError("fewer than two in-range readings, the offset is beyond the trim span")
         return usable[0], usable[1]
 
-    def null_code(first, second):
+    def slope_between(first, second):
         slope = (second.step - first.step) / (second.code - first.code)
         if slope == 0 or (slope > 0) != (expected_sign > 0):
             raise TrimError(
                 f"slope of the wrong sign between codes {first.code} and {second.code} "
                 f"({slope * 1e3:.4g} mV per code, expected sign {expected_sign:+d})"
             )
+        return slope
+
+    def null_code(first, second):
+        slope = slope_between(first, second)
         code = _nearest_integer(first.code - first.step / slope)
         if abs(code) > CODE_LIMIT:
             raise TrimError(f"null code {code} is beyond plus or minus {CODE_LIMIT}")
@@ -128,8 +143,17 @@ def find_code(read, expected_sign=+1, reject_step=REJECT_STEP):
     else:
         take(FIRST_DISTANCE * direction)
 
-    # refine from the two in-range reads nearest the null
+    # first interpolation
     code = null_code(*in_range_nearest_null())
+
+    # A saturated amplifier still nulls near some code, so the slope is judged
+    # as well. It comes from the widest in-range coarse pair, because DNL at a
+    # major carry moves a one-code slope.
+    coarse = sorted((r for r in reads if not r.clipped), key=lambda r: r.code)
+    slope = slope_between(coarse[0], coarse[-1])
+    wrong_slope = abs(abs(slope) / NOMINAL_SLOPE - 1) > SLOPE_TOLERANCE
+
+    # refine from the two in-range reads nearest the null
     for _ in range(MAX_ROUNDS):
         take(code)
         refined = null_code(*in_range_nearest_null())
@@ -142,5 +166,5 @@ def find_code(read, expected_sign=+1, reject_step=REJECT_STEP):
     candidates = [take(c) for c in neighbours]
     best = min(candidates, key=lambda r: (r.clipped, abs(r.step)))
 
-    rejected = best.clipped or abs(best.step) > reject_step
-    return TrimResult(best.code, best.step, best.phase1, best.phase2, rejected, list(reads))
+    rejected = best.clipped or abs(best.step) > reject_step or wrong_slope
+    return TrimResult(best.code, best.step, best.phase1, best.phase2, rejected, slope, list(reads))

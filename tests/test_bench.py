@@ -227,6 +227,8 @@ period_phase2       =  -1.5e-03
 run_mean = -9.40632e-04
 run_phase1 = 2.0e-03
 run_phase2 = -1.5e-03
+period_cm           =  -1.25e-02 from=  8.000000e-05 to=  1.000000e-04
+run_cm = -1.25e-02
 """
 
 
@@ -236,6 +238,24 @@ def test_running_figures():
     assert figures["step_mv"] == pytest.approx(3.5)
     assert figures["phase1_mv"] == pytest.approx(2.0)
     assert figures["phase2_mv"] == pytest.approx(-1.5)
+    assert figures["cm_mv"] == pytest.approx(-12.5)
+    assert figures["cm_error_mv"] == pytest.approx(12.5)
+
+
+def test_cm_error_is_a_magnitude_of_either_sign():
+    above = bench.cm_figures("run_cm = 3.0e-02\n")
+    below = bench.cm_figures("run_cm = -3.0e-02\n")
+    assert above == pytest.approx({"cm_error_mv": 30.0, "cm_mv": 30.0})
+    assert below == pytest.approx({"cm_error_mv": 30.0, "cm_mv": -30.0})
+
+
+def test_running_control_measures_cm_over_the_period():
+    lines = bench.running_control(bench.Timing())
+    assert lines[0] == "save outp outn vcm"
+    assert "let cm = (v(outp) + v(outn)) / 2 - v(vcm)" in lines
+    assert "meas tran period_cm avg cm from=8e-05 to=0.0001" in lines
+    assert lines.index("meas tran period_cm avg cm from=8e-05 to=0.0001") < lines.index(
+        "let run_cm = period_cm") < lines.index("print run_cm")
 
 
 def test_running_figures_step_is_a_magnitude_in_both_orders():
@@ -250,6 +270,9 @@ def test_running_figures_step_is_a_magnitude_in_both_orders():
     RUN_LOG.replace("run_mean = -9.40632e-04\n", ""),
     RUN_LOG.replace("run_phase2 = -1.5e-03", "run_phase2 = "),
     RUN_LOG.replace("run_phase1 = 2.0e-03", "run_phase1 = inf"),
+    RUN_LOG.replace("run_cm = -1.25e-02\n", ""),
+    RUN_LOG.replace("run_cm = -1.25e-02", "run_cm = -1.25e-0z"),
+    RUN_LOG + "run_cm = 0.0\n",
 ])
 def test_running_figures_fail(broken):
     with pytest.raises(SimulationError):
@@ -352,21 +375,34 @@ TT_HEADER = SLOW_HEADER.replace("_ss", "_tt").replace("wcs", "typ").replace(
     ".temp 0", ".temp 27").replace("vdd=1.14", "vdd=1.2")
 
 
-def _part(offset, residual=1e-3, drift=0.0, load="20k", supply_in=0.0, supply_out=0.0):
-    return (f".param part_offset={offset} part_lsb=50.3e-6 part_residual={residual} "
+def _part(offset, residual=1e-3, drift=0.0, load="20k", supply_in=0.0, supply_out=0.0,
+          lsb=50.3e-6):
+    return (f".param part_offset={offset} part_lsb={lsb} part_residual={residual} "
             f"part_drift={drift} part_load={load} part_supply_in={supply_in} "
             f"part_supply_out={supply_out}\n")
+
+
+def _shift_output_cm(project, shift):
+    amp = project / "cells" / "noaci_amp.spice"
+    text = amp.read_text().replace("outp vcm diff", "outp shifted diff").replace(
+        "outn vcm diff", "outn shifted diff")
+    amp.write_text(text.replace(".ends", f"vshift shifted vcm {shift}\n.ends"))
 
 
 def test_trim_bench_known_answer(tmp_path, monkeypatch, capsys):
     # chopped offset 4.3 mV nulls at code -85 and leaves 202 x 24.5 uV
     project, environment = _project(tmp_path, SLOW_HEADER, _part(4.3e-3, drift=2e-6))
+    _shift_output_cm(project, -0.03)
     status, figures, err = _run(monkeypatch, capsys, project, environment, "trim")
     assert status == 0, err
 
     leftover = 4.3e-3 - 85 * 50.3e-6
     assert figures["code"] == -85
     assert figures["rejected"] == 0
+    assert figures["slope_ratio"] == pytest.approx(50.3 / 55, rel=1e-3)
+    assert "measured_step_mv" not in figures
+    assert figures["cm_mv"] == pytest.approx(-30, rel=1e-3)
+    assert figures["cm_error_mv"] == pytest.approx(30, rel=1e-3)
     assert figures["read_step_mv"] == pytest.approx(202 * leftover * 1e3, rel=1e-3)
     assert figures["step_mv"] == pytest.approx(abs(202 * leftover) * 1e3, rel=1e-3)
 
@@ -381,6 +417,20 @@ def test_trim_bench_known_answer(tmp_path, monkeypatch, capsys):
     assert "vbridgep bp 0 0.65" in (run / "measure.sp").read_text()
     assert "vbridgep bp 0 0.55" in (run / "read_p000.sp").read_text()
     assert figures["reads"] == len(list(run.glob("read_*.log")))
+
+
+def test_trim_bench_prints_a_rejected_part_at_full_scale(tmp_path, monkeypatch, capsys):
+    # half the nominal LSB: code -41 leaves 7.5 uV, a 1.5 mV step that alone would pass
+    part = _part(1.12e-3, lsb=27.5e-6)
+    project, environment = _project(tmp_path, TT_HEADER, part)
+    status, figures, err = _run(monkeypatch, capsys, project, environment, "trim")
+    assert status == 0, err
+    assert figures["code"] == -41
+    assert figures["rejected"] == 1
+    assert figures["slope_ratio"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["measured_step_mv"] == pytest.approx(202 * 7.5e-6 * 1e3, rel=1e-3)
+    assert figures["step_mv"] == 1000
+    assert figures["cm_error_mv"] < 1e-3
 
 
 def test_drift_bench_known_answer(tmp_path, monkeypatch, capsys):

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_psrr.py    Supply-tone terms, sample pairs and the psrr bench
+# test_psrr.py    Supply-tone terms, mismatch draws and the psrr bench
 # ============================================================================
 
 import math
@@ -9,8 +9,9 @@ import numpy as np
 import pytest
 
 from noaci import bench
+from noaci.bench import HeaderError
 from noaci.ngspice import SimulationError
-from test_bench import TT_HEADER, _part, _project, _run
+from test_bench import FAST_HEADER, MODELS, SLOW_HEADER, TT_HEADER, _part, _project, _run, _sections
 
 OMEGA = 2 * np.pi * bench.TONE_FREQUENCY
 SIN18 = math.sin(math.radians(18))
@@ -64,6 +65,8 @@ def test_tone_control_writes_the_waveform():
     assert lines[-1] == "wrdata wave.txt out"
     assert lines.index("set wr_singlescale") < len(lines) - 1
     assert lines.index("set wr_vecnames") < len(lines) - 1
+    assert lines[0] == "save outp outn vcm"
+    assert "meas tran period_cm avg cm from=0.0001 to=0.0005" in lines
     assert bench.tone_supply() == "sin({vdd} 0.02 10000)"
 
 
@@ -232,64 +235,176 @@ def test_coarse_waveform_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Mismatch draws
+# ----------------------------------------------------------------------------
+
+SLOW_PLAIN = SLOW_HEADER.replace("_mismatch", "").replace("seed=3", "seed=1")
+FAST_PLAIN = FAST_HEADER.replace("_mismatch", "").replace("seed=3", "seed=1")
+TT_PLAIN = TT_HEADER.replace("_mismatch", "").replace("seed=3", "seed=1")
+
+
+def test_mismatch_header_is_the_sample_of_the_same_seed():
+    # seed 3 of a plain slow header is CI's slow sample 3, line for line
+    assert bench.mismatch_header(SLOW_PLAIN, 3) == SLOW_HEADER
+    assert _sections(bench.mismatch_header(FAST_PLAIN, 5)) == [
+        "mos_ff_mismatch", "mos_ff_mismatch", "res_bcs_mismatch",
+        "cap_bcs_mismatch", "hbt_bcs_mismatch", "dio_ff",
+    ]
+    assert ".option seed=5 reltol=1e-4 method=gear\n" in bench.mismatch_header(FAST_PLAIN, 5)
+
+
+def test_mismatch_draw_trims_at_typical_with_its_seed():
+    # corner to mismatch, then mismatch to typical for the trim
+    typical = bench.rewrite_header(bench.mismatch_header(FAST_PLAIN, 4))
+    assert _sections(typical) == [
+        "mos_tt_mismatch", "mos_tt_mismatch", "res_typ_mismatch",
+        "cap_typ_mismatch", "hbt_typ_mismatch", "dio_tt",
+    ]
+    assert ".option seed=4 reltol=1e-4 method=gear\n" in typical
+    assert ".temp 27\n" in typical and ".param vdd=1.2\n" in typical
+
+
+def test_plain_header_gives_five_draws():
+    draws = bench.mismatch_draws(FAST_PLAIN)
+    assert [seed for seed, _ in draws] == [1, 2, 3, 4, 5]
+    for seed, header in draws:
+        assert header == bench.mismatch_header(FAST_PLAIN, seed)
+        assert bench.header_seed(header) == seed
+
+
+def test_header_with_samples_is_its_own_draw():
+    draws = bench.mismatch_draws(FAST_HEADER.replace("seed=3", "seed=7"))
+    assert draws == [(7, FAST_HEADER.replace("seed=3", "seed=7"))]
+
+
+@pytest.mark.parametrize("broken, message", [
+    (SLOW_PLAIN.replace(".option seed=1 reltol=1e-4 method=gear\n", ""), "seed 0 times"),
+    (SLOW_PLAIN.replace("seed=1 ", ""), "seed 0 times"),
+    (SLOW_PLAIN + ".options seed=2\n", "seed 2 times"),
+    (SLOW_PLAIN.replace("seed=1", "seed=one"), "whole number"),
+    (SLOW_PLAIN.replace("seed=1", "seed=-1"), "whole number"),
+    ("\n".join(line for line in SLOW_PLAIN.splitlines() if "cornerMOS" not in line), "no MOS"),
+    (SLOW_PLAIN.replace("mos_ss", "mos_nokit", 1), "mos_nokit"),
+    (SLOW_PLAIN.replace("res_wcs", "res_stat"), "res_stat"),
+    (SLOW_PLAIN.replace("res_wcs", "res_wcs_mismatch"), "mixes"),
+])
+def test_broken_header_for_draws_fails(broken, message):
+    with pytest.raises(HeaderError, match=message):
+        bench.mismatch_draws(broken)
+
+
+@pytest.mark.parametrize("rejections, worst", [
+    ({1: 81.0, 2: 74.5, 3: 90.2}, 2),
+    ({1: 74.5, 2: 81.0, 3: 90.2}, 1),
+    ({1: 90.2, 2: 81.0, 3: 74.5}, 3),
+])
+def test_worst_draw_in_any_order(rejections, worst):
+    assert bench.worst_draw(rejections) == worst
+
+
+def test_no_draw_fails():
+    with pytest.raises(SimulationError):
+        bench.worst_draw({})
+
+
+# ----------------------------------------------------------------------------
 # Whole bench on a behavioural stand-in
 # ----------------------------------------------------------------------------
 
+# draw k: offset, chopped supply term at the input, steady term at the output
+DRAW_PARTS = {
+    1: _part(-0.5e-3, supply_out=0.01),
+    2: _part(-1.0e-3, supply_out=0.025),
+    3: _part(-1.5e-3, supply_in=0.001, supply_out=0.001),
+    4: _part(-2.0e-3, supply_out=0.005),
+    5: _part(-2.5e-3, supply_out=0.002),
+}
+
+
+def _draw_parts(monkeypatch, parts):
+    # the stand-in takes each draw's part from a line after its header
+    rewrite = bench.mismatch_header
+    monkeypatch.setattr(bench, "mismatch_header",
+                        lambda text, seed: rewrite(text, seed) + parts[seed])
+
+
 def test_psrr_bench_known_answer(tmp_path, monkeypatch, capsys):
-    # 1% of the supply at the output and 1% chopped at the input
-    part = _part(-2.1e-3, supply_in=0.01, supply_out=0.01)
-    project, environment = _project(tmp_path, TT_HEADER, part)
+    _draw_parts(monkeypatch, DRAW_PARTS)
+    project, environment = _project(tmp_path, TT_PLAIN, "")
     status, figures, err = _run(monkeypatch, capsys, project, environment, "psrr")
     assert status == 0, err
 
-    steady = 0.01 * 20e-3
-    chopped = 101 * 0.01 * 20e-3
-    assert figures["code"] == 42
-    assert figures["cont_db"] == pytest.approx(80.0, abs=0.1)
-    assert figures["pairs_db"] == pytest.approx(
-        _db(math.hypot(steady * COS18, chopped * SIN18)), abs=0.1)
-    assert figures["rejection_db"] == figures["pairs_db"]
+    for seed in range(1, 6):
+        assert figures[f"draw{seed}_code"] == 10 * seed
+        assert figures[f"draw{seed}_rejected"] == 0
+        assert figures[f"draw{seed}_cm_error_mv"] < 1e-3
+    assert figures["draw1_cont_db"] == pytest.approx(80.0, abs=0.1)
+    assert figures["draw2_cont_db"] == pytest.approx(_db(0.025 * 20e-3), abs=0.1)
+    assert figures["draw5_rejection_db"] == pytest.approx(_db(0.002 * 20e-3), abs=0.1)
 
-    run = Path(environment["SIGNOFF_DIR"])
+    # draw 3 is worst through its chopped input term, which only the pairs see
+    steady = 0.001 * 20e-3
+    chopped = 101 * 0.001 * 20e-3
+    assert figures["draw3_cont_db"] == pytest.approx(100.0, abs=0.1)
+    assert figures["draw3_pairs_db"] == pytest.approx(
+        _db(math.hypot(steady * COS18, chopped * SIN18)), abs=0.1)
+    assert figures["draw3_rejection_db"] == figures["draw3_pairs_db"]
+    assert figures["worst_draw"] == 3
+    assert figures["rejection_db"] == figures["draw3_rejection_db"]
+
+    run = Path(environment["SIGNOFF_DIR"]) / "draw3"
     deck = (run / "psrr.sp").read_text()
     assert "vsupply vdd 0 sin({vdd} 0.02 10000)" in deck
     assert "vbridgep bp 0 0.55" in deck
-    assert "vtrim7 trim7s 0 dc 0" in deck and "vtrim6 trim6s 0 dc 0" in deck
-    assert "vtrim5 trim5s 0 dc {vdd}" in deck
-    assert "mos_tt_mismatch" in (run / "typical_header.spice").read_text()
+    assert "vtrim5 trim5s 0 dc 0" in deck and "vtrim4 trim4s 0 dc {vdd}" in deck
+    assert "vtrim1 trim1s 0 dc {vdd}" in deck and "vtrim0 trim0s 0 dc 0" in deck
+    assert (run / ".spiceinit").is_file()
+    for name in ("typical_header.spice", "corner_header.spice"):
+        header = (run / name).read_text()
+        assert "mos_tt_mismatch" in header
+        assert bench.header_seed(header) == 3
+
+
+def test_psrr_bench_with_samples_measures_one_draw(tmp_path, monkeypatch, capsys):
+    project, environment = _project(tmp_path, TT_HEADER, _part(-2.1e-3, supply_out=0.01))
+    status, figures, err = _run(monkeypatch, capsys, project, environment, "psrr")
+    assert status == 0, err
+    assert figures["worst_draw"] == 3
+    assert figures["draw3_code"] == 42
+    assert figures["rejection_db"] == pytest.approx(80.0, abs=0.1)
+    assert not any(name.startswith("draw1_") for name in figures)
+
+
+def test_psrr_bench_fails_on_a_failed_draw(tmp_path, monkeypatch, capsys):
+    _draw_parts(monkeypatch, {**DRAW_PARTS, 2: _part(7e-3)})
+    project, environment = _project(tmp_path, TT_PLAIN, "")
+    status, figures, err = _run(monkeypatch, capsys, project, environment, "psrr")
+    assert status == 1
+    assert "draw 2: " in err and "beyond" in err
+    assert "draw1_rejection_db" in figures
+    assert "rejection_db" not in figures
+    assert not (Path(environment["SIGNOFF_DIR"]) / "draw3").exists()
+
+
+def test_psrr_bench_fails_without_a_seed(tmp_path, monkeypatch, capsys):
+    header = TT_PLAIN.replace("seed=1 ", "")
+    project, environment = _project(tmp_path, header, _part(1e-3))
+    status, figures, err = _run(monkeypatch, capsys, project, environment, "psrr")
+    assert status == 1
+    assert "seed" in err
+    assert figures == {}
 
 
 def test_psrr_bench_never_reads_a_stale_waveform(tmp_path, monkeypatch, capsys):
     project, environment = _project(tmp_path, TT_HEADER, _part(1e-3, supply_out=0.01))
-    run = Path(environment["SIGNOFF_DIR"])
+    run = Path(environment["SIGNOFF_DIR"]) / "draw3"
+    run.mkdir()
     time = _grid()
     _write(run / bench.TONE_WAVEFORM, time, 1e-3 * np.cos(OMEGA * time))
 
-    monkeypatch.setattr(bench, "tone_control", lambda waveform: ["tran 20n 500u 0 20n"])
+    control = bench.tone_control
+    monkeypatch.setattr(bench, "tone_control", lambda waveform: control(waveform)[:-1])
     status, figures, err = _run(monkeypatch, capsys, project, environment, "psrr")
     assert status == 1
     assert "missing waveform" in err
     assert "rejection_db" not in figures
-
-
-# ----------------------------------------------------------------------------
-# Post step of the plain psrr deck
-# ----------------------------------------------------------------------------
-
-def test_tone_step_reads_the_deck_waveform(tmp_path, monkeypatch, capsys):
-    # a steady 2 mV output tone is 20 uV at the input, 60 dB; the pairs see cos(18 deg) of it
-    time = _grid()
-    _write(tmp_path / bench.TONE_WAVEFORM, time, 2e-3 * np.sin(OMEGA * time))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert bench.main(["tone"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["cont_db"]) == pytest.approx(60.0, abs=0.1)
-    assert float(printed["pairs_db"]) == pytest.approx(_db(2e-3 * COS18), abs=0.1)
-    assert float(printed["rejection_db"]) == pytest.approx(60.0, abs=0.1)
-
-
-def test_tone_step_without_waveform_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert bench.main(["tone"]) == 1
-    monkeypatch.delenv("SIGNOFF_DIR")
-    assert bench.main(["tone"]) == 1

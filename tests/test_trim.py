@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from noaci.trim import CODE_LIMIT, TrimError, find_code
+from noaci.trim import CODE_LIMIT, NOMINAL_LSB, TrimError, find_code
 
 NOISE_GAIN  = 101
 LSB         = 50.3e-6
@@ -29,14 +29,15 @@ def dac_voltage(code, lsb=LSB, weights=None):
     return math.copysign(magnitude * lsb, code) if code else 0.0
 
 
-def chopped_part(offset, lsb=LSB, residual=RESIDUAL, weights=None, polarity=+1, log=None):
+def chopped_part(offset, lsb=LSB, residual=RESIDUAL, weights=None, polarity=+1, log=None,
+                 gain=NOISE_GAIN):
     # The core offset and the trim current sit between the choppers, so both
     # change sign together from phase 1 to phase 2. The residual does not.
     def read(code):
         if log is not None:
             log.append(code)
         core = offset + polarity * dac_voltage(code, lsb, weights)
-        return _clip(NOISE_GAIN * core + residual), _clip(-NOISE_GAIN * core + residual)
+        return _clip(gain * core + residual), _clip(-gain * core + residual)
     return read
 
 
@@ -183,6 +184,72 @@ def test_coarse_lsb_is_rejected():
     assert result.step == pytest.approx(8.08e-3, rel=1e-6)
     assert result.rejected
     assert result.read_count >= 4
+
+
+# ----------------------------------------------------------------------------
+# Slope window
+# ----------------------------------------------------------------------------
+
+def test_saturated_part_is_rejected():
+    # Both outputs at the rail: the phases move by half the core offset
+    # instead of 101 times it, and still null at the right code.
+    read = chopped_part(-0.28e-3, lsb=NOMINAL_LSB, gain=0.5)
+    result = find_code(read)
+    assert result.code == 5
+    assert abs(result.step) < 0.02e-3
+    assert result.slope_ratio == pytest.approx(0.5 / NOISE_GAIN, rel=1e-9)
+    assert result.rejected
+
+
+@pytest.mark.parametrize("offset_mv", [1.12, -2.3])
+def test_half_slope_is_rejected(offset_mv):
+    read = chopped_part(offset_mv * 1e-3, lsb=NOMINAL_LSB / 2)
+    result = find_code(read)
+    assert result.code == best_code(read) == round(-offset_mv * 1e-3 / (NOMINAL_LSB / 2))
+    assert abs(result.step) < 8e-3
+    assert result.slope_ratio == pytest.approx(0.5, rel=1e-9)
+    assert result.rejected
+
+
+@pytest.mark.parametrize("offset_mv", [1.3, -2.9, 5.2, -5.2])
+@pytest.mark.parametrize("ratio", [0.8, 1.2])
+def test_slope_within_20_percent_passes(offset_mv, ratio):
+    lsb = NOMINAL_LSB * ratio
+    read = chopped_part(offset_mv * 1e-3, lsb=lsb)
+    result = find_code(read)
+    assert result.code == best_code(read) == round(-offset_mv * 1e-3 / lsb)
+    assert result.slope_ratio == pytest.approx(ratio, rel=1e-9)
+    assert not result.rejected
+
+
+@pytest.mark.parametrize("ratio, rejected", [(0.68, True), (0.72, False), (1.28, False), (1.32, True)])
+def test_slope_window_edges(ratio, rejected):
+    result = find_code(chopped_part(-1.7e-3, lsb=NOMINAL_LSB * ratio))
+    assert result.slope_ratio == pytest.approx(ratio, rel=1e-9)
+    assert result.rejected == rejected
+
+
+def test_slope_from_64_and_96_when_code_0_clips():
+    # 1.5 times the nominal slope: codes 64 and 96 read 0.22 and -2.42 mV
+    log = []
+    result = find_code(chopped_part(5.5e-3, lsb=NOMINAL_LSB * 1.5, log=log))
+    assert log[:3] == [0, -64, -96]
+    assert result.slope_ratio == pytest.approx(1.5, rel=1e-9)
+    assert result.code == -67
+    assert result.rejected
+
+
+def test_major_carry_dnl_keeps_the_coarse_slope():
+    # bit 6 short by 0.7 LSB: codes 63 and 64 lie 0.3 LSB apart, a one-code
+    # slope far outside the window, while codes 0 and 32 give the nominal one
+    weights = [1, 2, 4, 8, 16, 32, 63.3]
+    read = chopped_part(63.6 * NOMINAL_LSB, lsb=NOMINAL_LSB, weights=weights)
+    result = find_code(read)
+    one_code = (read(-64)[0] - read(-64)[1]) - (read(-63)[0] - read(-63)[1])
+    assert one_code / -(2 * NOISE_GAIN * NOMINAL_LSB) == pytest.approx(0.3, rel=1e-6)
+    assert result.code == best_code(read) == -64
+    assert result.slope_ratio == pytest.approx(1.0, rel=1e-9)
+    assert not result.rejected
 
 
 # ----------------------------------------------------------------------------

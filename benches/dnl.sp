@@ -1,0 +1,91 @@
+NOACI trim DAC differential nonlinearity at the major carries
+* ============================================================================
+* dnl.sp    Trim DAC DNL at the major carries, held phase
+* ============================================================================
+
+.include fixture.spice
+
+.param vcmin=0.55
+
+vdd vdd 0 {vdd}
+
+* inputs shorted
+vbridge bp 0 {vcmin}
+vshort  bn bp 0
+
+* chopper clock held in phase 1
+vph1 ph1s 0 {vdd}
+vph2 ph2s 0 0
+
+.control
+
+* codes either side of each major carry, in rising order
+let out  = vector(25)
+let cm   = vector(25)
+let good = vector(25)
+let k = 0
+foreach code -64 -63 -32 -31 -16 -15 -8 -7 -4 -3 -2 -1 0 1 2 3 4 7 8 15 16 31 32 63 64
+  alterparam code=$code
+  reset
+
+  * With the old plots gone a failed op leaves no v(outp), so the reading
+  * keeps its marks below instead of the previous code's output.
+  destroy all
+  let out[k] = 1e3
+  let good[k] = 0
+  op
+  let out[k] = v(outp) - v(outn)
+  let cm[k] = (v(outp) + v(outn)) / 2 - v(vcm)
+  let good[k] = (v(outp) gt 0) and (v(outp) lt v(vdd)) and (v(outn) gt 0) and (v(outn) lt v(vdd))
+  let k = k + 1
+end
+
+* transitions, by the index of their lower code
+let lower = vector(14)
+let lower[0]  = 0
+let lower[1]  = 2
+let lower[2]  = 4
+let lower[3]  = 6
+let lower[4]  = 8
+let lower[5]  = 10
+let lower[6]  = 11
+let lower[7]  = 12
+let lower[8]  = 13
+let lower[9]  = 15
+let lower[10] = 17
+let lower[11] = 19
+let lower[12] = 21
+let lower[13] = 23
+
+* A positive code sinks at fp and raises the held phase-1 output, so the
+* step is taken with that sign and the LSB as a magnitude. A reversed DAC
+* then reads -2 LSB at every transition. Under 1 mV a code, a fifth of the
+* design LSB, the steps are leakage and give no figures.
+if vecmin(good) gt 0
+  let lsb = abs(out[24] - out[0]) / 128
+  if lsb ge 1e-3
+    let dnl = vector(14)
+    let j = 0
+    while j lt 14
+      let low = lower[j]
+      let high = low + 1
+      let dnl[j] = (out[high] - out[low]) / lsb - 1
+      let j = j + 1
+    end
+    print out dnl
+    let dnl_max_lsb = vecmax(dnl)
+    let dnl_min_lsb = vecmin(dnl)
+    let lsb_mv = 1000 * lsb
+    let cm_mv = 1000 * cm[12]
+    print dnl_max_lsb
+    print dnl_min_lsb
+    print lsb_mv
+    print cm_mv
+  else
+    echo "dnl: under 1 mV a code between codes -64 and 64, no figures"
+  end
+else
+  echo "dnl: an operating point failed or left the rails, no figures"
+end
+.endc
+.end
