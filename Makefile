@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup cells demo test check signoff pending clean
+.PHONY: setup cells demo test check signoff crossings pending clean
 
 # tools
 setup:
@@ -32,6 +32,18 @@ signoff: setup
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 check: test signoff
+
+# block benches at the crossings of the ranges, outside CI
+CROSSINGS := fast_hot_low,slow_bcs,fast_wcs
+
+crossings: SHELL := /bin/bash
+crossings: .SHELLFLAGS := -o pipefail -c
+crossings: setup
+	@mkdir -p build/crossings
+	$(SIGNOFF) sim sweeps/crossings.toml startup chopper span dnl stability cm --corner $(CROSSINGS) --samples 0 \
+		--out build/crossings/blocks | tee build/crossings/blocks.log
+	$(SIGNOFF) sim sweeps/crossings.toml function --corner $(CROSSINGS) --at vcmin=0.55,0.65 \
+		--out build/crossings/function | tee build/crossings/function.log
 
 pending:
 	@cat signoff/pending
