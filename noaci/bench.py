@@ -6,6 +6,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -584,11 +585,17 @@ def psrr_draw(setup):
 
 
 def run_psrr(setup):
+    # The draws are independent, so they run side by side, each ngspice run
+    # on one thread in a folder of its own, and are reported in seed order.
+    draws = mismatch_draws(setup.header)
+    setups = [replace(setup, folder=ngspice.write_spiceinit(setup.folder / f"draw{seed}"), header=header)
+              for seed, header in draws]
+    with ThreadPoolExecutor(max_workers=len(draws)) as pool:
+        futures = [pool.submit(psrr_draw, draw_setup) for draw_setup in setups]
     rejections = {}
-    for seed, header in mismatch_draws(setup.header):
-        folder = ngspice.write_spiceinit(setup.folder / f"draw{seed}")
+    for (seed, _), future in zip(draws, futures):
         try:
-            figures = psrr_draw(replace(setup, folder=folder, header=header))
+            figures = future.result()
         except (SimulationError, HeaderError, TrimError) as error:
             raise type(error)(f"draw {seed}: {error}") from None
         print_figures(figures, prefix=f"draw{seed}_")

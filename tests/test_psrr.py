@@ -383,7 +383,9 @@ def test_psrr_bench_fails_on_a_failed_draw(tmp_path, monkeypatch, capsys):
     assert "draw 2: " in err and "beyond" in err
     assert "draw1_rejection_db" in figures
     assert "rejection_db" not in figures
-    assert not (Path(environment["SIGNOFF_DIR"]) / "draw3").exists()
+    # The draws run side by side, so a later draw may have run, but nothing
+    # after the failed draw is reported.
+    assert "draw3_rejection_db" not in figures
 
 
 def test_psrr_bench_fails_without_a_seed(tmp_path, monkeypatch, capsys):
