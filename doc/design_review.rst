@@ -71,7 +71,7 @@ The second review gave three cases.
      - The psrr row runs nominal devices, so a 20 mV supply tone moves both halves alike and the row passes however strongly the supply couples in. Supply-dependent first-stage offset is chopped up to 40 and 60 kHz, which a 10 kHz Fourier term of the continuous output misses, while the meter's averaged sample pairs return part of it at 10 kHz.
      - serious
      - The psrr deck takes the 10 kHz term of both the continuous output and the averaged sample pairs. A command bench trims fixed-seed mismatch samples at tt and 27 C and measures both terms at each corner.
-     - psrr row (plain deck) and the project's psrr_trimmed row (bench psrr_trim, 5 samples at each corner) in CI.
+     - psrr row (plain deck) and the project's psrr_trimmed row (bench psrr_trim, 5 samples at each corner) in CI, until finding 17 moved the trimmed draws into the bench named psrr and removed both.
    * - 9
      - A 10 us supply ramp can start the bias loop through the lagging mirror gate line, so a start-up leg that is missing or too weak passes both start-up rows. In the meter the supply rises over 10 ms.
      - serious
@@ -83,27 +83,80 @@ The second review gave three cases.
      - The code 96 away on the same side is read too, and the interpolation starts from codes 64 and 96.
      - tests/test_trim.py at offsets of plus and minus 5.5 mV.
 
+Findings of the review of the first circuit
+-------------------------------------------
+
+The third review read the cells, benches and configuration of the circuit that met the rows at every corner, and made short runs at one corner each, nominal and with the fixed-seed mismatch samples. It gave the seven failing cases below. The figures in the last column come from one `signoff run signoff/noaci.toml` of CI on the cells committed here (schematic, 10 fixed-seed mismatch samples where a row has samples), unless the column names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - The settling bench could not fail. Its 5 mV DC bridge on the nominal amplifier made a phase step near 0.3 mV, while in operation the SAR's capacitor, which holds the previous sample, sees the whole phase step at every edge. With a step near 120 mV the slow corner gave 0.646 mV against 0.8 mV with the 6 pF Miller capacitors (settling_margin.rst).
+     - serious
+     - The bench sets code 12 on the nominal amplifier, which makes a phase step above 100 mV, and prints step_mv beside error_mv and the output common mode. The project row settling_step holds the step at least 100 mV at every corner. The Miller capacitors are 4 pF, which raises the differential crossover by half at slow.
+     - settling and settling_step rows at every corner: steps 133.8, 141.2 and 133.7 mV at tt, slow and fast, errors 0.0016, 0.047 and 0.00002 mV.
+   * - 12
+     - The trimmed step moves with the corner, since the code is found at tt and 27 C. It sets how large a step the settling bench must cover.
+     - moderate
+     - The project row trim_step_extremes holds the trimmed step of every sample at most 100 mV at slow and fast.
+     - trim bench, 10 samples: the largest step is 24.4 mV at slow (sample 5) and 31.5 mV at fast (sample 5), under the 133.7 mV of the settling stimulus.
+   * - 13
+     - The CMFB ran out of range. With 5 uA of each 40 uA top source under its control, the output common mode of the nominal amplifier missed vcm by 35.6 and 66.6 mV at tt and by 101.7 and 145.0 mV at fast, with the bridge at 0.55 and 0.65 V (cmfb_range.rst).
+     - serious
+     - The whole 40 uA of each top source follows the CMFB, one unit directly and seven through an rppd filter that keeps the common-mode crossover near 1.4 MHz; feed-forward capacitors across the sense resistors hold its phase margin (cmfb_loop.rst). The bridge common mode now moves the output common mode by about 3 mV for 100 mV, so the tail needs no cascode and keeps its headroom.
+     - cm bench and project row output_cm, 10 samples at every corner: worst error 12.5 mV (slow, sample 6), 9.95 mV at tt (sample 6) and 9.11 mV at fast (sample 6). stability_cm: 66.9, 64.7 and 68.0 degrees at tt, slow and fast.
+   * - 14
+     - Every mismatch figure was differential, so a saturated amplifier read near zero offset and passed. The trim procedure checked for clipped reads but never for the size of the slope.
+     - serious
+     - The trim bench prints each sample's output common-mode error beside its offset and step. The trim procedure rejects a part whose slope differs from 2 x 101 x 55 uV per code by more than 30%.
+     - tests/test_trim.py: a reader whose two phases read flat and one with half the slope are rejected, slopes 20% off nominal either way pass. Trim bench, 10 samples at each corner: slope ratios 0.906 to 1.075, common-mode errors 0.11 to 8.01 mV at tt, 2.17 to 13.91 mV at slow and 0.32 to 7.44 mV at fast, no part rejected.
+   * - 15
+     - The trim DAC lost monotonicity at the major carry. Each bit switch also cascoded its sink, so the wide bits carried less current per unit. The dnl bench on the first DAC inside the present amplifier gave a DNL of -0.617 LSB at 63/64 at tt (trim_dac.rst).
+     - serious
+     - The DAC is built from one unit cell, noaci_dacunit, a sink with its own switches, so every unit sees the same drain voltage; the layout repeats the same cell.
+     - dnl bench and project rows dac_dnl_max and dac_dnl_min, 10 samples at tt: DNL from -0.178 LSB (sample 1) to +0.148 LSB (sample 8), against -0.9 and +0.4.
+   * - 16
+     - At fast the off bit switches leaked into the sum node through the sign switch, so the step from code -1 to 0 was a DNL of +0.993 LSB (dnl bench on the first DAC, fast, nominal, outside CI).
+     - moderate
+     - An off unit's current goes through its own switch to a dump node (vdd), so the sum node sees only the units that are on.
+     - dnl bench at fast, outside CI: DNL from -0.0007 to +0.016 LSB nominal, and from -0.151 (sample 1) to +0.117 LSB (sample 8) with the ten samples. The dac_dnl rows are held at tt.
+   * - 17
+     - The locked psrr row ran the nominal, symmetric circuit, which has nothing to reject, so it read solver residue.
+     - moderate
+     - The bench named psrr trims five fixed-seed mismatch draws at tt and 27 C, measures each at the corner, and prints the worst draw as rejection_db. The draws run side by side, one ngspice thread each in a folder of their own. The plain psrr deck and the project's psrr_trimmed row are gone.
+     - locked psrr row at every corner: worst draw 81.6, 78.0 and 83.6 dB at tt, slow and fast (draw 5 each time), best draw 96.5 dB. Each draw's figure is the smaller of the continuous-output term (109 to 141 dB) and the sample-pair term (78.0 to 96.5 dB).
+
 Measured CPU time
 -----------------
 
-The CPU time of each bench was read from the run folders of one `signoff run signoff/noaci.toml` on 8 cores, one ngspice thread a run. The whole CI run took 7.0 minutes of wall time and 50 CPU minutes, with pytest included.
+The whole CI run (`bash .ci/run` on a clean clone, empty HOME, 8 cores, one ngspice thread a run) took 49.6 minutes of wall time and 318 CPU minutes (317.4 user, 1.1 system), pytest and both configurations included. The table gives, for each bench, the time from the first file to the last file of each run folder of that run. The runs shared the cores with the rest of CI, so a run's time is its share of a loaded machine and not its CPU time alone; each psrr folder holds five ngspice runs at once, so its CPU is about five times its time.
 
 ==========  ====  ===========  ===========
 Bench       Runs  Each (s)     Total (min)
 ==========  ====  ===========  ===========
-psrr_trim   15    66           16.5
-trim        30    32           16.1
-drift       10    56           9.4
-psrr        3     76           3.8
-settling    3     26           1.3
-gain        3     18           0.9
-function    3     18           0.9
-stability   3     4            0.2
+trim        30    216          108.1
+psrr        3     1364         68.2
+drift       10    408          68.0
+cm          30    51           25.6
+dnl         10    133          22.2
+settling    3     338          16.9
+gain        3     104          5.2
+function    3     66           3.3
+supply      1     83           1.4
+noise       3     21           1.1
+stability   3     20           1.0
+span        1     17           0.3
+headroom    1     5            0.1
 startup     3     2            0.1
-supply      1     6            0.1
-noise       3     2            0.1
-span        1     4            0.1
-headroom    1     1            0.0
 ==========  ====  ===========  ===========
 
-The planted output-chopper fault reruns the gain bench at three corners, about one CPU minute (17 s of wall time).
+The planted output-chopper fault reruns the gain bench at three corners, 64 s of wall time. The core's configuration runs core_headroom once at slow, 3 s.
+
+The run is well over the 30 minutes aimed at. Every run that simulates the whole amplifier pays for the trim DAC's 131 unit cells of three transistors each, which are most of the transistors of the macro, and trim, drift and psrr repeat the trim at tt and 27 C for every corner of a sample.

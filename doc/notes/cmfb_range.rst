@@ -28,7 +28,7 @@ The whole 40 uA of each top source now follows the CMFB. The error amplifier's d
 
 The bridge common mode now moves the output common mode by 3.1 to 3.6 mV for 100 mV over the samples below, so the tail was left without a cascode and keeps its 176 mV of headroom margin at slow.
 
-The cm bench gave the figures below for ten mismatch samples at each corner (signoff sim of cm, seeds 1 to 10, schematic). The worst error is the larger of the two magnitudes, and sample 1 gives it at every corner.
+The cm bench gave the figures below for ten mismatch samples at each corner (the cm bench in the sign-off run of CI that the README names, seeds 1 to 10, schematic). The worst error is the larger of the two magnitudes, and sample 6 gives it at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -38,14 +38,14 @@ The cm bench gave the figures below for ten mismatch samples at each corner (sig
      - Bridge common mode 0.65 V
      - Worst error
    * - tt
-     - -0.98 to 7.04 mV
-     - 2.26 to 10.46 mV
-     - 10.46 mV
+     - -4.07 to 6.58 mV
+     - -0.80 to 9.95 mV
+     - 9.95 mV
    * - slow
-     - 1.17 to 9.52 mV
-     - 4.56 to 13.15 mV
-     - 13.15 mV
+     - -1.80 to 8.92 mV
+     - 1.63 to 12.49 mV
+     - 12.49 mV
    * - fast
-     - -1.66 to 6.14 mV
-     - 1.45 to 9.38 mV
-     - 9.38 mV
+     - -4.90 to 5.89 mV
+     - -1.76 to 9.11 mV
+     - 9.11 mV

@@ -31,7 +31,7 @@ Fix
 ---
 The DAC is built from one unit cell, noaci_dacunit: a 1 um by 50 um sink with two switches of its own. One switch connects the sink to the sum node when the unit is on, the other to a dump node (vdd) when it is off. Every unit then carries the same current into the same drain voltage, whichever bit it belongs to, and an off unit's current never reaches the sum node. The reference is four diode-connected units of the same cell, and cells/typeout.py types out the 127 bit units, the reference and the bit inverters.
 
-The same dnl bench on the present DAC gave the figures below (signoff sim of dnl, nominal, schematic). The ten mismatch samples at tt are under the dac_dnl rows in the sign-off run.
+The same dnl bench on the present DAC gave the figures below (signoff sim of dnl, nominal, schematic). With the ten fixed-seed mismatch samples the DNL lay between -0.178 and +0.148 LSB at tt (the dac_dnl rows in the sign-off run of CI that the README names) and between -0.151 and +0.117 LSB at fast (signoff sim of dnl at fast, seeds 1 to 10, schematic, outside CI).
 
 .. list-table::
    :header-rows: 1

@@ -31,29 +31,33 @@ The macro (`noaci_amp`, cells/noaci_amp.spice) has the following ports.
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/noaci.toml`, the sign-off step of `make check` in CI, on the cells as committed here. Every cell was simulated from its schematic with estimated wire loads, because no layout exists yet, so no figure comes from an extracted layout and none from the model. Rows with samples ran a fixed-seed mismatch run. The worst figure and the corner or sample where it occurred are given first, then the range over all runs.
+The figures below come from one run of `bash .ci/run` on a clean clone, whose `make check` ran `signoff run` on signoff/noaci.toml and signoff/noaci_core.toml, on the cells as committed here. Every cell was simulated from its schematic with estimated wire loads, because no layout exists yet, so no figure comes from an extracted layout and none from the model. Rows with samples ran a fixed-seed mismatch run. The worst figure and the corner or sample where it occurred are given first, then the range over all runs.
 
 | Row | Limit | Worst (where) | Range | Status |
 |---|---|---|---|---|
-| Gain from the bridge's open-circuit voltage | 39.5 to 40.5 dB | 39.81 dB (fast) | 39.81 to 39.98 dB | met |
-| Residual input offset after trim, 10 samples | -40 to 40 uV | 10.0 uV (fast, sample 9) | -3.6 to 10.0 uV | met on the schematic; the extracted core is not built |
-| Output step between phases after trim, 10 samples | at most 8 mV | 5.74 mV (tt, sample 2) | 0.27 to 5.74 mV | met |
-| Rejection of a 20 mV, 10 kHz supply tone | at least 60 dB | 121.2 dB (fast) | 121.2 to 127.4 dB | met |
-| The same on trimmed mismatch samples (project row psrr_trimmed), 5 samples | at least 60 dB | 82.2 dB (fast, sample 5) | 82.2 to 111.5 dB | met |
-| Input noise density at 50 kHz, estimated from .noise of the unchopped amplifier | at most 40 nV/rtHz | 31.5 nV/rtHz (slow) | 30.5 to 31.5 nV/rtHz | met |
-| Settling error 8 us after a chopper edge | at most 0.8 mV | 0.0041 mV (slow) | 0.0003 to 0.0041 mV | met on the schematic; the extracted core is not built |
-| Supply current at typical | at most 450 uA | 295 uA (tt) | | met |
-| Offset drift, 0 C to 70 C (stretch), 10 samples | -0.3 to 0.3 uV/C | 0.033 uV/C (tt, sample 9) | -0.011 to 0.033 uV/C | met |
+| Gain from the bridge's open-circuit voltage | 39.5 to 40.5 dB | 39.87 dB (fast) | 39.87 to 39.97 dB | met |
+| Residual input offset after trim, 10 samples at each corner | -40 to 40 uV | -3.24 uV (slow, sample 5) | -3.24 to 1.29 uV | met on the schematic; the extracted core is not built |
+| Output step between phases after trim, 10 samples | at most 8 mV | 4.71 mV (tt, sample 4) | 0.04 to 4.71 mV | met |
+| Rejection of a 20 mV, 10 kHz supply tone, worst of five trimmed mismatch draws | at least 60 dB | 78.0 dB (slow, draw 5) | 78.0 to 96.5 dB over the 15 draws; worst draw 81.6, 78.0 and 83.6 dB at tt, slow and fast | met |
+| Input noise density at 50 kHz, estimated from .noise of the unchopped amplifier | at most 40 nV/rtHz | 27.8 nV/rtHz (slow) | 27.1 to 27.8 nV/rtHz | met |
+| Settling error 8 us after a chopper edge, phase step of at least 100 mV | at most 0.8 mV | 0.047 mV (slow) | 0.00002 to 0.047 mV | met on the schematic; the extracted core is not built |
+| Supply current at typical | at most 450 uA | 297 uA (tt) | | met |
+| Offset drift, 0 C to 70 C (stretch), 10 samples | -0.3 to 0.3 uV/C | -0.009 uV/C (tt, sample 1) | -0.009 to 0.006 uV/C | met |
 | Least Vds - Vdsat of the pair and tail | at least 0 mV | 176 mV (slow) | | met |
-| Trim span at code -127 and +127 | at most -6 mV, at least 6 mV | -7.03 mV, 7.03 mV (tt) | | met |
-| Settled output for a 5 mV bridge after power-up | 472 to 529.7 mV | 489.2 mV (fast) | 489.2 to 499.1 mV (496.6 mV at tt) | met |
-| Phase margin, differential loop | at least 45 deg | 87.8 deg (fast) | 87.8 to 88.3 deg | met |
-| Phase margin, common-mode loop | at least 45 deg | 75.7 deg (tt) | 75.7 to 77.3 deg | met |
+| Trim span at code -127 and +127 | at most -6 mV, at least 6 mV | -7.16 mV, 7.16 mV (tt) | | met |
+| Settled output for a 5 mV bridge after power-up | 472 to 529.7 mV | 492.6 mV (fast) | 492.6 to 498.5 mV (496.1 mV at tt) | met |
+| Phase margin, differential loop | at least 45 deg | 85.6 deg (fast) | 85.6 to 87.1 deg | met |
+| Phase margin, common-mode loop | at least 45 deg | 64.7 deg (slow) | 64.7 to 68.0 deg | met |
 | Bias settling after power-up, ramp and zero-current start | at most 50 us | 8.7 us (slow) | 0.33 to 8.7 us | met |
 | Bias reference current | at least 1 uA | 3.64 uA (slow) | 3.64 to 7.09 uA | met |
 | Model against transistors | at most 2% | | | open: the model is not built |
+| Output common mode against vcm, bridge at 0.55 and 0.65 V (project row output_cm), 10 samples at each corner | at most 50 mV | 12.5 mV (slow, sample 6) | 1.8 to 12.5 mV | met |
+| DNL at the major carries and the sign change (project rows dac_dnl_max and dac_dnl_min), 10 samples at tt | -0.9 to 0.4 LSB | -0.178 LSB (sample 1), 0.148 LSB (sample 8) | -0.178 to 0.148 LSB | met |
+| Phase step of the settling stimulus (project row settling_step) | at least 100 mV | 133.7 mV (fast) | 133.7 to 141.2 mV | met |
+| Trimmed phase step at slow and fast (project row trim_step_extremes), 10 samples | at most 100 mV | 31.5 mV (fast, sample 5) | 0.21 to 31.5 mV | met |
+| Least Vds - Vdsat of the core's pair and tail, signoff/noaci_core.toml (core_headroom) | at least 0 mV | 176 mV (slow) | | met on the schematic; open until the core is drawn |
 
-The verdict of that run was SIGNOFF OPEN, with the model row on the list in signoff/pending. The planted fault, which swaps the output chopper's phases, failed the gain row as it must. The stability bench also gave a differential crossover of 140 kHz and a common-mode crossover of 0.92 MHz at tt, with the CMFB error amplifier's pole at 51 MHz.
+The verdict of both runs was SIGNOFF OPEN: in signoff/noaci.toml the model row, and in signoff/noaci_core.toml the core_headroom row, which waits for the core's layout, are on the list in signoff/pending. The planted fault, which swaps the output chopper's phases, failed the gain row as it must. The stability bench also gave differential crossovers of 210, 151 and 287 kHz and common-mode crossovers of 1.42, 1.09 and 1.81 MHz at tt, slow and fast, with the CMFB error amplifier's pole at 24.3, 21.4 and 27.5 MHz. The trim bench prints each sample's output common-mode error beside its offset; the largest was 13.9 mV (slow, sample 6). That run took 49.6 minutes of wall time and 318 CPU minutes on 8 cores, one ngspice thread a run. doc/crossings.rst gives the block benches at the crossings of the ranges, which CI does not run.
 
 ## 3. Use
 
@@ -64,6 +68,7 @@ Two commands do all set-up on a fresh machine.
 | `make demo` | simulates the amplifier at the typical corner with a 5 mV bridge and prints the settled output |
 | `make check` | runs the unit tests, then `signoff run` on every configuration in signoff/ |
 | `make cells` | types out the regular cells noaci_fb and noaci_trimdac from cells/typeout.py |
+| `make crossings` | runs the block benches once at the crossings of the specification's ranges (sweeps/crossings.toml), outside CI; doc/crossings.rst holds the figures |
 | `make pending` | prints the open items |
 
 The project needs these tools, which the `chip` machine provides:
@@ -79,7 +84,8 @@ The project needs these tools, which the `chip` machine provides:
 |---|---|
 | cells/ | one SPICE subcircuit a block; noaci_core, noaci_ota and noaci_amp are the parents |
 | benches/ | plain ngspice decks, one a figure, around benches/fixture.spice |
-| noaci/ | the production trim procedure and the command benches trim, drift and psrr_trim |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| noaci/ | the production trim procedure and the command benches trim, drift and psrr |
+| signoff/ | the sign-off configurations of the amplifier (noaci.toml) and of the core alone (noaci_core.toml), the locked limits and the list of open items |
+| sweeps/ | corners outside sign-off: the crossings of the specification's ranges |
 | tests/ | unit tests, test cases and the planted faults |
 | doc/ | the design review and the design notes |
