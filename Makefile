@@ -4,41 +4,49 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT ?= /opt/pdk
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup cells demo test check signoff crossings pending clean
+.PHONY: setup cells layout demo test check signoff crossings pending clean
 
 # tools
 setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not installed"; exit 1; }
+	@command -v $(KLAYOUT) >/dev/null || { echo "klayout is not installed"; exit 1; }
 	@$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy
 
 # regular cells
 cells:
 	$(PYTHON) cells/typeout.py
 
+# drawn core, GDS in build/layout and its picture in doc
+layout: setup
+	@mkdir -p build/layout
+	$(KLAYOUT) -zz -r layout/noaci_core.py
+
 # typical corner, 5 mV bridge
-demo: setup
+demo: setup layout
 	@mkdir -p build && $(SIGNOFF) sim signoff/noaci.toml function --corner tt | tee build/demo.log | grep -E "^function tt|^row function_tt"
 
 # unit tests, then every configuration
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-check: test signoff
+check: test layout signoff
 
 # block benches at the crossings of the ranges, outside CI
 CROSSINGS := fast_hot_low,slow_bcs,fast_wcs
 
 crossings: SHELL := /bin/bash
 crossings: .SHELLFLAGS := -o pipefail -c
-crossings: setup
+crossings: setup layout
 	@mkdir -p build/crossings
 	$(SIGNOFF) sim sweeps/crossings.toml startup chopper span dnl stability cm --corner $(CROSSINGS) --samples 0 \
 		--out build/crossings/blocks | tee build/crossings/blocks.log

@@ -3,6 +3,10 @@ NOACI chopper switches and clock driver
 * chopper.sp    Chopper switch resistance, gate edges, driver current
 * ============================================================================
 
+* The input chopper's own subcircuit exists only in its schematic, because
+* the drawn core is extracted flat. This block bench reads it from there.
+.include ../cells/noaci_inchop.spice
+
 .param lin = 0.55
 .param lout = 0.55
 

@@ -2,7 +2,6 @@
 * fixture.spice    Bridge, SAR load, reference and pins around NOACI
 * ============================================================================
 
-.include ../cells/noaci_core.spice
 .include ../cells/noaci_ota.spice
 .include ../cells/noaci_amp.spice
 

@@ -16,11 +16,12 @@ vph2 ph2s 0 0
 
 * Sign-off renumbers the devices inside cells, so replicas held at the pair's
 * and tail's terminal voltages report vdss. Keep them sized as in noaci_pair.
+* The core is extracted flat, where the pair's tail node is xpair_tail.
 egp   rgp   0 xdut.xota.xcore.gp         0 1
 egn   rgn   0 xdut.xota.xcore.gn         0 1
 efp   rfp   0 xdut.xota.fp               0 1
 efn   rfn   0 xdut.xota.fn               0 1
-etail rtail 0 xdut.xota.xcore.xpair.tail 0 1
+etail rtail 0 xdut.xota.xcore.xpair_tail 0 1
 evbn  rvbn  0 xdut.vbn                   0 1
 xrp   rfp   rgp   rtail 0  sg13_lv_nmos w=200u l=1u ng=20
 xrn   rfn   rgn   rtail 0  sg13_lv_nmos w=200u l=1u ng=20

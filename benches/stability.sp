@@ -3,7 +3,6 @@ NOACI differential and common-mode loop gain by injection
 * stability.sp    Differential and common-mode loop gain by injection
 * ============================================================================
 
-.include ../cells/noaci_core.spice
 .include ../cells/noaci_ota.spice
 
 .param vcmin=0.55

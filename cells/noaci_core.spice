@@ -8,10 +8,4 @@ xinchop sump sumn gp gn c1 c1b c2 c2b vdd vss noaci_inchop
 xpair gp gn fp fn vbn vss noaci_pair
 xtrimdac fp fn trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbp vdd vss noaci_trimdac
 
-* estimated wire loads
-xwgp gp vss cparasitic c=15f
-xwgn gn vss cparasitic c=15f
-xwfp fp vss cparasitic c=20f
-xwfn fn vss cparasitic c=20f
-
 .ends noaci_core

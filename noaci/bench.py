@@ -44,7 +44,7 @@ TONE_CM         = 0.55
 TONE_WAVEFORM   = "psrr_wave.txt"
 DRAWS           = 5          # fixed-seed mismatch draws of the psrr bench
 
-PARENTS = ("noaci_core", "noaci_ota", "noaci_amp")
+PARENTS = ("noaci_ota", "noaci_amp")
 
 TRIM_BITS = ["trim7", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 

@@ -173,7 +173,7 @@ def test_deck_text():
     assert lines[0] == "* title"
     includes = [line.split()[1] for line in lines if line.startswith(".include")]
     assert includes == ["/h/header.spice", "/h/cells.spice",
-                        "/project/cells/noaci_core.spice", "/project/cells/noaci_ota.spice",
+                        "/project/cells/noaci_ota.spice",
                         "/project/cells/noaci_amp.spice"]
     assert ("xdut vdd 0 inp inn outp outn vcm ph1 ph2 trim7 trim6 trim5 trim4 trim3 trim2 "
             "trim1 trim0 noaci_amp") in lines
@@ -345,7 +345,6 @@ def _project(tmp_path, corner_header, part):
     project = tmp_path / "project"
     (project / "cells").mkdir(parents=True)
     shutil.copy(CASES / "behavioural_amp.spice", project / "cells" / "noaci_amp.spice")
-    (project / "cells" / "noaci_core.spice").write_text("* stand-in core, empty\n")
     (project / "cells" / "noaci_ota.spice").write_text("* stand-in OTA, empty\n")
     run = tmp_path / "run"
     run.mkdir()
