@@ -1,7 +1,7 @@
 NOACI block benches at the crossings of the ranges
 ==================================================
 
-The sign-off corners pair the slow process with worst-case passives, cold and low supply, and the fast process with best-case passives, hot and high supply. The specification's ranges also allow the crossings below, which sign-off does not run. `make crossings` runs each block's shortest bench once at each of them, from sweeps/crossings.toml, outside CI.
+The sign-off corners pair the slow process with worst-case passives, cold and low supply, and the fast process with best-case passives, hot and high supply. The specification's ranges also allow the crossings below, which sign-off does not run. `make crossings` runs each block's shortest bench once at each of them, from sweeps/crossings.toml, outside CI. The figures below were made on the schematic, before the core was drawn; the target now runs on the extracted core and was not run again.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 NOACI design review
 ===================
 
-The plan was reviewed before design work began, and again later by reading the plan and the specification. Each finding below gives its failing case, how serious it is, what changed, and the test or run that covers it. Figures named in the last column come from the schematic in the runs of the sign-off configuration signoff/noaci.toml.
+The plan was reviewed before design work began, and again later by reading the plan and the specification. Each finding below gives its failing case, how serious it is, what changed, and the test or run that covers it. Figures named in the last column of findings 1 to 17 come from the schematic in the runs of the sign-off configuration signoff/noaci.toml, and those of finding 18 from the extracted core.
 
 Findings of the plan review
 ---------------------------
@@ -133,30 +133,49 @@ The third review read the cells, benches and configuration of the circuit that m
      - The bench named psrr trims five fixed-seed mismatch draws at tt and 27 C, measures each at the corner, and prints the worst draw as rejection_db. The draws run side by side, one ngspice thread each in a folder of their own. The plain psrr deck and the project's psrr_trimmed row are gone.
      - locked psrr row at every corner: worst draw 81.6, 78.0 and 83.6 dB at tt, slow and fast (draw 5 each time), best draw 96.5 dB. Each draw's figure is the smaller of the continuous-output term (109 to 141 dB) and the sample-pair term (78.0 to 96.5 dB).
 
+Finding of the review before the layout
+---------------------------------------
+
+One more finding came before the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 18
+     - The rows that the specification holds on the extracted core ran on the schematic. noaci_core carried estimated wire loads, and its children were listed as leaves, so a drawn core would have been hidden and never simulated. The headroom bench probed the tail by its schematic hierarchy, which extraction flattens.
+     - serious
+     - layout/noaci_core.py draws the core. noaci_core lost its wire loads and is listed with its layout key in place of its children, in the command benches too, and the headroom benches probe the extracted tail node xpair_tail. signoff/noaci_core.toml gives the core its layout, so drc, lvs and pex run on it, and holds core_headroom. The chopper bench, which no row reads, takes the chopper's schematic itself.
+     - every row of signoff/noaci.toml on the extracted core in the CI run of the commit that drew it: offset -4.64 to 3.07 uV (30 runs), settling error 0.0016, 0.046 and 0.000016 mV at tt, slow and fast, worst psrr draw 77.9 dB at slow. signoff/noaci_core.toml: drc, lvs and pex passed, core_headroom 175.96 mV at slow, and the layout fault (the tie strip on the chopper's side of the pair left out) failed drc on LU.b.
+
 Measured CPU time
 -----------------
 
-The whole CI run (`bash .ci/run` on a clean clone, empty HOME, 8 cores, one ngspice thread a run) took 49.6 minutes of wall time and 318 CPU minutes (317.4 user, 1.1 system), pytest and both configurations included. The table gives, for each bench, the time from the first file to the last file of each run folder of that run. The runs shared the cores with the rest of CI, so a run's time is its share of a loaded machine and not its CPU time alone; each psrr folder holds five ngspice runs at once, so its CPU is about five times its time.
+The whole CI run on the extracted core (`bash .ci/run` on a clean clone, empty HOME, 8 cores, one ngspice thread a run) took 54.5 minutes of wall time and 405 CPU minutes (403.5 user, 1.3 system), pytest, the layout and both configurations included. The run before the layout, on the schematic, took 49.6 minutes and 318 CPU minutes. The table gives, for each bench, the time from the first file to the last file of each run folder on the loaded machine, which is wall time and not CPU time alone.
 
 ==========  ====  ===========  ===========
 Bench       Runs  Each (s)     Total (min)
 ==========  ====  ===========  ===========
-trim        30    216          108.1
-psrr        3     1364         68.2
-drift       10    408          68.0
-cm          30    51           25.6
-dnl         10    133          22.2
-settling    3     338          16.9
-gain        3     104          5.2
-function    3     66           3.3
-supply      1     83           1.4
-noise       3     21           1.1
-stability   3     20           1.0
-span        1     17           0.3
-headroom    1     5            0.1
-startup     3     2            0.1
+trim        30    247          123.4
+drift       10    628          104.6
+psrr        3     1436         71.8
+cm          30    64           31.8
+dnl         10    155          25.9
+settling    3     490          24.5
+gain        3     129          6.4
+function    3     91           4.5
+supply      1     109          1.8
+noise       3     27           1.3
+stability   3     23           1.1
+span        1     22           0.4
+headroom    1     7            0.1
+startup     3     1            0.1
 ==========  ====  ===========  ===========
 
-The planted output-chopper fault reruns the gain bench at three corners, 64 s of wall time. The core's configuration runs core_headroom once at slow, 3 s.
+In the core's configuration, signoff reported drc 19 s, lvs 8 s, pex 8 s and core_headroom 15 s, and the layout fault, which draws the core again in a copy and runs drc, 21 s. The output-chopper fault reruns the gain bench at three corners, 126 s of wall time.
 
-The run is well over the 30 minutes aimed at. Every run that simulates the whole amplifier pays for the trim DAC's 131 unit cells of three transistors each, which are most of the transistors of the macro, and trim, drift and psrr repeat the trim at tt and 27 C for every corner of a sample.
+The run is well over the 30 minutes aimed at, and the layout made it about a quarter slower. The extracted core holds 598 MOS against 434 MOS instances in its schematic: the pair's 40 fingers, the tail's 8 units and 110 dummies, each a device that ngspice evaluates although the dummies carry no current. Every run that simulates the whole amplifier also pays for the trim DAC's 131 unit cells of three transistors each, and trim, drift and psrr repeat the trim at tt and 27 C for every corner of a sample.

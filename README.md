@@ -11,7 +11,7 @@ The core is a fully differential two-stage Miller OTA in an inverting rppd feedb
                     |          +-+--+ inchop  pair    +==+ folded    +=outchop=+ stage 2 +== outp/outn
                     |          +-+--+ trim DAC        |  | cascode   |         | Miller C|   to SAR 2 pF
  bridge n ---/\/\---+---/\/\/\---+ sumn +-------------+  +-----+-----+         +----+----+
-             Rs 500     Rin 9.5k        drawn core (noaci_core)  |                  |
+             Rs 500     Rin 9.5k        drawn core (layout/)     |                  |
                                                                  +---- CMFB <-------+  vcm
    ph1, ph2 --> clock driver --> both choppers            bias: beta multiplier + start-up
 ```
@@ -31,42 +31,66 @@ The macro (`noaci_amp`, cells/noaci_amp.spice) has the following ports.
 
 ## 2. Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone, whose `make check` ran `signoff run` on signoff/noaci.toml and signoff/noaci_core.toml, on the cells as committed here. Every cell was simulated from its schematic with estimated wire loads, because no layout exists yet, so no figure comes from an extracted layout and none from the model. Rows with samples ran a fixed-seed mismatch run. The worst figure and the corner or sample where it occurred are given first, then the range over all runs.
+The figures below come from one run of `bash .ci/run` on a clean clone of the commit that drew the core, whose `make check` built the layout and ran `signoff run` on signoff/noaci.toml and signoff/noaci_core.toml. The drawn core (input chopper, pair and trim DAC) was simulated from its extraction, with the wiring capacitance of its layout, and every other cell from its schematic with estimated wire loads. No figure comes from the model. Rows with samples ran a fixed-seed mismatch run. The worst figure and the corner or sample where it occurred are given first, then the range over all runs. The last column gives the worst figure of the last run before the layout, on the schematic of the whole amplifier (the CI run of the previous step, and for rows without samples the same benches run again on that commit outside CI, which gave the same figures).
 
-| Row | Limit | Worst (where) | Range | Status |
-|---|---|---|---|---|
-| Gain from the bridge's open-circuit voltage | 39.5 to 40.5 dB | 39.87 dB (fast) | 39.87 to 39.97 dB | met |
-| Residual input offset after trim, 10 samples at each corner | -40 to 40 uV | -3.24 uV (slow, sample 5) | -3.24 to 1.29 uV | met on the schematic; the extracted core is not built |
-| Output step between phases after trim, 10 samples | at most 8 mV | 4.71 mV (tt, sample 4) | 0.04 to 4.71 mV | met |
-| Rejection of a 20 mV, 10 kHz supply tone, worst of five trimmed mismatch draws | at least 60 dB | 78.0 dB (slow, draw 5) | 78.0 to 96.5 dB over the 15 draws; worst draw 81.6, 78.0 and 83.6 dB at tt, slow and fast | met |
-| Input noise density at 50 kHz, estimated from .noise of the unchopped amplifier | at most 40 nV/rtHz | 27.8 nV/rtHz (slow) | 27.1 to 27.8 nV/rtHz | met |
-| Settling error 8 us after a chopper edge, phase step of at least 100 mV | at most 0.8 mV | 0.047 mV (slow) | 0.00002 to 0.047 mV | met on the schematic; the extracted core is not built |
-| Supply current at typical | at most 450 uA | 297 uA (tt) | | met |
-| Offset drift, 0 C to 70 C (stretch), 10 samples | -0.3 to 0.3 uV/C | -0.009 uV/C (tt, sample 1) | -0.009 to 0.006 uV/C | met |
-| Least Vds - Vdsat of the pair and tail | at least 0 mV | 176 mV (slow) | | met |
-| Trim span at code -127 and +127 | at most -6 mV, at least 6 mV | -7.16 mV, 7.16 mV (tt) | | met |
-| Settled output for a 5 mV bridge after power-up | 472 to 529.7 mV | 492.6 mV (fast) | 492.6 to 498.5 mV (496.1 mV at tt) | met |
-| Phase margin, differential loop | at least 45 deg | 85.6 deg (fast) | 85.6 to 87.1 deg | met |
-| Phase margin, common-mode loop | at least 45 deg | 64.7 deg (slow) | 64.7 to 68.0 deg | met |
-| Bias settling after power-up, ramp and zero-current start | at most 50 us | 8.7 us (slow) | 0.33 to 8.7 us | met |
-| Bias reference current | at least 1 uA | 3.64 uA (slow) | 3.64 to 7.09 uA | met |
-| Model against transistors | at most 2% | | | open: the model is not built |
-| Output common mode against vcm, bridge at 0.55 and 0.65 V (project row output_cm), 10 samples at each corner | at most 50 mV | 12.5 mV (slow, sample 6) | 1.8 to 12.5 mV | met |
-| DNL at the major carries and the sign change (project rows dac_dnl_max and dac_dnl_min), 10 samples at tt | -0.9 to 0.4 LSB | -0.178 LSB (sample 1), 0.148 LSB (sample 8) | -0.178 to 0.148 LSB | met |
-| Phase step of the settling stimulus (project row settling_step) | at least 100 mV | 133.7 mV (fast) | 133.7 to 141.2 mV | met |
-| Trimmed phase step at slow and fast (project row trim_step_extremes), 10 samples | at most 100 mV | 31.5 mV (fast, sample 5) | 0.21 to 31.5 mV | met |
-| Least Vds - Vdsat of the core's pair and tail, signoff/noaci_core.toml (core_headroom) | at least 0 mV | 176 mV (slow) | | met on the schematic; open until the core is drawn |
+| Row | Limit | Extracted core: worst (where) | Range | Schematic: worst | Status |
+|---|---|---|---|---|---|
+| Gain from the bridge's open-circuit voltage | 39.5 to 40.5 dB | 39.87 dB (fast) | 39.87 to 39.97 dB | 39.87 dB (fast) | met |
+| Residual input offset after trim, 10 samples at each corner | -40 to 40 uV | -4.64 uV (fast, sample 2) | -4.64 to 3.07 uV | -3.24 uV (slow, sample 5) | met |
+| Output step between phases after trim, 10 samples | at most 8 mV | 5.61 mV (tt, sample 1) | 1.23 to 5.61 mV | 4.71 mV (tt, sample 4) | met |
+| Rejection of a 20 mV, 10 kHz supply tone, worst of five trimmed mismatch draws | at least 60 dB | 77.9 dB (slow, draw 1) | worst draw 81.9, 77.9 and 87.1 dB at tt, slow and fast; best draw 106.4 dB | 78.0 dB (slow, draw 5) | met |
+| Input noise density at 50 kHz, estimated from .noise of the unchopped amplifier | at most 40 nV/rtHz | 27.8 nV/rtHz (slow) | 27.1 to 27.8 nV/rtHz | 27.8 nV/rtHz (slow) | met |
+| Settling error 8 us after a chopper edge, phase step of at least 100 mV | at most 0.8 mV | 0.046 mV (slow) | 0.000016 to 0.046 mV | 0.047 mV (slow) | met |
+| Supply current at typical | at most 450 uA | 296.9 uA (tt) | | 296.9 uA (tt) | met |
+| Offset drift, 0 C to 70 C (stretch), 10 samples | -0.3 to 0.3 uV/C | -0.010 uV/C (tt, sample 2) | -0.010 to 0.010 uV/C | -0.009 uV/C (tt, sample 1) | met |
+| Least Vds - Vdsat of the pair and tail | at least 0 mV | 175.96 mV (slow) | | 175.96 mV (slow) | met |
+| Trim span at code -127 and +127 | at most -6 mV, at least 6 mV | -7.16 mV, 7.16 mV (tt) | | -7.16 mV, 7.16 mV (tt) | met |
+| Settled output for a 5 mV bridge after power-up | 472 to 529.7 mV | 492.6 mV (fast) | 492.6 to 498.5 mV (496.1 mV at tt) | 492.6 mV (fast) | met |
+| Phase margin, differential loop | at least 45 deg | 85.4 deg (fast) | 85.4 to 87.0 deg | 85.6 deg (fast) | met |
+| Phase margin, common-mode loop | at least 45 deg | 64.5 deg (slow) | 64.5 to 67.7 deg | 64.7 deg (slow) | met |
+| Bias settling after power-up, ramp and zero-current start | at most 50 us | 8.7 us (slow) | 0.33 to 8.7 us | 8.7 us (slow) | met |
+| Bias reference current | at least 1 uA | 3.64 uA (slow) | 3.64 to 7.09 uA | 3.64 uA (slow) | met |
+| Model against transistors | at most 2% | | | | open: the model is not built |
+| Output common mode against vcm, bridge at 0.55 and 0.65 V (project row output_cm), 10 samples at each corner | at most 50 mV | 10.3 mV (slow, sample 10) | 1.8 to 10.3 mV | 12.5 mV (slow, sample 6) | met |
+| DNL at the major carries and the sign change (project rows dac_dnl_max and dac_dnl_min), 10 samples at tt | -0.9 to 0.4 LSB | -0.168 LSB (sample 3), 0.235 LSB (sample 7) | -0.168 to 0.235 LSB | -0.178 LSB, 0.148 LSB | met |
+| Phase step of the settling stimulus (project row settling_step) | at least 100 mV | 133.6 mV (fast) | 133.6 to 141.2 mV | 133.7 mV (fast) | met |
+| Trimmed phase step at slow and fast (project row trim_step_extremes), 10 samples | at most 100 mV | 21.3 mV (fast, sample 1) | 1.48 to 21.3 mV | 31.5 mV (fast, sample 5) | met |
+| Least Vds - Vdsat of the core's pair and tail, signoff/noaci_core.toml (core_headroom) | at least 0 mV | 175.96 mV (slow) | | 176.0 mV (slow) | met |
 
-The verdict of both runs was SIGNOFF OPEN: in signoff/noaci.toml the model row, and in signoff/noaci_core.toml the core_headroom row, which waits for the core's layout, are on the list in signoff/pending. The planted fault, which swaps the output chopper's phases, failed the gain row as it must. The stability bench also gave differential crossovers of 210, 151 and 287 kHz and common-mode crossovers of 1.42, 1.09 and 1.81 MHz at tt, slow and fast, with the CMFB error amplifier's pole at 24.3, 21.4 and 27.5 MHz. The trim bench prints each sample's output common-mode error beside its offset; the largest was 13.9 mV (slow, sample 6). That run took 49.6 minutes of wall time and 318 CPU minutes on 8 cores, one ngspice thread a run. doc/crossings.rst gives the block benches at the crossings of the ranges, which CI does not run.
+The extraction draws its mismatch device by device, and it holds other devices than the schematic (the pair in 40 fingers, the tail in 8 units, 110 dummies), so sample k of the extracted core is another part than sample k of the schematic. The mismatch rows are therefore compared as sets of ten. Rows without mismatch moved by at most 0.3 degree of phase margin and 0.001 mV of settling error.
 
-## 3. Use
+The verdict was SIGNOFF OPEN on signoff/noaci.toml, where only the model row is open (it is on the list in signoff/pending), and SIGNOFF PASS on signoff/noaci_core.toml, whose drc, lvs and pex passed on the core. The planted faults were caught: the swapped output-chopper phases failed the gain row, and the missing tie strip on the chopper's side of the pair failed drc (LU.b). The stability bench also gave differential crossovers of 210, 151 and 287 kHz and common-mode crossovers of 1.42, 1.09 and 1.81 MHz at tt, slow and fast, with the CMFB error amplifier's pole at 24.3, 21.4 and 27.5 MHz. The trim bench prints each sample's output common-mode error beside its offset; the largest was 10.7 mV (slow, sample 10). That run took 54.5 minutes of wall time and 405 CPU minutes on 8 cores, one ngspice thread a run. doc/crossings.rst gives the block benches at the crossings of the ranges on the schematic, which CI does not run.
+
+## 3. Layout
+
+layout/noaci_core.py draws the core with the kit's PCells, placed one at a time, and straight wires at coordinates that it computes. `make layout` writes build/layout/noaci_core.gds and doc/noaci_core_layout.png, the picture below.
+
+![Drawn core](doc/noaci_core_layout.png)
+
+The trim DAC's 131 units (4 reference units and 127 bit units) form one array of 3 rows by 45 columns inside a ring of dummies, with each bit's units in pairs placed point-symmetric about the array's centre, so every bit and the reference share that centroid. Bit 0 is the centre unit. The DAC's periphery (reference, Vgs share, kick, bit inverters and sign switches) sits to the right of the array, and the chopper and pair above it. The pair is split into four units a side in two rows, A B B A over B A A B, with a dummy at each row end, and the eight tail units sit in a row under them on the same axis. The four transmission gates of the input chopper are mirrored about that axis. A substrate-tie ring surrounds the core, and each block carries its own tie strips, so every N+ area lies within 20 um of a tie.
+
+The following table gives the figures of the core's configuration in the same CI run.
+
+| Figure | Value |
+|---|---|
+| Size | 200.66 um x 275.34 um (55,250 um^2) |
+| drc, lvs, pex | passed; 436 schematic devices and 20 ports match |
+| Extracted devices | 598 MOS (110 of them dummies tied to vss), one rppd, one MIM capacitor |
+| Wiring capacitance | 4150 fF in all; 1532 fF of it from vdac to vss, mostly the DAC sinks' gate poly beyond the active |
+| Pair gates gp and gn | 65.46 and 65.39 fF |
+| Pair drains fp and fn | 30.7 and 32.9 fF |
+
+The sign-off command does not run the antenna rules, and no antenna check was run on the core. An estimate from the drawing gives each trim line about 360 um of Metal3 bus (some 216 um^2), on 0.25 um^2 of switch gate for bit 0 and 16 um^2 for bit 6, so the lines of the low bits exceed the kit's antenna ratio of 200. The level that wires the macro must give those lines a diode or a driver before its long wires are made.
+
+## 4. Use
 
 Two commands do all set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
 | `make demo` | simulates the amplifier at the typical corner with a 5 mV bridge and prints the settled output |
-| `make check` | runs the unit tests, then `signoff run` on every configuration in signoff/ |
+| `make check` | runs the unit tests, draws the core, then runs `signoff run` on every configuration in signoff/ |
+| `make layout` | draws the core into build/layout/noaci_core.gds and doc/noaci_core_layout.png |
 | `make cells` | types out the regular cells noaci_fb and noaci_trimdac from cells/typeout.py |
 | `make crossings` | runs the block benches once at the crossings of the specification's ranges (sweeps/crossings.toml), outside CI; doc/crossings.rst holds the figures |
 | `make pending` | prints the open items |
@@ -75,14 +99,16 @@ The project needs these tools, which the `chip` machine provides:
 
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending.
 - ngspice 45 with the OSDI models of the kit.
+- KLayout 0.30 with the kit's PCell library, which the Makefile finds through KLAYOUT_PATH.
 - The IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk).
 - Python 3.11 with numpy and pytest, which `make` installs from PyPI where they are missing.
 
-## 4. Contents
+## 5. Contents
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; noaci_core, noaci_ota and noaci_amp are the parents |
+| layout/ | noaci_core.py, the KLayout script that draws the core |
 | benches/ | plain ngspice decks, one a figure, around benches/fixture.spice |
 | noaci/ | the production trim procedure and the command benches trim, drift and psrr |
 | signoff/ | the sign-off configurations of the amplifier (noaci.toml) and of the core alone (noaci_core.toml), the locked limits and the list of open items |
