@@ -35,6 +35,10 @@ def rect(cell, name, x1, y1, x2, y2):
     cell.shapes(layer(cell.layout(), name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
+def via(cell, name, x, y):
+    rect(cell, name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
 def label(cell, name, text, x, y):
     cell.shapes(layer(cell.layout(), name)).insert(pya.DText(text, x, y))
 
@@ -73,11 +77,7 @@ def draw_dac_array(layout, cell):
     right = riser_x[RISER_NETS[-1]] + 1.0
     top = PITCH_Y * (ROWS + 1) + 50.68
 
-    def via1(x, y):
-        rect(cell, "via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
-    def via2(x, y):
-        rect(cell, "via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
     # units and dummies
     # Sink active spans x -0.45..0.55 and y 0..50.68 of the unit origin; its tie column runs at
@@ -111,8 +111,8 @@ def draw_dac_array(layout, cell):
             rect(cell, "cont", x + 0.69, gate_y - 0.08, x + 0.85, gate_y + 0.08)
             rect(cell, "metal1", x + 0.615, gate_y - 0.155, x + 0.925, gate_y + 0.155)
             rect(cell, "metal2", x + 0.58, gate_y - 0.19, x + 0.96, gate_y + 0.19)
-            via1(x + 0.77, gate_y)
-            via2(x + 0.77, gate_y)
+            via(cell, "via1", x + 0.77, gate_y)
+            via(cell, "via2", x + 0.77, gate_y)
 
             # switches and mid node
             place(cell, switch, x + 0.5, y + 50.9, rotation=1)
@@ -130,9 +130,9 @@ def draw_dac_array(layout, cell):
             # stubs down to the buses
             for offset, net, start in ((-0.22, on, 51.49), (0.25, drain, 51.98), (1.29, "vdd", 51.98), (1.76, off, 51.49)):
                 stub_x, bus_y = x + offset, y + BUS_Y[net]
-                via1(stub_x, y + start)
+                via(cell, "via1", stub_x, y + start)
                 rect(cell, "metal2", stub_x - 0.1, bus_y - 0.145, stub_x + 0.1, y + start + 0.145)
-                via2(stub_x, bus_y)
+                via(cell, "via2", stub_x, bus_y)
 
     # vss rails and strap
     # Each row's source rail joins the left strap through a stacked pad, and the tie columns
@@ -144,8 +144,8 @@ def draw_dac_array(layout, cell):
         rect(cell, "metal1", 0.2, y, 2.0, y + 0.5)
         rect(cell, "metal2", 0.2, y, 2.0, y + 0.5)
         for via_x in (0.4, 1.2):
-            via1(via_x, y + 0.25)
-            via2(via_x + 0.4, y + 0.25)
+            via(cell, "via1", via_x, y + 0.25)
+            via(cell, "via2", via_x + 0.4, y + 0.25)
     strap = pya.DBox(0, 0, 2.0, top)
     rect(cell, "metal3", strap.left, strap.bottom, strap.right, strap.top)
 
@@ -157,7 +157,7 @@ def draw_dac_array(layout, cell):
                 rect(cell, "metal3", 0, y - 0.3, rail_end, y + 0.3)
                 continue
             rect(cell, "metal3", ARRAY_X, y - 0.3, riser_x[net] + 0.25, y + 0.3)
-            via2(riser_x[net], y)
+            via(cell, "via2", riser_x[net], y)
 
     # risers and pads
     pads = {"vss": [strap]}
@@ -168,12 +168,12 @@ def draw_dac_array(layout, cell):
             pad = pya.DBox(x - 1.0, 0, x + 1.0, 2.0)
             bottom = 0
             for via_y in (0.3, 0.8, 1.3, 1.8):
-                via2(x, via_y)
+                via(cell, "via2", x, via_y)
         else:
             pad_y = 5 + 2 * PAD_NETS.index(net)
             pad = pya.DBox(x - 0.25, pad_y - 0.25, right, pad_y + 0.25)
             bottom = pad_y - 0.145
-            via2(x, pad_y)
+            via(cell, "via2", x, pad_y)
         rect(cell, "metal2", x - 0.15, bottom, x + 0.15, highest + BUS_Y[net] + 0.145)
         rect(cell, "metal3", pad.left, pad.bottom, pad.right, pad.top)
         pads[net] = [pad]
@@ -197,11 +197,7 @@ def draw_dac_periph(layout, cell):
     def box(name, x1, y1, x2, y2):
         rect(cell, name, round(x1, 3), round(y1, 3), round(x2, 3), round(y2, 3))
 
-    def via1(x, y):
-        box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
-    def via2(x, y):
-        box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
     def vertical(name, x, y1, y2, half=0.13):
         box(name, x - half, y1, x + half, y2)
@@ -230,7 +226,7 @@ def draw_dac_periph(layout, cell):
     def contact_pad(x, y):
         # a source or drain strip is 0.16 wide; widen it where a via lands
         box("metal1", x - 0.11, y - 0.2, x + 0.11, y + 0.2)
-        via1(x, y)
+        via(cell, "via1", x, y)
 
     pads = {}
 
@@ -260,19 +256,19 @@ def draw_dac_periph(layout, cell):
         box("metal1", ox + 0.07, 1.55, ox + 0.23, 3.5)
         box("metal1", ox + 0.07, 4.4, ox + 0.23, 6.3)
         box("metal1", ox + 0.55, 3.0, ox + 0.77, 5.4)
-        via1(xc, 3.85)
-        via1(ox + 0.66, 4.9)
+        via(cell, "via1", xc, 3.85)
+        via(cell, "via1", ox + 0.66, 4.9)
 
         pad(f"trim{k}", xc - 0.25, 0.0, xc + 0.25, 1.0)
-        via2(xc, 0.5)
+        via(cell, "via2", xc, 0.5)
         top = left_y[f"trim{k}"] if k < 7 else 38.56
         vertical("metal2", xc, 0.3, top + 0.2)
         output_top = left_y[f"trim{k}b"] if k < 7 else 37.33
         vertical("metal2", ox + 0.66, 4.7, output_top + 0.2 if k < 7 else output_top)
         if k < 7:
-            via2(xc, left_y[f"trim{k}"])
+            via(cell, "via2", xc, left_y[f"trim{k}"])
             horizontal("metal3", left_y[f"trim{k}"], 0.0, xc + 0.25, 0.25)
-            via2(ox + 0.66, left_y[f"trim{k}b"])
+            via(cell, "via2", ox + 0.66, left_y[f"trim{k}b"])
             horizontal("metal3", left_y[f"trim{k}b"], 0.0, ox + 0.91, 0.25)
 
     # inverter well and tie
@@ -282,16 +278,16 @@ def draw_dac_periph(layout, cell):
 
     # sum from its left pad up to the steering sources
     horizontal("metal3", left_y["sum"], 0.0, 1.25, 0.25)
-    via2(1.0, left_y["sum"])
+    via(cell, "via2", 1.0, left_y["sum"])
     vertical("metal2", 1.0, left_y["sum"] - 0.2, 41.85)
-    via1(1.0, 41.65)
+    via(cell, "via1", 1.0, 41.65)
 
     # vdd: bottom pad, riser and the well rails
     pad("vdd", 19.0, 0.0, 21.0, 1.0)
     box("metal2", 19.6, 0.2, 20.0, 40.3)
-    via2(19.8, 0.5)
+    via(cell, "via2", 19.8, 0.5)
     for y in (6.7, 9.0, 14.4, 40.0):
-        via1(19.8, y)
+        via(cell, "via1", 19.8, y)
     box("metal1", xm - 0.9, 6.25, xm - 0.5, 14.87)
 
     # analog NMOS row: xsense, xfollow, xksense, xkick
@@ -307,7 +303,7 @@ def draw_dac_periph(layout, cell):
         box("metal1", x, 1.55, x + 0.16, 3.2)
 
     # vgs: xsense gate, xfollow source, up to the resistor
-    via1(xm + 2.34, 4.44)
+    via(cell, "via1", xm + 2.34, 4.44)
     contact_pad(xm + 5.15, 3.5)
     horizontal("metal2", 3.5, xm + 2.21, xm + 5.3)
     vertical("metal2", xm + 2.34, 3.37, 16.72)
@@ -315,7 +311,7 @@ def draw_dac_periph(layout, cell):
     # sense: xsense drain to xfollow gate, up to xfeed and the capacitor
     box("metal1", xm + 3.45, 4.0, xm + 3.61, 5.59)
     box("metal1", xm + 3.45, 5.29, xm + 5.99, 5.59)
-    via1(xm + 4.43, 5.44)
+    via(cell, "via1", xm + 4.43, 5.44)
 
     # mirror: xfollow drain to the mirror line
     box("metal1", xm + 6.45, 5.0, xm + 6.61, 6.31)
@@ -323,23 +319,23 @@ def draw_dac_periph(layout, cell):
     # kick: xksense drain to xkick gate, riser to xkup
     box("metal1", xm + 18.45, 4.0, xm + 18.61, 4.59)
     box("metal1", xm + 18.45, 4.29, xm + 20.24, 4.59)
-    via1(xm + 18.8, 4.44)
+    via(cell, "via1", xm + 18.8, 4.44)
     vertical("metal2", xm + 18.8, 4.29, 13.08)
     horizontal("metal2", 12.95, xm + 18.67, xm + 20.68)
 
     # vdac: left pad line and its drops
     horizontal("metal3", left_y["vdac"], 0.0, xm + 19.9, 0.25)
-    via1(xm + 13.34, 4.44)
+    via(cell, "via1", xm + 13.34, 4.44)
     vertical("metal2", xm + 13.34, 4.29, 5.2)
     contact_pad(xm + 19.65, 3.5)
     vertical("metal2", xm + 19.65, 3.3, 5.2)
     for x in (xm + 0.15, xm + 13.34, xm + 16.53, xm + 19.65):
-        via2(x, left_y["vdac"])
+        via(cell, "via2", x, left_y["vdac"])
 
     # xkick drain to vdd
     contact_pad(xm + 20.53, 3.5)
     vertical("metal2", xm + 20.53, 3.3, 9.1)
-    via1(xm + 20.53, 8.9)
+    via(cell, "via1", xm + 20.53, 8.9)
 
     # mirror and share row: drains left, sources right, in series from xshare1 leftwards
     y_share = 6.6
@@ -380,22 +376,22 @@ def draw_dac_periph(layout, cell):
     box("metal1", xm + 10.0, 11.49, xm + 10.3, y_kick - 0.29)
     box("metal1", xm + 0.07, y_kick + 0.3, xm + 0.23, 14.0)
     box("metal1", xm + 20.38, y_kick - 0.03, xm + 20.68, y_kick + 0.33)
-    via1(xm + 20.53, 12.95)
+    via(cell, "via1", xm + 20.53, 12.95)
     place(cell, pcell(layout, "ntap1", w="21u", l="1u"), xm, 13.9)
     box("metal1", xm - 0.9, 13.95, xm + 0.5, 14.85)
     box("nwell", xm - 0.35, 6.29, xm + 23.3, 15.14)
 
     # vbp: bottom pad up to the vbp line
     pad("vbp", xm + 8.25, 0.0, xm + 8.75, 1.0)
-    via2(xm + 8.5, 0.5)
+    via(cell, "via2", xm + 8.5, 0.5)
     vertical("metal2", xm + 8.5, 0.3, 11.84)
-    via1(xm + 8.5, 11.64)
+    via(cell, "via1", xm + 8.5, 11.64)
 
     # Vgs resistor, folded by the PCell's own bends
     rx, ry = xm + 2.09, 16.8
     resistor = pcell(layout, "rppd", w="0.5u", l=RESISTOR_STRIPE, b=str(RESISTOR_BENDS), ps="0.18u")
     place(cell, resistor, rx, ry)
-    via1(rx + 0.25, ry - 0.28)
+    via(cell, "via1", rx + 0.25, ry - 0.28)
     resistor_top = ry + resistor.dbbox().top
     top_edge = math.ceil(resistor_top * 10.0) / 10.0
 
@@ -405,8 +401,8 @@ def draw_dac_periph(layout, cell):
     pad("vss", right - 2.0, 1.2, right, end_y + 0.3)
     for x in (right - 1.3, right - 0.7):
         for y in (1.85, end_y):
-            via1(x, y)
-            via2(x, y)
+            via(cell, "via1", x, y)
+            via(cell, "via2", x, y)
     box("metal2", right - 1.5, 1.55, right - 0.5, 2.15)
     box("metal1", rx + 23.14, end_y - 0.15, right - 0.2, end_y + 0.15)
     box("metal2", right - 1.5, end_y - 0.2, right - 0.5, end_y + 0.2)
@@ -415,11 +411,11 @@ def draw_dac_periph(layout, cell):
     for x, net in ((6.0, "fp"), (10.0, "fn")):
         device("pmos", "2u", "0.5u", x, 39.0)
         gate_bottom(x, 39.0, 0.5)
-        via1(x + 0.59, 38.56)
+        via(cell, "via1", x + 0.59, 38.56)
         box("metal1", x + 0.07, 41.0, x + 0.23, 41.8)
         contact_pad(x + 1.03, 40.0)
         vertical("metal2", x + 1.03, 39.8, top_edge - 0.2)
-        via2(x + 1.03, top_edge - 0.5)
+        via(cell, "via2", x + 1.03, top_edge - 0.5)
         pad(net, x + 0.78, top_edge - 1.0, x + 1.28, top_edge)
     horizontal("metal2", 38.56, 2.87, 6.74)
     horizontal("metal2", 37.2, 3.38, 10.72)
@@ -439,7 +435,7 @@ def draw_dac_periph(layout, cell):
     for y in (my + 7.25, my + 7.75):
         box("via4", mx - 1.695, y - 0.095, mx - 1.505, y + 0.095)
         box("via3", mx - 1.695, y - 0.095, mx - 1.505, y + 0.095)
-        via2(mx - 1.6, y)
+        via(cell, "via2", mx - 1.6, y)
     vertical("metal2", xm + 4.43, 5.29, my + 7.5)
 
     # bottom plate (vss) down to Metal3 and over to the vss strip
