@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup cells layout demo test check signoff crossings pending clean
+.PHONY: setup cells layout demo test check signoff crossings datasheet pending clean
 
 # tools
 setup:
@@ -52,6 +52,22 @@ crossings: setup layout
 		--out build/crossings/blocks | tee build/crossings/blocks.log
 	$(SIGNOFF) sim sweeps/crossings.toml function --corner $(CROSSINGS) --at vcmin=0.55,0.65 \
 		--out build/crossings/function | tee build/crossings/function.log
+
+# tables and plots of doc/datasheet.rst from the last sign-off run
+DATASHEET_SIGNOFF ?= build/signoff/noaci
+
+datasheet: SHELL := /bin/bash
+datasheet: .SHELLFLAGS := -o pipefail -ec
+datasheet: setup layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	@mkdir -p build/datasheet
+	code=$$($(PYTHON) -m noaci.datasheet code --signoff $(DATASHEET_SIGNOFF)); \
+	$(SIGNOFF) sim sweeps/datasheet.toml plot_powerup plot_loop plot_noise --corner tt -j 2 \
+		--out build/datasheet/runs | tee build/datasheet/runs.log; \
+	$(SIGNOFF) sim sweeps/datasheet.toml plot_phase --corner tt --at trimmed=$$code -j 2 \
+		--out build/datasheet/phase | tee build/datasheet/phase.log
+	$(PYTHON) -m noaci.datasheet build --signoff $(DATASHEET_SIGNOFF) --runs build/datasheet/runs \
+		--phase build/datasheet/phase --out doc/datasheet
 
 pending:
 	@cat signoff/pending

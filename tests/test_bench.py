@@ -9,8 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from noaci import bench, ngspice
-from noaci.bench import HeaderError
+from noaci import bench, deck, drift_bench, ngspice, runs
+from noaci.deck import HeaderError
 from noaci.ngspice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
@@ -44,7 +44,7 @@ def _sections(text):
 
 @pytest.mark.parametrize("header", [SLOW_HEADER, FAST_HEADER])
 def test_typical_header(header):
-    typical = bench.rewrite_header(header)
+    typical = deck.rewrite_header(header)
     assert _sections(typical) == [
         "mos_tt_mismatch", "mos_tt_mismatch", "res_typ_mismatch",
         "cap_typ_mismatch", "hbt_typ_mismatch", "dio_tt",
@@ -59,7 +59,7 @@ def test_typical_header(header):
 def test_typical_header_keeps_paths_and_other_params():
     header = SLOW_HEADER + ".param vddio=3.3 vdd=1.14 part=2\n"
     header = header.replace(".param vdd=1.14\n", "")
-    typical = bench.rewrite_header(header, temp=70)
+    typical = deck.rewrite_header(header, temp=70)
     assert ".param vddio=3.3 vdd=1.2 part=2" in typical
     assert ".temp 70\n" in typical
     assert f"{MODELS}/cornerMOSlv.lib mos_tt_mismatch" in typical
@@ -67,7 +67,7 @@ def test_typical_header_keeps_paths_and_other_params():
 
 def test_plain_corner_sections():
     header = SLOW_HEADER.replace("_mismatch", "")
-    assert _sections(bench.rewrite_header(header))[:5] == [
+    assert _sections(deck.rewrite_header(header))[:5] == [
         "mos_tt", "mos_tt", "res_typ", "cap_typ", "hbt_typ",
     ]
 
@@ -81,22 +81,22 @@ def test_plain_corner_sections():
 ])
 def test_broken_header_fails(broken, message):
     with pytest.raises(HeaderError, match=message):
-        bench.rewrite_header(broken)
+        deck.rewrite_header(broken)
 
 
 def test_header_vdd():
-    assert bench.header_vdd(SLOW_HEADER) == 1.14
-    assert bench.header_vdd(FAST_HEADER) == 1.26
+    assert deck.header_vdd(SLOW_HEADER) == 1.14
+    assert deck.header_vdd(FAST_HEADER) == 1.26
     for broken in (SLOW_HEADER.replace("vdd=1.14", "vdd=low"),
                    SLOW_HEADER.replace("vdd=1.14", "vdd=-1"),
                    SLOW_HEADER.replace(".param vdd=1.14\n", "")):
         with pytest.raises(HeaderError):
-            bench.header_vdd(broken)
+            deck.header_vdd(broken)
 
 
 @pytest.mark.parametrize("vdd, common_mode", [(1.14, 0.65), (1.2, 0.55), (1.26, 0.55), (1.19, 0.65)])
 def test_measurement_common_mode(vdd, common_mode):
-    assert bench.measurement_cm(vdd) == common_mode
+    assert deck.measurement_cm(vdd) == common_mode
 
 
 # ----------------------------------------------------------------------------
@@ -112,14 +112,14 @@ def test_measurement_common_mode(vdd, common_mode):
     (127, "01111111"),
 ])
 def test_trim_levels(code, levels):
-    bits = bench.trim_levels(code)
-    assert "".join(str(bits[name]) for name in bench.TRIM_BITS) == levels
+    bits = deck.trim_levels(code)
+    assert "".join(str(bits[name]) for name in deck.TRIM_BITS) == levels
 
 
 @pytest.mark.parametrize("code", [128, -128, 1.0, "3"])
 def test_trim_levels_out_of_range(code):
     with pytest.raises(ValueError):
-        bench.trim_levels(code)
+        deck.trim_levels(code)
 
 
 def _pulse(line):
@@ -143,8 +143,8 @@ def _level(pulse, time):
 
 
 def test_clock_phases_and_samples():
-    ph1, ph2 = (_pulse(line) for line in bench.clock_sources(held=False))
-    timing = bench.Timing()
+    ph1, ph2 = (_pulse(line) for line in deck.clock_sources(held=False))
+    timing = deck.Timing()
     assert timing.window == pytest.approx((80e-6, 100e-6))
     phase1_sample, phase2_sample = timing.samples
     assert phase1_sample == pytest.approx(89.5275e-6)
@@ -167,7 +167,7 @@ def test_clock_phases_and_samples():
 
 
 def test_deck_text():
-    text = bench.deck("title", "/h/header.spice", "/h/cells.spice", "/project", -6, 0.65,
+    text = deck.deck("title", "/h/header.spice", "/h/cells.spice", "/project", -6, 0.65,
                       ["op"], held=True, vin=2e-3)
     lines = text.splitlines()
     assert lines[0] == "* title"
@@ -204,7 +204,7 @@ read_idd2 = 3.024008e-04
 
 
 def test_held_reading():
-    assert bench.held_reading(HELD_LOG) == (0.125, -0.085)
+    assert runs.held_reading(HELD_LOG) == (0.125, -0.085)
 
 
 @pytest.mark.parametrize("broken", [
@@ -217,7 +217,7 @@ def test_held_reading():
 ])
 def test_held_reading_fails(broken):
     with pytest.raises(SimulationError):
-        bench.held_reading(broken)
+        runs.held_reading(broken)
 
 
 RUN_LOG = """\
@@ -233,7 +233,7 @@ run_cm = -1.25e-02
 
 
 def test_running_figures():
-    figures = bench.running_figures(RUN_LOG)
+    figures = runs.running_figures(RUN_LOG)
     assert figures["offset_uv"] == pytest.approx(-9.40632)
     assert figures["step_mv"] == pytest.approx(3.5)
     assert figures["phase1_mv"] == pytest.approx(2.0)
@@ -243,14 +243,14 @@ def test_running_figures():
 
 
 def test_cm_error_is_a_magnitude_of_either_sign():
-    above = bench.cm_figures("run_cm = 3.0e-02\n")
-    below = bench.cm_figures("run_cm = -3.0e-02\n")
+    above = runs.cm_figures("run_cm = 3.0e-02\n")
+    below = runs.cm_figures("run_cm = -3.0e-02\n")
     assert above == pytest.approx({"cm_error_mv": 30.0, "cm_mv": 30.0})
     assert below == pytest.approx({"cm_error_mv": 30.0, "cm_mv": -30.0})
 
 
 def test_running_control_measures_cm_over_the_period():
-    lines = bench.running_control(bench.Timing())
+    lines = deck.running_control(deck.Timing())
     assert lines[0] == "save outp outn vcm"
     assert "let cm = (v(outp) + v(outn)) / 2 - v(vcm)" in lines
     assert "meas tran period_cm avg cm from=8e-05 to=0.0001" in lines
@@ -261,7 +261,7 @@ def test_running_control_measures_cm_over_the_period():
 def test_running_figures_step_is_a_magnitude_in_both_orders():
     swapped = RUN_LOG.replace("run_phase1 = 2.0e-03", "run_phase1 = X").replace(
         "run_phase2 = -1.5e-03", "run_phase2 = 2.0e-03").replace("run_phase1 = X", "run_phase1 = -1.5e-03")
-    figures = bench.running_figures(swapped)
+    figures = runs.running_figures(swapped)
     assert figures["step_mv"] == pytest.approx(3.5)
     assert figures["phase1_mv"] == pytest.approx(-1.5)
 
@@ -276,12 +276,12 @@ def test_running_figures_step_is_a_magnitude_in_both_orders():
 ])
 def test_running_figures_fail(broken):
     with pytest.raises(SimulationError):
-        bench.running_figures(broken)
+        runs.running_figures(broken)
 
 
 def test_drift_slope():
-    assert bench.drift_slope([1.0, 8.0], (0.0, 70.0)) == pytest.approx(0.1)
-    assert bench.drift_slope([8.0, 1.0], (0.0, 70.0)) == pytest.approx(-0.1)
+    assert drift_bench.drift_slope([1.0, 8.0], (0.0, 70.0)) == pytest.approx(0.1)
+    assert drift_bench.drift_slope([8.0, 1.0], (0.0, 70.0)) == pytest.approx(-0.1)
 
 
 def test_parse_figures_reads_exact_names():

@@ -8,12 +8,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from noaci import bench
-from noaci.bench import HeaderError
+from noaci import deck, psrr_bench, tones
+from noaci.deck import HeaderError
 from noaci.ngspice import SimulationError
 from test_bench import FAST_HEADER, MODELS, SLOW_HEADER, TT_HEADER, _part, _project, _run, _sections
 
-OMEGA = 2 * np.pi * bench.TONE_FREQUENCY
+OMEGA = 2 * np.pi * tones.TONE_FREQUENCY
 SIN18 = math.sin(math.radians(18))
 COS18 = math.cos(math.radians(18))
 
@@ -24,7 +24,7 @@ def _grid(stop=500e-6, step=20e-9):
 
 def _chopper(time):
     # +1 in phase 1, -1 in phase 2, a grid point on an edge starts the next phase
-    half_periods = np.floor(time / (bench.PERIOD / 2) + 1e-6)
+    half_periods = np.floor(time / (deck.PERIOD / 2) + 1e-6)
     return np.where(half_periods % 2 == 0, 1.0, -1.0)
 
 
@@ -43,31 +43,31 @@ def _write(path, time, value, header="time out"):
 # ----------------------------------------------------------------------------
 
 def test_tone_window_and_pairs():
-    start, stop = bench.tone_window()
+    start, stop = tones.tone_window()
     assert (start, stop) == pytest.approx((100e-6, 500e-6))
 
-    pairs = bench.tone_pairs(start, stop)
+    pairs = tones.tone_pairs(start, stop)
     assert len(pairs) == 20
     assert pairs[0] == pytest.approx((109.5275e-6, 119.5275e-6))
     assert pairs[-1] == pytest.approx((489.5275e-6, 499.5275e-6))
-    assert pairs[0] == pytest.approx(bench.sample_instants(5))
-    assert pairs[0] == pytest.approx(bench.Timing(settle_periods=5).samples)
+    assert pairs[0] == pytest.approx(deck.sample_instants(5))
+    assert pairs[0] == pytest.approx(deck.Timing(settle_periods=5).samples)
 
 
 def test_tone_pairs_need_whole_periods():
     with pytest.raises(ValueError):
-        bench.tone_pairs(100e-6, 510e-6)
+        tones.tone_pairs(100e-6, 510e-6)
 
 
 def test_tone_control_writes_the_waveform():
-    lines = bench.tone_control("wave.txt")
+    lines = tones.tone_control("wave.txt")
     assert "tran 2e-08 0.0005 0 2e-08" in lines
     assert lines[-1] == "wrdata wave.txt out"
     assert lines.index("set wr_singlescale") < len(lines) - 1
     assert lines.index("set wr_vecnames") < len(lines) - 1
     assert lines[0] == "save outp outn vcm"
     assert "meas tran period_cm avg cm from=0.0001 to=0.0005" in lines
-    assert bench.tone_supply() == "sin({vdd} 0.02 10000)"
+    assert tones.tone_supply() == "sin({vdd} 0.02 10000)"
 
 
 # ----------------------------------------------------------------------------
@@ -79,12 +79,12 @@ def test_tone_of_known_amplitude(phase):
     # DC and chopper ripple must not leak into the 10 kHz terms
     time = _grid()
     value = 3e-3 * np.cos(OMEGA * time + math.radians(phase)) + 1e-3 + 2e-3 * _chopper(time)
-    start, stop = bench.tone_window()
-    assert bench.continuous_term(time, value, start, stop) == pytest.approx(3e-3, rel=1e-2)
+    start, stop = tones.tone_window()
+    assert tones.continuous_term(time, value, start, stop) == pytest.approx(3e-3, rel=1e-2)
 
     # samples 10 us apart average a tone down by cos(18 deg)
-    pairs = bench.tone_pairs(start, stop)
-    assert bench.pair_term(time, value, pairs) == pytest.approx(3e-3 * COS18, rel=1e-2)
+    pairs = tones.tone_pairs(start, stop)
+    assert tones.pair_term(time, value, pairs) == pytest.approx(3e-3 * COS18, rel=1e-2)
 
 
 def test_pairs_take_late_samples_phase1_first():
@@ -92,20 +92,20 @@ def test_pairs_take_late_samples_phase1_first():
     # sample and the following phase-2 sample see the full amplitude. The first
     # 2 us of each phase carry a larger tone that an early sample would read.
     time = _grid()
-    local = time % bench.PERIOD
-    late = np.where(local < bench.PERIOD / 2, np.cos(OMEGA * time),
-                    np.cos(OMEGA * (time - bench.PERIOD / 2)))
+    local = time % deck.PERIOD
+    late = np.where(local < deck.PERIOD / 2, np.cos(OMEGA * time),
+                    np.cos(OMEGA * (time - deck.PERIOD / 2)))
     early = 3 * np.cos(OMEGA * time)
-    value = 1e-3 * np.where(local % (bench.PERIOD / 2) < 2e-6, early, late)
+    value = 1e-3 * np.where(local % (deck.PERIOD / 2) < 2e-6, early, late)
 
-    figures = bench.tone_figures(time, value)
+    figures = tones.tone_figures(time, value)
     assert figures["pairs_db"] == pytest.approx(_db(1e-3), abs=0.05)
 
     # a phase-2 sample followed by the next phase-1 sample reads cos(36 deg)
-    start, stop = bench.tone_window()
-    swapped = [(second - bench.PERIOD, first)
-               for first, second in bench.tone_pairs(start, stop)]
-    assert bench.pair_term(time, value, swapped) == pytest.approx(
+    start, stop = tones.tone_window()
+    swapped = [(second - deck.PERIOD, first)
+               for first, second in tones.tone_pairs(start, stop)]
+    assert tones.pair_term(time, value, swapped) == pytest.approx(
         1e-3 * math.cos(math.radians(36)), rel=1e-2)
 
 
@@ -115,10 +115,10 @@ def test_chopped_tone_reaches_only_the_pairs(phase):
     # which is -C sin(18 deg) cos(wt1 + 18 deg)
     time = _grid()
     value = 5e-3 * np.sin(OMEGA * time + math.radians(phase)) * _chopper(time)
-    start, stop = bench.tone_window()
-    assert bench.continuous_term(time, value, start, stop) < 5e-3 * 1e-3
-    pairs = bench.tone_pairs(start, stop)
-    assert bench.pair_term(time, value, pairs) == pytest.approx(5e-3 * SIN18, rel=1e-2)
+    start, stop = tones.tone_window()
+    assert tones.continuous_term(time, value, start, stop) < 5e-3 * 1e-3
+    pairs = tones.tone_pairs(start, stop)
+    assert tones.pair_term(time, value, pairs) == pytest.approx(5e-3 * SIN18, rel=1e-2)
 
 
 def test_40khz_term_reaches_only_the_pairs():
@@ -126,20 +126,20 @@ def test_40khz_term_reaches_only_the_pairs():
     # holds A cos(72 deg) = A sin(18 deg), aliased to 10 kHz by the 50 kHz pairs.
     time = _grid()
     value = 4e-3 * np.sin(4 * OMEGA * time + 0.3)
-    start, stop = bench.tone_window()
-    assert bench.continuous_term(time, value, start, stop) < 4e-3 * 1e-3
-    pairs = bench.tone_pairs(start, stop)
-    assert bench.pair_term(time, value, pairs) == pytest.approx(4e-3 * SIN18, rel=1e-2)
+    start, stop = tones.tone_window()
+    assert tones.continuous_term(time, value, start, stop) < 4e-3 * 1e-3
+    pairs = tones.tone_pairs(start, stop)
+    assert tones.pair_term(time, value, pairs) == pytest.approx(4e-3 * SIN18, rel=1e-2)
 
 
 def test_terms_need_the_whole_window():
     time = _grid(stop=400e-6)
     value = np.cos(OMEGA * time)
-    start, stop = bench.tone_window()
+    start, stop = tones.tone_window()
     with pytest.raises(SimulationError):
-        bench.continuous_term(time, value, start, stop)
+        tones.continuous_term(time, value, start, stop)
     with pytest.raises(SimulationError):
-        bench.pair_term(time, value, bench.tone_pairs(start, stop))
+        tones.pair_term(time, value, tones.tone_pairs(start, stop))
 
 
 # ----------------------------------------------------------------------------
@@ -148,13 +148,13 @@ def test_terms_need_the_whole_window():
 
 def test_rejection_of_known_terms():
     # 2 mV at the output is 20 uV at the input, 1000 times under 20 mV
-    assert bench.rejection_db(2e-3) == pytest.approx(60.0)
-    assert bench.rejection_db(1e-3) == pytest.approx(66.0206)
+    assert tones.rejection_db(2e-3) == pytest.approx(60.0)
+    assert tones.rejection_db(1e-3) == pytest.approx(66.0206)
 
 
 @pytest.mark.parametrize("continuous, pairs", [(1e-4, 2e-4), (2e-4, 1e-4)])
 def test_rejection_is_the_lower_in_both_orders(continuous, pairs):
-    figures = bench.rejection_figures(continuous, pairs)
+    figures = tones.rejection_figures(continuous, pairs)
     assert figures["cont_db"] == pytest.approx(_db(continuous))
     assert figures["pairs_db"] == pytest.approx(_db(pairs))
     assert figures["rejection_db"] == pytest.approx(80.0)
@@ -167,7 +167,7 @@ def test_rejection_is_the_lower_in_both_orders(continuous, pairs):
 def test_waveform_rejection_is_the_lower(steady, chopped, lower):
     time = _grid()
     value = steady * np.sin(OMEGA * time) + chopped * np.sin(OMEGA * time) * _chopper(time)
-    figures = bench.tone_figures(time, value)
+    figures = tones.tone_figures(time, value)
     assert figures["cont_db"] == pytest.approx(_db(steady), abs=0.1)
     # the steady and chopped parts of a pair are in quadrature
     assert figures["pairs_db"] == pytest.approx(
@@ -178,7 +178,7 @@ def test_waveform_rejection_is_the_lower(steady, chopped, lower):
 @pytest.mark.parametrize("term", [0.0, -1e-3, float("nan"), float("inf")])
 def test_rejection_of_no_term_fails(term):
     with pytest.raises(SimulationError):
-        bench.rejection_db(term)
+        tones.rejection_db(term)
 
 
 # ----------------------------------------------------------------------------
@@ -189,9 +189,9 @@ def test_waveform_file_round_trip(tmp_path):
     time = _grid()
     value = 2e-3 * np.cos(OMEGA * time)
     path = _write(tmp_path / "wave.txt", time, value)
-    read_time, read_value = bench.tone_waveform(path)
+    read_time, read_value = tones.tone_waveform(path)
     assert read_time == pytest.approx(time, rel=1e-12, abs=1e-18)
-    assert bench.tone_figures(read_time, read_value)["cont_db"] == pytest.approx(
+    assert tones.tone_figures(read_time, read_value)["cont_db"] == pytest.approx(
         _db(2e-3), abs=0.05)
 
 
@@ -217,21 +217,21 @@ def test_broken_waveform_fails(tmp_path, damage, message):
     path = _write(tmp_path / "wave.txt", time, np.cos(OMEGA * time))
     damage(path)
     with pytest.raises(SimulationError, match=message):
-        bench.tone_waveform(path)
+        tones.tone_waveform(path)
 
 
 def test_short_waveform_fails(tmp_path):
     time = _grid(stop=499e-6)
     path = _write(tmp_path / "wave.txt", time, np.cos(OMEGA * time))
     with pytest.raises(SimulationError, match="covers"):
-        bench.tone_waveform(path)
+        tones.tone_waveform(path)
 
 
 def test_coarse_waveform_fails(tmp_path):
     time = _grid(step=100e-9)
     path = _write(tmp_path / "wave.txt", time, np.cos(OMEGA * time))
     with pytest.raises(SimulationError, match="coarser"):
-        bench.tone_waveform(path)
+        tones.tone_waveform(path)
 
 
 # ----------------------------------------------------------------------------
@@ -245,17 +245,17 @@ TT_PLAIN = TT_HEADER.replace("_mismatch", "").replace("seed=3", "seed=1")
 
 def test_mismatch_header_is_the_sample_of_the_same_seed():
     # seed 3 of a plain slow header is CI's slow sample 3, line for line
-    assert bench.mismatch_header(SLOW_PLAIN, 3) == SLOW_HEADER
-    assert _sections(bench.mismatch_header(FAST_PLAIN, 5)) == [
+    assert deck.mismatch_header(SLOW_PLAIN, 3) == SLOW_HEADER
+    assert _sections(deck.mismatch_header(FAST_PLAIN, 5)) == [
         "mos_ff_mismatch", "mos_ff_mismatch", "res_bcs_mismatch",
         "cap_bcs_mismatch", "hbt_bcs_mismatch", "dio_ff",
     ]
-    assert ".option seed=5 reltol=1e-4 method=gear\n" in bench.mismatch_header(FAST_PLAIN, 5)
+    assert ".option seed=5 reltol=1e-4 method=gear\n" in deck.mismatch_header(FAST_PLAIN, 5)
 
 
 def test_mismatch_draw_trims_at_typical_with_its_seed():
     # corner to mismatch, then mismatch to typical for the trim
-    typical = bench.rewrite_header(bench.mismatch_header(FAST_PLAIN, 4))
+    typical = deck.rewrite_header(deck.mismatch_header(FAST_PLAIN, 4))
     assert _sections(typical) == [
         "mos_tt_mismatch", "mos_tt_mismatch", "res_typ_mismatch",
         "cap_typ_mismatch", "hbt_typ_mismatch", "dio_tt",
@@ -265,15 +265,15 @@ def test_mismatch_draw_trims_at_typical_with_its_seed():
 
 
 def test_plain_header_gives_five_draws():
-    draws = bench.mismatch_draws(FAST_PLAIN)
+    draws = deck.mismatch_draws(FAST_PLAIN)
     assert [seed for seed, _ in draws] == [1, 2, 3, 4, 5]
     for seed, header in draws:
-        assert header == bench.mismatch_header(FAST_PLAIN, seed)
-        assert bench.header_seed(header) == seed
+        assert header == deck.mismatch_header(FAST_PLAIN, seed)
+        assert deck.header_seed(header) == seed
 
 
 def test_header_with_samples_is_its_own_draw():
-    draws = bench.mismatch_draws(FAST_HEADER.replace("seed=3", "seed=7"))
+    draws = deck.mismatch_draws(FAST_HEADER.replace("seed=3", "seed=7"))
     assert draws == [(7, FAST_HEADER.replace("seed=3", "seed=7"))]
 
 
@@ -290,7 +290,7 @@ def test_header_with_samples_is_its_own_draw():
 ])
 def test_broken_header_for_draws_fails(broken, message):
     with pytest.raises(HeaderError, match=message):
-        bench.mismatch_draws(broken)
+        deck.mismatch_draws(broken)
 
 
 @pytest.mark.parametrize("rejections, worst", [
@@ -299,12 +299,12 @@ def test_broken_header_for_draws_fails(broken, message):
     ({1: 90.2, 2: 81.0, 3: 74.5}, 3),
 ])
 def test_worst_draw_in_any_order(rejections, worst):
-    assert bench.worst_draw(rejections) == worst
+    assert psrr_bench.worst_draw(rejections) == worst
 
 
 def test_no_draw_fails():
     with pytest.raises(SimulationError):
-        bench.worst_draw({})
+        psrr_bench.worst_draw({})
 
 
 # ----------------------------------------------------------------------------
@@ -323,8 +323,8 @@ DRAW_PARTS = {
 
 def _draw_parts(monkeypatch, parts):
     # the stand-in takes each draw's part from a line after its header
-    rewrite = bench.mismatch_header
-    monkeypatch.setattr(bench, "mismatch_header",
+    rewrite = deck.mismatch_header
+    monkeypatch.setattr(deck, "mismatch_header",
                         lambda text, seed: rewrite(text, seed) + parts[seed])
 
 
@@ -353,16 +353,16 @@ def test_psrr_bench_known_answer(tmp_path, monkeypatch, capsys):
     assert figures["rejection_db"] == figures["draw3_rejection_db"]
 
     run = Path(environment["SIGNOFF_DIR"]) / "draw3"
-    deck = (run / "psrr.sp").read_text()
-    assert "vsupply vdd 0 sin({vdd} 0.02 10000)" in deck
-    assert "vbridgep bp 0 0.55" in deck
-    assert "vtrim5 trim5s 0 dc 0" in deck and "vtrim4 trim4s 0 dc {vdd}" in deck
-    assert "vtrim1 trim1s 0 dc {vdd}" in deck and "vtrim0 trim0s 0 dc 0" in deck
+    text = (run / "psrr.sp").read_text()
+    assert "vsupply vdd 0 sin({vdd} 0.02 10000)" in text
+    assert "vbridgep bp 0 0.55" in text
+    assert "vtrim5 trim5s 0 dc 0" in text and "vtrim4 trim4s 0 dc {vdd}" in text
+    assert "vtrim1 trim1s 0 dc {vdd}" in text and "vtrim0 trim0s 0 dc 0" in text
     assert (run / ".spiceinit").is_file()
     for name in ("typical_header.spice", "corner_header.spice"):
         header = (run / name).read_text()
         assert "mos_tt_mismatch" in header
-        assert bench.header_seed(header) == 3
+        assert deck.header_seed(header) == 3
 
 
 def test_psrr_bench_with_samples_measures_one_draw(tmp_path, monkeypatch, capsys):
@@ -402,10 +402,10 @@ def test_psrr_bench_never_reads_a_stale_waveform(tmp_path, monkeypatch, capsys):
     run = Path(environment["SIGNOFF_DIR"]) / "draw3"
     run.mkdir()
     time = _grid()
-    _write(run / bench.TONE_WAVEFORM, time, 1e-3 * np.cos(OMEGA * time))
+    _write(run / tones.TONE_WAVEFORM, time, 1e-3 * np.cos(OMEGA * time))
 
-    control = bench.tone_control
-    monkeypatch.setattr(bench, "tone_control", lambda waveform: control(waveform)[:-1])
+    control = tones.tone_control
+    monkeypatch.setattr(psrr_bench, "tone_control", lambda waveform: control(waveform)[:-1])
     status, figures, err = _run(monkeypatch, capsys, project, environment, "psrr")
     assert status == 1
     assert "missing waveform" in err

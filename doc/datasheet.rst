@@ -1,0 +1,157 @@
+NOACI chopper-stabilized instrumentation amplifier
+==================================================
+
+1. Description
+--------------
+
+NOACI is a chopper-stabilized instrumentation amplifier hard macro on IHP SG13G2 for a portable glucose meter. It amplifies the output of a 1 kohm resistive test-strip bridge by 100 and drives the 2 pF differential sampling capacitor of a 10-bit, 100 kS/s SAR converter from a 1.2 V supply. The SAR samples once in each phase of the 50 kHz chopper clock and the meter averages the pair, so the core offset cancels. An 8-bit sign-magnitude trim nulls the step between the phases, so that little ripple reaches the SAR.
+
+The core is a fully differential two-stage Miller OTA in an inverting rppd feedback network (Rs 500 ohm a leg in the bridge, Rin 9.5 kohm, Rf 1 Mohm). The input chopper sits between the summing nodes and the NMOS pair, and the output chopper between the folded-cascode first stage and the PMOS second stage, so both are inside the loop. The trim DAC sinks current at the pair's drains, between the choppers. A continuous-time CMFB holds the outputs at vcm, and a constant-gm beta multiplier with a start-up leg supplies every current.
+
+::
+
+                Rs 500     Rin 9.5k              +--------- Rf 1M -----------+
+    bridge p ---/\/\---+---/\/\/\---+ sump       |                           |
+                       |            |  +---------+-------+  +-----------+    |
+                       |          +-+--+ inchop  pair    +==+ folded    +=outchop=+ stage 2 +== outp/outn
+                       |          +-+--+ trim DAC        |  | cascode   |         | Miller C|   to SAR 2 pF
+    bridge n ---/\/\---+---/\/\/\---+ sumn +-------------+  +-----+-----+         +----+----+
+                Rs 500     Rin 9.5k        noaci_core (drawn)       |                  |
+                                                                    +---- CMFB <-------+  vcm
+      ph1, ph2 --> clock driver --> both choppers            bias: beta multiplier + start-up
+
+The macro holds no synthesised logic. The chopper clock comes from the SAR, the trim bits are pins, and the trim procedure runs on the tester, so the only digital parts are the transistor inverters of the clock driver and the DAC's bit switches inside the analog blocks. No logic bench, OpenROAD flow or logic fault applies to it.
+
+2. Ports
+--------
+
+The macro noaci_amp (cells/noaci_amp.spice) has the following ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 50
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.14 to 1.26 V, ground
+   * - inp, inn
+     - input
+     - bridge legs, common mode 0.55 to 0.65 V
+   * - outp, outn
+     - output
+     - to the SAR sampling capacitor, common mode at vcm
+   * - vcm
+     - input
+     - output common-mode reference from the SAR
+   * - ph1, ph2
+     - input
+     - non-overlapping 50 kHz chopper clock, CMOS levels
+   * - trim7 to trim0
+     - input
+     - static trim code, sign (trim7 high is negative) and 7-bit magnitude
+
+The drawn core noaci_core (cells/noaci_core.spice, layout/noaci_core.py) holds the input chopper, the pair with its tail and the trim DAC. Its ports are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 50
+
+   * - Port
+     - Direction
+     - Description
+   * - sump, sumn
+     - input
+     - summing nodes of the feedback network, to the input chopper
+   * - fp, fn
+     - output
+     - pair drains, to the folded-cascode load, where the DAC sinks its current
+   * - c1, c1b, c2, c2b
+     - input
+     - chopper phases and their complements from the clock driver
+   * - trim7 to trim0
+     - input
+     - trim code, as at the macro
+   * - vbn, vbp
+     - input
+     - bias of the tail and of the DAC reference
+   * - vdd, vss
+     - supply
+     - supply and ground, vss also ties the substrate ring and the dummies
+
+3. Electrical characteristics
+-----------------------------
+
+Every figure in the table below comes from the last sign-off run of signoff/noaci.toml (`make check`), whose spec/values.csv the table is generated from. Those rows simulate the drawn core from its extraction, with the wiring capacitance of its layout, and every other cell from its schematic with estimated wire loads, which the Source column calls the extracted core. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, worst-case passives) and fast (ff, 1.26 V, 70 C, best-case passives). Rows with samples ran fixed-seed mismatch draws. The worst figure is the one nearest its limit, and the margin is its distance from that limit in the row's unit, negative where the limit is missed. A row without a figure is open, stands in signoff/pending and is written as such.
+
+.. include:: datasheet/characteristics.rst
+
+The noise row is estimated from .noise of the unchopped amplifier at 50 kHz, because ngspice's devices are silent in transient. The model row compares the model of section 7 with the whole-circuit run of the same corner.
+
+4. Typical curves
+-----------------
+
+The curves below are made by `make datasheet`. The transistor curves come from short runs of the decks benches/plot_*.sp through sweeps/datasheet.toml at tt, on the same netlists as sign-off (extracted core, other cells from the schematic), into build/datasheet/runs and build/datasheet/phase. The model curves use the tt parameters that the model bench wrote in the last sign-off run. The figures printed by those runs are in the following table.
+
+.. include:: datasheet/curves.rst
+
+Figure 1 shows the power-up with a 5 mV bridge, the supply ramped from 0 V in 10 us and the choppers running. The differential output settles to the figure of the function row, and the output common mode follows vcm.
+
+.. figure:: datasheet/powerup.png
+
+   Power-up with a 5 mV bridge at tt, extracted core (plot_powerup).
+
+Figure 2 shows the differential output of mismatch sample 1 with the inputs shorted, at code 0 and at the code that the trim bench of the sign-off run found for that sample. Both runs start from the operating point with phase 1 held, as the trim bench's measurement does.
+
+.. figure:: datasheet/phase_step.png
+
+   Phase step before and after trim, sample 1 at tt, extracted core (plot_phase).
+
+Figure 3 shows the trim transfer. The line is the model's phase step at all 255 codes with the nominal tt parameters. The dots are twice the held phase-1 output of the dnl bench's ten mismatch samples at its codes, and the squares are the span bench's end points on the nominal part, placed at twice the code-0 output plus the gain times the offset added, all from the sign-off run's folders. The dashed lines mark twice the output's full scale of 0.5 V, so the points beyond them are the span bench's input-referred figures carried to the output, not outputs that the amplifier reaches.
+
+.. figure:: datasheet/trim_transfer.png
+
+   Trim transfer at tt, model and extracted core (dnl and span benches).
+
+Figure 4 shows the differential and common-mode loop gain, broken at the outputs by voltage and current injection with the choppers held in phase 1, as in benches/stability.sp.
+
+.. figure:: datasheet/loop_gain.png
+
+   Loop gain magnitude and phase at tt, extracted core (plot_loop).
+
+Figure 5 shows the input-referred noise density of the unchopped amplifier from 1 Hz to 1 MHz, with the bridge's resistors, against the model's white density with its flicker term. Chopping moves the flicker part above 50 kHz, so the chopped band sees the white floor.
+
+.. figure:: datasheet/noise_density.png
+
+   Input noise density at tt, .noise of the extracted core and the model (plot_noise).
+
+Figure 6 shows a 20 s record of the model, chopped and unchopped, at the meter's rate of one averaged pair each 20 us. The plot shows the means of 10 ms blocks, and the legend gives the 0.1 to 10 Hz rms of the full record. ngspice cannot simulate such a record, so this curve comes from the model alone.
+
+.. figure:: datasheet/noise_record.png
+
+   Low-frequency noise record at tt, model, seed 1.
+
+5. Trim procedure
+-----------------
+
+The ripple trim runs once on the tester, at 27 C and the typical supply, with the inputs shorted at the bridge common mode. noaci/trim.py holds the procedure behind a tester-shaped interface, a function that returns the two held-phase outputs for a code. It reads code 0, then a code 32 away on the side that shrinks the step (64 away when code 0 is clipped), and interpolates the code that nulls the step. A reading within 5% of full scale counts as clipped and is never interpolated. The interpolation repeats from the two in-range readings nearest the null until the code stops moving, three rounds at most, and the code is confirmed against its neighbours, clamped to plus or minus 127. The procedure fails on a code beyond plus or minus 127, a slope of the wrong sign or a garbled reading, and rejects a part whose best step exceeds 8 mV. The trim code is then written to the trim pins. The README gives the trim bench that runs the procedure in sign-off.
+
+6. Layout
+---------
+
+layout/noaci_core.py draws the core with the kit's PCells, and `make layout` writes build/layout/noaci_core.gds and the picture below. The core measures 200.66 um by 275.34 um. The trim DAC's 131 units form a common-centroid array of 3 rows by 45 columns inside a ring of dummies. The pair is split into four units a side in two rows, A B B A over B A A B, with the eight tail units under them on the same axis, and the four transmission gates of the input chopper are mirrored about that axis.
+
+.. figure:: noaci_core_layout.png
+
+   Drawn core, from `make layout`.
+
+The project writes no measurement of its own for the latch-up rule LU.b or the wide-line spacing rules. The kit's KLayout deck that sign-off runs on the core holds both, and the layout script keeps them by construction, with a substrate-tie ring around the core, tie strips in every block and wide-line spacing between wide wires. The antenna rules are not run by sign-off, and the README gives the estimate for the trim lines.
+
+7. Model
+--------
+
+noaci/model.py computes the settled output as G (vin + Vos), with G = (Rf / (Rs + Rin)) / (1 + 1 / (A0 beta)) and beta = (Rs + Rin) / (Rs + Rin + Rf). The residual offset Vos is the chopped residue plus the feedback-ratio mismatch times the difference between the bridge and output common modes, divided by 1 + Rf / (Rs + Rin). The phase step is 2 G (Vos,core - code x LSB), and the noise is a white density with a flicker term. The model makes what CI cannot simulate, the phase step at all 255 codes and seeded noise records of many seconds. Its parameters come only from the block runs of the model bench at each corner, which the following table gives with the model's predictions.
+
+.. include:: datasheet/model.rst

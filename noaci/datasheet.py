@@ -1,0 +1,297 @@
+# ============================================================================
+# datasheet.py    Datasheet tables and plots from sign-off runs
+# ============================================================================
+
+import argparse
+import csv
+import json
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from noaci.ngspice import SimulationError, parse_figures
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/noaci.toml"
+PENDING = "signoff/pending"
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+SOURCE = "extracted core"
+TRIM_SAMPLE = "tt_sample_1"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Specification rows
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Spec:
+    name: str
+    about: str
+    unit: str
+    low: float | None
+    high: float | None
+    stretch: bool
+    corners: list
+
+    def limit_text(self):
+        if self.low is not None and self.high is not None:
+            return f"{number(self.low)} to {number(self.high)} {self.unit}"
+        if self.low is not None:
+            return f"at least {number(self.low)} {self.unit}"
+        return f"at most {number(self.high)} {self.unit}"
+
+    def margin(self, value):
+        low = value - self.low if self.low is not None else math.inf
+        high = self.high - value if self.high is not None else math.inf
+        return min(low, high)
+
+
+def load_config(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"missing configuration {path}")
+    with path.open("rb") as handle:
+        config = tomllib.load(handle)
+    merged = {"spec": [], "corner": [], "bench": []}
+    included = load_config(ROOT / config["include"]) if "include" in config else merged
+    return {key: included[key] + config.get(key, []) for key in merged}
+
+
+def specs(config):
+    corners = [corner["name"] for corner in config["corner"]]
+    rows = []
+    for entry in config["spec"]:
+        if "min" not in entry and "max" not in entry:
+            raise DatasheetError(f"row {entry['name']} has no limit")
+        rows.append(Spec(entry["name"], entry.get("about", ""), entry.get("unit", ""),
+                         entry.get("min"), entry.get("max"), bool(entry.get("stretch")),
+                         entry.get("corners", corners)))
+    return rows
+
+
+def pending_rows(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"missing {path}")
+    text = path.read_text()
+    return {match.group(1) for match in re.finditer(r"^noaci:spec:(\S+)", text, re.MULTILINE)}
+
+
+# ----------------------------------------------------------------------------
+# Values of a run
+# ----------------------------------------------------------------------------
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"missing {path}")
+    with path.open(newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise DatasheetError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+
+    values = {}
+    for number_, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(VALUES_HEADER) or not all(fields[:2]) or not fields[3]:
+            raise DatasheetError(f"{path}:{number_}: unparsed line {','.join(fields)!r}")
+        row, where, text, unit, _ = fields
+        try:
+            value = float(text)
+        except ValueError:
+            raise DatasheetError(f"{path}:{number_}: value {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}:{number_}: value {text!r} is not finite")
+        values.setdefault(row, []).append((where, value, unit))
+    return values
+
+
+def number(value, digits=4):
+    if value == 0:
+        return "0"
+    mantissa, _, exponent = f"{value:.{digits}g}".partition("e")
+    return f"{mantissa}e{int(exponent)}" if exponent else mantissa
+
+
+@dataclass
+class Summary:
+    spec: Spec
+    worst: float | None = None
+    where: str = ""
+    margin: float | None = None
+    least: float | None = None
+    greatest: float | None = None
+    count: int = 0
+
+    @property
+    def status(self):
+        if self.worst is None:
+            return "open, no figure (signoff/pending)"
+        state = "met" if self.margin >= 0 else "missed"
+        return f"{state} (stretch)" if self.spec.stretch else state
+
+
+def summarise(rows, values, pending=frozenset()):
+    known = {spec.name for spec in rows}
+    unknown = sorted(set(values) - known)
+    if unknown:
+        raise DatasheetError(f"values of rows that the configuration lacks: {', '.join(unknown)}")
+
+    summaries = []
+    for spec in rows:
+        entries = values.get(spec.name, [])
+        if not entries:
+            if spec.name not in pending:
+                raise DatasheetError(f"row {spec.name} has no figure and is not pending")
+            summaries.append(Summary(spec))
+            continue
+        for where, _, unit in entries:
+            if unit != spec.unit:
+                raise DatasheetError(f"row {spec.name} at {where}: unit {unit}, not {spec.unit}")
+        places = {where.split()[0] for where, _, _ in entries}
+        missing = [corner for corner in spec.corners if corner not in places]
+        if missing:
+            raise DatasheetError(f"row {spec.name} has no figure at {', '.join(missing)}")
+        where, worst, _ = min(entries, key=lambda entry: spec.margin(entry[1]))
+        numbers = [entry[1] for entry in entries]
+        summaries.append(Summary(spec, worst, where, spec.margin(worst),
+                                 min(numbers), max(numbers), len(entries)))
+    return summaries
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def list_table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(width) for width in widths))
+    lines.append("")
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines
+
+
+def banner(name, generator):
+    return [f".. {name}: generated by {generator}; do not edit", ""]
+
+
+def characteristics_table(summaries, run):
+    rows = []
+    for summary in summaries:
+        spec = summary.spec
+        if summary.worst is None:
+            rows.append([f"{spec.about} ({spec.name})", spec.limit_text(), "", "", "", "", "", summary.status])
+            continue
+        unit = spec.unit
+        spread = "" if summary.count == 1 else (
+            f"{number(summary.least)} to {number(summary.greatest)} {unit} ({summary.count} runs)")
+        rows.append([f"{spec.about} ({spec.name})", spec.limit_text(),
+                     f"{number(summary.worst)} {unit}", summary.where,
+                     f"{number(summary.margin, 3)} {unit}", spread, SOURCE, summary.status])
+    header = ["Row", "Limit", "Worst", "Where", "Margin", "Range", "Source", "Status"]
+    return "\n".join([*banner("characteristics.rst", f"noaci/datasheet.py from {run}"),
+                      *list_table(header, rows, [30, 12, 10, 10, 9, 16, 7, 6]), ""])
+
+
+def run_name(folder):
+    report = Path(folder) / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"missing {report}")
+    try:
+        data = json.loads(report.read_text())
+        verdict, version, name = data["verdict"], data["version"], data["name"]
+    except (ValueError, KeyError) as error:
+        raise DatasheetError(f"{report}: unreadable ({error})") from None
+    return f"{relative(folder)} (signoff {version} run of {name}, verdict {verdict})"
+
+
+def relative(path):
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+# ----------------------------------------------------------------------------
+# Printed figures
+# ----------------------------------------------------------------------------
+
+def printed(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"missing {path}")
+    try:
+        return parse_figures(path.read_text(), names)
+    except SimulationError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+def trimmed_code(spec_folder):
+    log = Path(spec_folder) / "trim" / TRIM_SAMPLE / "command.log"
+    return int(printed(log, ["code"])["code"])
+
+
+def run_folder(runs, bench, pattern="tt*"):
+    found = sorted((Path(runs) / "spec" / bench).glob(pattern))
+    if len(found) != 1:
+        raise DatasheetError(f"{runs}: {len(found)} run folders of {bench} match {pattern}")
+    return found[0]
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def build(arguments):
+    from noaci import plots
+
+    signoff = Path(arguments.signoff)
+    spec_folder = signoff / "spec"
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    # characteristics, written last
+    rows = specs(load_config(ROOT / arguments.config))
+    summaries = summarise(rows, read_values(spec_folder / "values.csv"), pending_rows(ROOT / PENDING))
+    table = characteristics_table(summaries, run_name(signoff))
+
+    # curves and model
+    code = trimmed_code(spec_folder)
+    plots.build_all(spec_folder, Path(arguments.runs), Path(arguments.phase), code, out)
+    (out / "characteristics.rst").write_text(table)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m noaci.datasheet")
+    parser.add_argument("command", choices=["build", "code"])
+    parser.add_argument("--signoff", default="build/signoff/noaci")
+    parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--runs", default="build/datasheet/runs")
+    parser.add_argument("--phase", default="build/datasheet/phase")
+    parser.add_argument("--out", default="doc/datasheet")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "code":
+            print(trimmed_code(Path(arguments.signoff) / "spec"))
+        else:
+            build(arguments)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+# Run through the imported module, so that plots.py raises the same DatasheetError.
+if __name__ == "__main__":
+    from noaci import datasheet
+    sys.exit(datasheet.main())

@@ -1,0 +1,137 @@
+# ============================================================================
+# runs.py    Readings, environment, trim and measurement runs
+# ============================================================================
+
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from noaci import ngspice
+from noaci.deck import (GAIN, MIN_IDD, PARENTS, READ_CM, TYPICAL_VDD, Timing, deck, held_control,
+                        measurement_cm, rewrite_header, running_control)
+from noaci.ngspice import SimulationError
+from noaci.trim import find_code, TrimError
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def held_reading(text, name="read"):
+    values = ngspice.parse_figures(text, ["read_phase1", "read_phase2", "read_idd1", "read_idd2"])
+    for key in ("read_idd1", "read_idd2"):
+        if values[key] < MIN_IDD:
+            raise SimulationError(
+                f"{name}: supply current {values[key] * 1e6:.3g} uA, the bias did not start"
+            )
+    return values["read_phase1"], values["read_phase2"]
+
+
+def cm_figures(text):
+    cm = ngspice.parse_figures(text, ["run_cm"])["run_cm"]
+    return {"cm_error_mv": abs(cm) * 1e3, "cm_mv": cm * 1e3}
+
+
+def running_figures(text):
+    values = ngspice.parse_figures(text, ["run_mean", "run_phase1", "run_phase2"])
+    return {
+        "offset_uv": values["run_mean"] / GAIN * 1e6,
+        "step_mv": abs(values["run_phase1"] - values["run_phase2"]) * 1e3,
+        "phase1_mv": values["run_phase1"] * 1e3,
+        "phase2_mv": values["run_phase2"] * 1e3,
+        **cm_figures(text),
+    }
+
+
+def trim_figures(result):
+    return {
+        "code": result.code,
+        "reads": result.read_count,
+        "rejected": int(result.rejected),
+        "read_step_mv": result.step * 1e3,
+        "slope_ratio": result.slope_ratio,
+    }
+
+
+def print_figures(figures, prefix=""):
+    for name, value in figures.items():
+        print(f"{prefix}{name} = {value:.6g}")
+
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Setup:
+    root: Path
+    folder: Path
+    header: str
+    netlist: Path
+
+
+def setup_from_environment(environment=None):
+    environment = os.environ if environment is None else environment
+    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+               if not environment.get(key)]
+    if missing:
+        raise SimulationError("environment lacks " + ", ".join(missing))
+    header = Path(environment["SIGNOFF_HEADER"])
+    netlist = Path(environment["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"missing file {path}")
+    root = Path.cwd().resolve()
+    for cell in PARENTS:
+        if not (root / "cells" / f"{cell}.spice").is_file():
+            raise SimulationError(f"missing cells/{cell}.spice under {root}")
+    folder = Path(environment["SIGNOFF_DIR"]).resolve()
+    ngspice.write_spiceinit(folder, environment.get("PDK_ROOT"))
+    return Setup(root, folder, header.read_text(), netlist.resolve())
+
+
+# ----------------------------------------------------------------------------
+# Trim and measurement
+# ----------------------------------------------------------------------------
+
+def make_reader(setup, header_path, vdd, log):
+    def read(code):
+        name = f"read_{'m' if code < 0 else 'p'}{abs(code):03d}"
+        text = ngspice.run(
+            deck(f"noaci trim read, code {code}", header_path, setup.netlist, setup.root,
+                 code, READ_CM, held_control(vdd), held=True),
+            name, setup.folder,
+        )
+        reading = held_reading(text, name)
+        log.append((code, *reading))
+        return reading
+    return read
+
+
+def write_header(setup, name, text):
+    path = setup.folder / name
+    path.write_text(text)
+    return path
+
+
+def trim_at_typical(setup):
+    typical = write_header(setup, "typical_header.spice", rewrite_header(setup.header))
+    log = []
+    try:
+        result = find_code(make_reader(setup, typical, TYPICAL_VDD, log))
+    except TrimError:
+        for code, phase1, phase2 in log:
+            print(f"read code {code:4d}: phase 1 {phase1 * 1e3:9.3f} mV, "
+                  f"phase 2 {phase2 * 1e3:9.3f} mV", file=sys.stderr)
+        raise
+    return result
+
+
+def measure(setup, header_path, vdd, code, name):
+    timing = Timing()
+    text = ngspice.run(
+        deck(f"noaci offset measurement, code {code}", header_path, setup.netlist, setup.root,
+             code, measurement_cm(vdd), running_control(timing), held=False),
+        name, setup.folder,
+    )
+    return running_figures(text)

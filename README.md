@@ -4,6 +4,8 @@ NOACI is a chopper-stabilized instrumentation amplifier hard macro on IHP SG13G2
 
 The core is a fully differential two-stage Miller OTA in an inverting rppd feedback network. The first stage is an NMOS pair near weak inversion with folded-cascode loads, and the second stage is a pair of PMOS common-source stages. Transmission-gate choppers sit between the summing nodes and the pair and between the first-stage outputs and the second-stage gates, so both are inside the loop. The sign-magnitude trim DAC sinks current at the pair's drains, between the choppers. A continuous-time CMFB holds the outputs at vcm, and a constant-gm beta multiplier with a start-up leg supplies every current.
 
+The macro holds no synthesised logic. The chopper clock comes from the SAR, the trim bits are pins held static by the meter, and the trim procedure (noaci/trim.py) runs on the tester, so no logic bench, OpenROAD flow or logic fault applies.
+
 ```
              Rs 500     Rin 9.5k              +--------- Rf 1M -----------+
  bridge p ---/\/\---+---/\/\/\---+ sump       |                           |
@@ -67,7 +69,7 @@ layout/noaci_core.py draws the core with the kit's PCells, placed one at a time,
 
 ![Drawn core](doc/noaci_core_layout.png)
 
-The trim DAC's 131 units (4 reference units and 127 bit units) form one array of 3 rows by 45 columns inside a ring of dummies, with each bit's units in pairs placed point-symmetric about the array's centre, so every bit and the reference share that centroid. Bit 0 is the centre unit. The DAC's periphery (reference, Vgs share, kick, bit inverters and sign switches) sits to the right of the array, and the chopper and pair above it. The pair is split into four units a side in two rows, A B B A over B A A B, with a dummy at each row end, and the eight tail units sit in a row under them on the same axis. The four transmission gates of the input chopper are mirrored about that axis. A substrate-tie ring surrounds the core, and each block carries its own tie strips, so every N+ area lies within 20 um of a tie.
+The trim DAC's 131 units (4 reference units and 127 bit units) form one array of 3 rows by 45 columns inside a ring of dummies, with each bit's units in pairs placed point-symmetric about the array's centre, so every bit and the reference share that centroid. Bit 0 is the centre unit. The DAC's periphery (reference, Vgs share, kick, bit inverters and sign switches) sits to the right of the array, and the chopper and pair above it. The pair is split into four units a side in two rows, A B B A over B A A B, with a dummy at each row end, and the eight tail units sit in a row under them on the same axis. The four transmission gates of the input chopper are mirrored about that axis. A substrate-tie ring surrounds the core, and each block carries its own tie strips, so every N+ area lies within 20 um of a tie. The project writes no own measurement of LU.b or of the wide-line spacing, because the kit's KLayout deck that sign-off runs holds both rules, and the script keeps them by construction with the tie ring and strips and wide spacing beside wide lines.
 
 The following table gives the figures of the core's configuration in the same CI run.
 
@@ -91,6 +93,7 @@ Two commands do all set-up on a fresh machine.
 | `make demo` | simulates the amplifier at the typical corner with a 5 mV bridge and prints the settled output |
 | `make check` | runs the unit tests, draws the core, then runs `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the core into build/layout/noaci_core.gds and doc/noaci_core_layout.png |
+| `make datasheet` | after `make check`, rebuilds the tables and plots of doc/datasheet.rst from the last sign-off run, the model and short ngspice runs (installs matplotlib from PyPI) |
 | `make cells` | types out the regular cells noaci_fb and noaci_trimdac from cells/typeout.py |
 | `make crossings` | runs the block benches once at the crossings of the specification's ranges (sweeps/crossings.toml), outside CI; doc/crossings.rst holds the figures |
 | `make pending` | prints the open items |
@@ -110,7 +113,7 @@ The project needs these tools, which the `chip` machine provides:
 | cells/ | one SPICE subcircuit a block; noaci_core, noaci_ota and noaci_amp are the parents |
 | layout/ | noaci_core.py, the KLayout script that draws the core |
 | benches/ | plain ngspice decks, one a figure, around benches/fixture.spice |
-| noaci/ | the production trim procedure and the command benches trim, drift and psrr |
+| noaci/ | the production trim procedure, the shared deck and header code (deck.py, runs.py, tones.py) and one file for each command bench |
 | signoff/ | the sign-off configurations of the amplifier (noaci.toml) and of the core alone (noaci_core.toml), the locked limits and the list of open items |
 | sweeps/ | corners outside sign-off: the crossings of the specification's ranges |
 | tests/ | unit tests, test cases and the planted faults |
