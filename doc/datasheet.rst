@@ -103,7 +103,7 @@ Figure 1 shows the power-up with a 5 mV bridge, the supply ramped from 0 V in 10
 
    Power-up with a 5 mV bridge at tt, extracted core (plot_powerup).
 
-Figure 2 shows the differential output of mismatch sample 1 with the inputs shorted, at code 0 and at the code that the trim bench of the sign-off run found for that sample. Both runs start from the operating point with phase 1 held, as the trim bench's measurement does.
+Figure 2 shows the differential output of mismatch sample 1 with the inputs shorted, at code 0 and at the code that the trim bench of the sign-off run found for that sample. Both runs start from the operating point with phase 1 held, as the trim bench's measurement does. After a power-up the trim current is not yet settled 100 us later, so a trimmed part read 0.34 mV there against 5.61 mV from its operating point. The settling time of the trim current is not yet measured (doc/notes/dac_powerup.rst).
 
 .. figure:: datasheet/phase_step.png
 

@@ -1,7 +1,7 @@
 NOACI design review
 ===================
 
-The plan was reviewed before design work began, and again later by reading the plan and the specification. Each finding below gives its failing case, how serious it is, what changed, and the test or run that covers it. Figures named in the last column of findings 1 to 17 come from the schematic in the runs of the sign-off configuration signoff/noaci.toml, and those of finding 18 from the extracted core.
+The plan was reviewed before design work began, and again later by reading the plan and the specification. Each finding below gives its failing case, how serious it is, what changed, and the test or run that covers it. Figures named in the last column of findings 1 to 17 come from the schematic in the runs of the sign-off configuration signoff/noaci.toml, and those of findings 18 and 19 from the extracted core.
 
 Findings of the plan review
 ---------------------------
@@ -152,30 +152,55 @@ One more finding came before the core was drawn.
      - layout/noaci_core.py draws the core. noaci_core lost its wire loads and is listed with its layout key in place of its children, in the command benches too, and the headroom benches probe the extracted tail node xpair_tail. signoff/noaci_core.toml gives the core its layout, so drc, lvs and pex run on it, and holds core_headroom. The chopper bench, which no row reads, takes the chopper's schematic itself.
      - every row of signoff/noaci.toml on the extracted core in the CI run of the commit that drew it: offset -4.64 to 3.07 uV (30 runs), settling error 0.0016, 0.046 and 0.000016 mV at tt, slow and fast, worst psrr draw 77.9 dB at slow. signoff/noaci_core.toml: drc, lvs and pex passed, core_headroom 175.96 mV at slow, and the layout fault (the tie strip on the chopper's side of the pair left out) failed drc on LU.b.
 
+Findings of the review before the model
+---------------------------------------
+
+Two findings came before the model was written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 19
+     - noaci/bench.py held 630 lines of header rewriting, deck building, Fourier terms and three command benches, so a change to one bench meant reading all of them, and the model bench would have made it larger.
+     - minor
+     - noaci/deck.py holds the bench conditions, header rewriting and the deck template, noaci/runs.py the readings and the shared trim and measurement runs, and noaci/tones.py the supply tone. Each command bench (trim, drift, psrr, model) is a file of its own, and noaci/bench.py holds only the command line. No file of noaci/ is over 300 lines.
+     - trim and drift at tt with samples 1 and 2, and psrr at tt, run after the split (`signoff sim`, outside CI): every printed line equals that of the CI run before the split, for example offset 1.07395 and -3.22168 uV, drift -0.0102194 uV/C for sample 2 and psrr 81.8711 dB.
+   * - 20
+     - Nothing said why the project has no logic, or that no own measurement of LU.b and the wide-line spacing is written, so a reader who expects a logic bench, an OpenROAD flow, a logic fault or an own rule script found nothing and no reason.
+     - minor
+     - The README and the datasheet say that the clock comes from the SAR, the trim bits are pins and the trim procedure runs on the tester, so no logic is synthesised, and that the kit's KLayout deck that sign-off runs holds LU.b and the wide-line spacing rules, so no second checker is written.
+     - README sections 1 and 3, datasheet sections 1 and 6.
+
 Measured CPU time
 -----------------
 
-The whole CI run on the extracted core (`bash .ci/run` on a clean clone, empty HOME, 8 cores, one ngspice thread a run) took 54.5 minutes of wall time and 405 CPU minutes (403.5 user, 1.3 system), pytest, the layout and both configurations included. The run before the layout, on the schematic, took 49.6 minutes and 318 CPU minutes. The table gives, for each bench, the time from the first file to the last file of each run folder on the loaded machine, which is wall time and not CPU time alone.
+The whole CI run with the model (`bash .ci/run` on a clean clone, empty HOME, 8 cores, one ngspice thread a run) took 48.4 minutes of wall time and 364 CPU minutes (362.7 user, 1.1 system), pytest, the layout and both configurations included. The run that first drew the core took 54.5 minutes and 405 CPU minutes, and the last run on the schematic 49.6 minutes and 318 CPU minutes. The table gives, for each bench of the run with the model, the time from the first file to the last file of each run folder on the loaded machine, which is wall time and not CPU time alone.
 
 ==========  ====  ===========  ===========
 Bench       Runs  Each (s)     Total (min)
 ==========  ====  ===========  ===========
-trim        30    247          123.4
-drift       10    628          104.6
-psrr        3     1436         71.8
-cm          30    64           31.8
-dnl         10    155          25.9
-settling    3     490          24.5
-gain        3     129          6.4
-function    3     91           4.5
-supply      1     109          1.8
-noise       3     27           1.3
-stability   3     23           1.1
+trim        30    220          109.8
+drift       10    528          88.1
+psrr        3     1236         61.8
+cm          30    54           27.1
+settling    3     467          23.4
+dnl         10    130          21.6
+gain        3     104          5.2
+model       3     103          5.2
+function    3     81           4.1
+supply      1     115          1.9
+noise       3     29           1.5
+stability   3     20           1.0
 span        1     22           0.4
 headroom    1     7            0.1
-startup     3     1            0.1
+startup     3     2            0.1
 ==========  ====  ===========  ===========
 
-In the core's configuration, signoff reported drc 19 s, lvs 8 s, pex 8 s and core_headroom 15 s, and the layout fault, which draws the core again in a copy and runs drc, 21 s. The output-chopper fault reruns the gain bench at three corners, 126 s of wall time.
+The two planted circuit faults, which rerun the gain bench and the model bench at three corners, took 127 s together. In the core's configuration signoff reported drc 15 s, lvs 7 s, pex 7 s, core_headroom 13 s and the layout fault 20 s. `make datasheet` after that run took 4.3 minutes of wall time and 7.5 CPU minutes.
 
-The run is well over the 30 minutes aimed at, and the layout made it about a quarter slower. The extracted core holds 598 MOS against 434 MOS instances in its schematic: the pair's 40 fingers, the tail's 8 units and 110 dummies, each a device that ngspice evaluates although the dummies carry no current. Every run that simulates the whole amplifier also pays for the trim DAC's 131 unit cells of three transistors each, and trim, drift and psrr repeat the trim at tt and 27 C for every corner of a sample.
+The run is well over the 30 minutes aimed at. The extracted core holds 598 MOS against 434 MOS instances in its schematic: the pair's 40 fingers, the tail's 8 units and 110 dummies, each a device that ngspice evaluates although the dummies carry no current. Every run that simulates the whole amplifier also pays for the trim DAC's 131 unit cells of three transistors each, and trim, drift and psrr repeat the trim at tt and 27 C for every corner of a sample.

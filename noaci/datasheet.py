@@ -19,6 +19,7 @@ CONFIG = "signoff/noaci.toml"
 PENDING = "signoff/pending"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SOURCE = "extracted core"
+MODEL_SOURCE = "model, from block runs on the extracted core"
 TRIM_SAMPLE = "tt_sample_1"
 
 
@@ -39,6 +40,7 @@ class Spec:
     high: float | None
     stretch: bool
     corners: list
+    figure: str = ""
 
     def limit_text(self):
         if self.low is not None and self.high is not None:
@@ -72,7 +74,7 @@ def specs(config):
             raise DatasheetError(f"row {entry['name']} has no limit")
         rows.append(Spec(entry["name"], entry.get("about", ""), entry.get("unit", ""),
                          entry.get("min"), entry.get("max"), bool(entry.get("stretch")),
-                         entry.get("corners", corners)))
+                         entry.get("corners", corners), entry.get("figure", "")))
     return rows
 
 
@@ -196,7 +198,8 @@ def characteristics_table(summaries, run):
             f"{number(summary.least)} to {number(summary.greatest)} {unit} ({summary.count} runs)")
         rows.append([f"{spec.about} ({spec.name})", spec.limit_text(),
                      f"{number(summary.worst)} {unit}", summary.where,
-                     f"{number(summary.margin, 3)} {unit}", spread, SOURCE, summary.status])
+                     f"{number(summary.margin, 3)} {unit}", spread,
+                     MODEL_SOURCE if spec.figure.startswith("model.") else SOURCE, summary.status])
     header = ["Row", "Limit", "Worst", "Where", "Margin", "Range", "Source", "Status"]
     return "\n".join([*banner("characteristics.rst", f"noaci/datasheet.py from {run}"),
                       *list_table(header, rows, [30, 12, 10, 10, 9, 16, 7, 6]), ""])

@@ -33,7 +33,7 @@ The macro (`noaci_amp`, cells/noaci_amp.spice) has the following ports.
 
 ## 2. Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of the commit that drew the core, whose `make check` built the layout and ran `signoff run` on signoff/noaci.toml and signoff/noaci_core.toml. The drawn core (input chopper, pair and trim DAC) was simulated from its extraction, with the wiring capacitance of its layout, and every other cell from its schematic with estimated wire loads. No figure comes from the model. Rows with samples ran a fixed-seed mismatch run. The worst figure and the corner or sample where it occurred are given first, then the range over all runs. The last column gives the worst figure of the last run before the layout, on the schematic of the whole amplifier (the CI run of the previous step, and for rows without samples the same benches run again on that commit outside CI, which gave the same figures).
+The figures below come from one run of `bash .ci/run` on a clean clone of the commit that added the model, whose `make check` built the layout and ran `signoff run` on signoff/noaci.toml and signoff/noaci_core.toml. The CI run of the commit before, which drew the core, gave the same figure for every row that both runs hold. The drawn core (input chopper, pair and trim DAC) was simulated from its extraction, with the wiring capacitance of its layout, and every other cell from its schematic with estimated wire loads. The two model rows come from the model, whose parameters come from block runs on the same netlists, and are labelled so. Rows with samples ran a fixed-seed mismatch run. The worst figure and the corner or sample where it occurred are given first, then the range over all runs. The last column gives the worst figure of the last run before the layout, on the schematic of the whole amplifier (the CI run of the previous step, and for rows without samples the same benches run again on that commit outside CI, which gave the same figures).
 
 | Row | Limit | Extracted core: worst (where) | Range | Schematic: worst | Status |
 |---|---|---|---|---|---|
@@ -52,16 +52,17 @@ The figures below come from one run of `bash .ci/run` on a clean clone of the co
 | Phase margin, common-mode loop | at least 45 deg | 64.5 deg (slow) | 64.5 to 67.7 deg | 64.7 deg (slow) | met |
 | Bias settling after power-up, ramp and zero-current start | at most 50 us | 8.7 us (slow) | 0.33 to 8.7 us | 8.7 us (slow) | met |
 | Bias reference current | at least 1 uA | 3.64 uA (slow) | 3.64 to 7.09 uA | 3.64 uA (slow) | met |
-| Model against transistors | at most 2% | | | | open: the model is not built |
+| Model against transistors, settled output for a 5 mV bridge (model) | at most 2% | 0.019% (fast) | 0.002 to 0.019% | | met |
 | Output common mode against vcm, bridge at 0.55 and 0.65 V (project row output_cm), 10 samples at each corner | at most 50 mV | 10.3 mV (slow, sample 10) | 1.8 to 10.3 mV | 12.5 mV (slow, sample 6) | met |
 | DNL at the major carries and the sign change (project rows dac_dnl_max and dac_dnl_min), 10 samples at tt | -0.9 to 0.4 LSB | -0.168 LSB (sample 3), 0.235 LSB (sample 7) | -0.168 to 0.235 LSB | -0.178 LSB, 0.148 LSB | met |
 | Phase step of the settling stimulus (project row settling_step) | at least 100 mV | 133.6 mV (fast) | 133.6 to 141.2 mV | 133.7 mV (fast) | met |
 | Trimmed phase step at slow and fast (project row trim_step_extremes), 10 samples | at most 100 mV | 21.3 mV (fast, sample 1) | 1.48 to 21.3 mV | 31.5 mV (fast, sample 5) | met |
+| Closed-loop gain of the model (project row model_gain, model) | 39.5 to 40.5 dB | 39.87 dB (fast) | 39.87 to 39.97 dB | | met |
 | Least Vds - Vdsat of the core's pair and tail, signoff/noaci_core.toml (core_headroom) | at least 0 mV | 175.96 mV (slow) | | 176.0 mV (slow) | met |
 
 The extraction draws its mismatch device by device, and it holds other devices than the schematic (the pair in 40 fingers, the tail in 8 units, 110 dummies), so sample k of the extracted core is another part than sample k of the schematic. The mismatch rows are therefore compared as sets of ten. Rows without mismatch moved by at most 0.3 degree of phase margin and 0.001 mV of settling error.
 
-The verdict was SIGNOFF OPEN on signoff/noaci.toml, where only the model row is open (it is on the list in signoff/pending), and SIGNOFF PASS on signoff/noaci_core.toml, whose drc, lvs and pex passed on the core. The planted faults were caught: the swapped output-chopper phases failed the gain row, and the missing tie strip on the chopper's side of the pair failed drc (LU.b). The stability bench also gave differential crossovers of 210, 151 and 287 kHz and common-mode crossovers of 1.42, 1.09 and 1.81 MHz at tt, slow and fast, with the CMFB error amplifier's pole at 24.3, 21.4 and 27.5 MHz. The trim bench prints each sample's output common-mode error beside its offset; the largest was 10.7 mV (slow, sample 10). That run took 54.5 minutes of wall time and 405 CPU minutes on 8 cores, one ngspice thread a run. doc/crossings.rst gives the block benches at the crossings of the ranges on the schematic, which CI does not run.
+The verdict was SIGNOFF PASS on both configurations; drc, lvs and pex passed on the core. The planted faults were caught: the swapped output-chopper phases failed the gain row, the open Rf segment failed the model_gain row (81.2 to 84.1 dB), and the missing tie strip on the chopper's side of the pair failed drc (LU.b). The model's figures at tt, slow and fast were a gain of 39.933, 39.974 and 39.872 dB, a settled output of 496.17, 498.51 and 492.70 mV against 496.14, 498.50 and 492.61 mV of the transistors, and a 0.1 to 10 Hz noise of 88.0, 90.3 and 88.8 nV chopped against 7694, 7823 and 7859 nV unchopped over a 10 s record of sample pairs (model, input-referred). The stability bench also gave differential crossovers of 210, 151 and 287 kHz and common-mode crossovers of 1.42, 1.09 and 1.81 MHz at tt, slow and fast, with the CMFB error amplifier's pole at 24.3, 21.4 and 27.5 MHz. The trim bench prints each sample's output common-mode error beside its offset; the largest was 10.7 mV (slow, sample 10). That run took 48.4 minutes of wall time and 364 CPU minutes on 8 cores, one ngspice thread a run. doc/crossings.rst gives the block benches at the crossings of the ranges on the schematic, which CI does not run.
 
 ## 3. Layout
 
@@ -117,4 +118,4 @@ The project needs these tools, which the `chip` machine provides:
 | signoff/ | the sign-off configurations of the amplifier (noaci.toml) and of the core alone (noaci_core.toml), the locked limits and the list of open items |
 | sweeps/ | corners outside sign-off: the crossings of the specification's ranges |
 | tests/ | unit tests, test cases and the planted faults |
-| doc/ | the design review and the design notes |
+| doc/ | the datasheet with its generated tables and plots, the design review and the design notes |
