@@ -107,21 +107,19 @@ def parse_figures(text, names):
 # Waveforms
 # ----------------------------------------------------------------------------
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"missing waveform {path}")
     lines = path.read_text().splitlines()
-    expected = ["time", *names]
+    expected = [scale, *names]
     if not lines or lines[0].split() != expected:
         raise SimulationError(f"{path}: header is not {' '.join(expected)}")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
-        if not fields:
-            continue
         if len(fields) != len(expected) or not all(re.fullmatch(NUMBER, f) for f in fields):
             raise SimulationError(f"{path}:{number}: unparsed line {line.strip()!r}")
         rows.append([float(field) for field in fields])
@@ -132,5 +130,5 @@ def read_wrdata(path, names):
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path}: values out of range")
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise SimulationError(f"{path}: time does not increase")
+        raise SimulationError(f"{path}: {scale} does not increase")
     return tuple(data.T)

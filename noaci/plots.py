@@ -7,9 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from noaci.trim import FULL_SCALE
 from noaci.datasheet import (DatasheetError, banner, list_table, number, printed, read_values,
                              relative, run_folder)
+from noaci.ngspice import SimulationError, read_wrdata
+from noaci.trim import FULL_SCALE
 
 SIZE        = (6.4, 4.0)
 DPI         = 100
@@ -19,7 +20,6 @@ PAIR_RATE   = 50e3
 RECORD_SEED = 1
 DISPLAY_BLOCK = 500          # pairs averaged into one plotted point, 10 ms
 LOOP_TOP    = 100e6        # Hz, highest frequency plotted
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 # ----------------------------------------------------------------------------
@@ -27,23 +27,11 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # ----------------------------------------------------------------------------
 
 def read_columns(path, scale, names):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"missing waveform {path}")
-    lines = path.read_text().splitlines()
-    expected = [scale, *names]
-    if not lines or lines[0].split() != expected:
-        raise DatasheetError(f"{path}: header is not {' '.join(expected)}")
-    rows = []
-    for index, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(expected) or not all(re.fullmatch(NUMBER, f) for f in fields):
-            raise DatasheetError(f"{path}:{index}: unparsed line {line.strip()!r}")
-        rows.append([float(field) for field in fields])
-    data = np.array(rows)
-    if len(rows) < 2 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise DatasheetError(f"{path}: fewer than two lines, a value out of range or a scale that falls")
-    return {name: data[:, i] for i, name in enumerate(expected)}
+    try:
+        columns = read_wrdata(path, names, scale)
+    except SimulationError as error:
+        raise DatasheetError(str(error)) from None
+    return dict(zip([scale, *names], columns))
 
 
 def model_module():
