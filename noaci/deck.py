@@ -18,7 +18,8 @@ PERIOD          = 20e-6      # 50 kHz chopper clock
 GAP             = 50e-9      # non-overlap between ph1 and ph2
 EDGE            = 5e-9
 SAMPLE_DELAY    = 9.5e-6     # SAR sample after each clock edge
-SETTLE_PERIODS  = 4
+SETTLE_PERIODS  = 1          # clock periods before the measured one
+MEASURE_STEP    = 200e-9     # largest step of a measurement transient
 TYPICAL_TEMP    = 27.0
 TYPICAL_VDD     = 1.2
 READ_CM         = 0.55       # bridge common mode for the trim reads
@@ -170,6 +171,7 @@ def trim_levels(code):
 @dataclass(frozen=True)
 class Timing:
     settle_periods: int = SETTLE_PERIODS
+    max_step: float = MEASURE_STEP
 
     @property
     def stop(self):
@@ -249,8 +251,11 @@ def deck(title, header, netlist, root, code, bridge_cm, control, held, vin=0.0,
 
 
 def held_control(vdd):
+    # Each operating point starts with no plots, so one that fails leaves no
+    # v(outp) behind and cannot be read as the last one's.
     return [
         "save outp outn vsupply#branch",
+        "destroy all",
         "op",
         "let read_phase1 = v(outp) - v(outn)",
         "let read_idd1 = -i(vsupply)",
@@ -258,12 +263,19 @@ def held_control(vdd):
         "print read_idd1",
         "alter vph1 dc=0",
         f"alter vph2 dc={vdd:g}",
+        "destroy all",
         "op",
         "let read_phase2 = v(outp) - v(outn)",
         "let read_idd2 = -i(vsupply)",
         "print read_phase2",
         "print read_idd2",
     ]
+
+
+def read_commands(code, vdd):
+    # trim code and phase 1, then both held phases
+    levels = [f"alter v{bit} dc={vdd if level else 0:g}" for bit, level in trim_levels(code).items()]
+    return [*levels, f"alter vph1 dc={vdd:g}", "alter vph2 dc=0", *held_control(vdd)]
 
 
 def cm_control(start, stop):
@@ -280,7 +292,7 @@ def running_control(timing):
     sample1, sample2 = timing.samples
     return [
         "save outp outn vcm",
-        f"tran 10n {stop:.6g}",
+        f"tran 10n {stop:.6g} 0 {timing.max_step:g}",
         "let out = v(outp) - v(outn)",
         f"meas tran period_mean avg out from={start:.6g} to={stop:.6g}",
         f"meas tran period_phase1 find out at={sample1:.6g}",

@@ -74,6 +74,73 @@ def run(deck, name, folder, ngspice="ngspice"):
     return completed.stdout
 
 
+class Session:
+    """One ngspice process in pipe mode, for a search that alters sources between analyses."""
+
+    def __init__(self, deck, name, folder, ngspice="ngspice"):
+        folder = Path(folder)
+        deck_path = folder / f"{name}.sp"
+        deck_path.write_text(deck)
+        self.name = name
+        self.count = 0
+        self.log = open(folder / f"{name}.log", "w")
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+        try:
+            self.process = subprocess.Popen(
+                [ngspice, "-p", deck_path.name], cwd=folder, env=environment, text=True,
+                stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=1,
+            )
+        except OSError as error:
+            self.log.close()
+            raise SimulationError(f"{name}: cannot start ngspice ({error})") from None
+        try:
+            self.command([])
+        except SimulationError:
+            self.close()
+            raise
+
+    def command(self, lines):
+        # Every block ends on an echoed marker, so a block's output is read whole
+        # and an ngspice that exits midway is an error, never a short reading.
+        self.count += 1
+        marker = f"end of block {self.count}"
+        try:
+            self.process.stdin.write("\n".join([*lines, f"echo {marker}", ""]))
+            self.process.stdin.flush()
+        except OSError:
+            raise SimulationError(f"{self.name}: ngspice has exited") from None
+        output = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            output.append(line)
+        else:
+            raise SimulationError(f"{self.name}: ngspice exited with {self.process.wait()}")
+        self.log.flush()
+        text = "".join(output)
+        check_log(text, self.name)
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+            for line in self.process.stdout:
+                self.log.write(line)
+            self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
 # ----------------------------------------------------------------------------
 # Log checks and figures
 # ----------------------------------------------------------------------------

@@ -8,8 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from noaci import ngspice
-from noaci.deck import (GAIN, MIN_IDD, PARENTS, READ_CM, TYPICAL_VDD, Timing, deck, held_control,
-                        measurement_cm, rewrite_header, running_control)
+from noaci.deck import (GAIN, MIN_IDD, PARENTS, READ_CM, TYPICAL_VDD, Timing, deck, measurement_cm,
+                        read_commands, rewrite_header, running_control)
 from noaci.ngspice import SimulationError
 from noaci.trim import find_code, TrimError
 
@@ -94,15 +94,9 @@ def setup_from_environment(environment=None):
 # Trim and measurement
 # ----------------------------------------------------------------------------
 
-def make_reader(setup, header_path, vdd, log):
+def make_reader(session, vdd, log):
     def read(code):
-        name = f"read_{'m' if code < 0 else 'p'}{abs(code):03d}"
-        text = ngspice.run(
-            deck(f"noaci trim read, code {code}", header_path, setup.netlist, setup.root,
-                 code, READ_CM, held_control(vdd), held=True),
-            name, setup.folder,
-        )
-        reading = held_reading(text, name)
+        reading = held_reading(session.command(read_commands(code, vdd)), f"read at code {code}")
         log.append((code, *reading))
         return reading
     return read
@@ -116,9 +110,13 @@ def write_header(setup, name, text):
 
 def trim_at_typical(setup):
     typical = write_header(setup, "typical_header.spice", rewrite_header(setup.header))
+    # One ngspice process serves every read of the search, which loads the
+    # kit's models once and keeps the sample's mismatch draw.
+    reads = deck("noaci trim reads", typical, setup.netlist, setup.root, 0, READ_CM, [], held=True)
     log = []
     try:
-        result = find_code(make_reader(setup, typical, TYPICAL_VDD, log))
+        with ngspice.Session(reads, "reads", setup.folder) as session:
+            result = find_code(make_reader(session, TYPICAL_VDD, log))
     except TrimError:
         for code, phase1, phase2 in log:
             print(f"read code {code:4d}: phase 1 {phase1 * 1e3:9.3f} mV, "

@@ -144,7 +144,7 @@ def _level(pulse, time):
 
 def test_clock_phases_and_samples():
     ph1, ph2 = (_pulse(line) for line in deck.clock_sources(held=False))
-    timing = deck.Timing()
+    timing = deck.Timing(settle_periods=4)
     assert timing.window == pytest.approx((80e-6, 100e-6))
     phase1_sample, phase2_sample = timing.samples
     assert phase1_sample == pytest.approx(89.5275e-6)
@@ -250,12 +250,33 @@ def test_cm_error_is_a_magnitude_of_either_sign():
 
 
 def test_running_control_measures_cm_over_the_period():
-    lines = deck.running_control(deck.Timing())
+    lines = deck.running_control(deck.Timing(settle_periods=4))
     assert lines[0] == "save outp outn vcm"
     assert "let cm = (v(outp) + v(outn)) / 2 - v(vcm)" in lines
     assert "meas tran period_cm avg cm from=8e-05 to=0.0001" in lines
     assert lines.index("meas tran period_cm avg cm from=8e-05 to=0.0001") < lines.index(
         "let run_cm = period_cm") < lines.index("print run_cm")
+
+
+def test_measurement_follows_one_settled_period_at_a_bounded_step():
+    lines = deck.running_control(deck.Timing())
+    assert "tran 10n 4e-05 0 2e-07" in lines
+    assert "meas tran period_mean avg out from=2e-05 to=4e-05" in lines
+    assert "meas tran period_phase1 find out at=2.95275e-05" in lines
+    assert "meas tran period_phase2 find out at=3.95275e-05" in lines
+
+
+def test_read_commands_set_the_code_and_both_held_phases():
+    lines = deck.read_commands(-37, 1.14)
+    levels = {line.split()[1]: line.split("=")[1] for line in lines[:8]}
+    assert levels == {"vtrim7": "1.14", "vtrim6": "0", "vtrim5": "1.14", "vtrim4": "0",
+                      "vtrim3": "0", "vtrim2": "1.14", "vtrim1": "0", "vtrim0": "1.14"}
+    assert lines[8:10] == ["alter vph1 dc=1.14", "alter vph2 dc=0"]
+    operating_points = [index for index, line in enumerate(lines) if line == "op"]
+    assert len(operating_points) == 2
+    assert all(lines[index - 1] == "destroy all" for index in operating_points)
+    phase2 = lines.index("alter vph2 dc=1.14")
+    assert lines.index("print read_phase1") < phase2 < lines.index("print read_phase2")
 
 
 def test_running_figures_step_is_a_magnitude_in_both_orders():
@@ -328,6 +349,54 @@ def test_spiceinit(tmp_path):
     lines = (tmp_path / "run" / ".spiceinit").read_text().splitlines()
     assert lines[:2] == ["set num_threads=1", "set ngbehavior=hsa"]
     assert [line.split("/")[-1] for line in lines[2:]] == list(ngspice.OSDI_MODELS)
+
+
+# ----------------------------------------------------------------------------
+# Pipe-mode session
+# ----------------------------------------------------------------------------
+
+DIVIDER = """* divider
+vsource top 0 dc 1
+rupper top middle 1k
+rlower middle 0 3k
+.end
+"""
+
+OP_READ = ["destroy all", "op", "print v(middle)"]
+
+
+def test_session_reads_each_block_after_an_alter(tmp_path):
+    with ngspice.Session(DIVIDER, "divider", tmp_path) as session:
+        first = ngspice.parse_figures(session.command(OP_READ), ["v(middle)"])
+        second = ngspice.parse_figures(session.command(["alter vsource dc=2", *OP_READ]),
+                                       ["v(middle)"])
+    assert first["v(middle)"] == pytest.approx(0.75)
+    assert second["v(middle)"] == pytest.approx(1.5)
+    assert "end of block 3" in (tmp_path / "divider.log").read_text()
+
+
+def test_session_leaves_no_vector_after_destroy(tmp_path):
+    with ngspice.Session(DIVIDER, "divider", tmp_path) as session:
+        session.command(OP_READ)
+        with pytest.raises(SimulationError, match="divider"):
+            session.command(["destroy all", "print v(middle)"])
+
+
+def test_session_fails_when_ngspice_exits_midway(tmp_path):
+    with ngspice.Session(DIVIDER, "divider", tmp_path) as session:
+        with pytest.raises(SimulationError, match="exited"):
+            session.command(["quit", *OP_READ])
+
+
+def test_session_fails_on_a_broken_deck(tmp_path):
+    with pytest.raises(SimulationError, match="divider"):
+        ngspice.Session(DIVIDER.replace("rlower middle 0 3k", "xlower middle 0 nokit_resistor"),
+                        "divider", tmp_path)
+
+
+def test_session_fails_without_ngspice(tmp_path):
+    with pytest.raises(SimulationError, match="cannot start"):
+        ngspice.Session(DIVIDER, "divider", tmp_path, ngspice=str(tmp_path / "nokit_ngspice"))
 
 
 # ----------------------------------------------------------------------------
@@ -414,8 +483,9 @@ def test_trim_bench_known_answer(tmp_path, monkeypatch, capsys):
     run = Path(environment["SIGNOFF_DIR"])
     assert "mos_tt_mismatch" in (run / "typical_header.spice").read_text()
     assert "vbridgep bp 0 0.65" in (run / "measure.sp").read_text()
-    assert "vbridgep bp 0 0.55" in (run / "read_p000.sp").read_text()
-    assert figures["reads"] == len(list(run.glob("read_*.log")))
+    assert "vbridgep bp 0 0.55" in (run / "reads.sp").read_text()
+    printed = re.findall(r"^read_phase1 = ", (run / "reads.log").read_text(), re.MULTILINE)
+    assert figures["reads"] == len(printed)
 
 
 def test_trim_bench_prints_a_rejected_part_at_full_scale(tmp_path, monkeypatch, capsys):
@@ -454,7 +524,7 @@ def test_bench_fails_on_ngspice_error(tmp_path, monkeypatch, capsys):
     amp.write_text(amp.read_text().replace("rload vdd vss", "xload vdd vss nokit_load"))
     status, _, err = _run(monkeypatch, capsys, project, environment, "trim")
     assert status == 1
-    assert "read_p000" in err
+    assert "reads:" in err
 
 
 def test_bench_fails_out_of_span(tmp_path, monkeypatch, capsys):
