@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup cells layout demo test check signoff crossings datasheet pending clean
+.PHONY: setup cells layout antenna demo test check signoff crossings datasheet pending clean
 
 # tools
 setup:
@@ -28,6 +28,10 @@ layout: setup
 	@mkdir -p build/layout
 	$(KLAYOUT) -zz -r layout/noaci_core.py
 
+# the kit's antenna deck, which sign-off does not run, on every GDS of build/layout
+antenna: layout
+	$(PYTHON) layout/antenna.py build/layout
+
 # typical corner, 5 mV bridge
 demo: setup layout
 	@mkdir -p build && $(SIGNOFF) sim signoff/noaci.toml function --corner tt | tee build/demo.log | grep -E "^function tt|^row function_tt"
@@ -39,7 +43,7 @@ test: setup
 signoff: setup layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-check: test layout signoff
+check: test layout antenna signoff
 
 # block benches at the crossings of the ranges, outside CI
 CROSSINGS := fast_hot_low,slow_bcs,fast_wcs

@@ -50,6 +50,14 @@ xinvn6   trim6b trim6  vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1           
 xinvp7   trim7b trim7  vdd    vdd    sg13_lv_pmos w=1u l=0.13u ng=1                $ static
 xinvn7   trim7b trim7  vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1              $ static
 
+* antenna diodes
+* trim0 to trim2 reach only gates and run as Metal3 buses through every row of the
+* unit array; the kit's cumulative antenna ratio was 532, 346 and 211 against 200.
+* A kit dantenna (substrate, then the N+ cathode) on each makes them diode-protected.
+xant0    vss    trim0                dantenna w=0.78u l=0.78u                      $ reverse-biased at either code level, under the bit's pad
+xant1    vss    trim1                dantenna w=0.78u l=0.78u                      $ reverse-biased at either code level, under the bit's pad
+xant2    vss    trim2                dantenna w=0.78u l=0.78u                      $ reverse-biased at either code level, under the bit's pad
+
 * sign steering
 xsp      fp     trim7  sum    vdd    sg13_lv_pmos w=2u l=0.5u ng=1                 $ on at trim7 low, positive code sinks at fp
 xsn      fn     trim7b sum    vdd    sg13_lv_pmos w=2u l=0.5u ng=1                 $ on at trim7 high, negative code sinks at fn

@@ -55,6 +55,7 @@ def feedback():
 BITS        = 7
 REF_UNITS   = 4
 SHARE_STACK = 4
+ANTENNA_BITS = (0, 1, 2)  # the trim lines that carry a dantenna, as layout/noaci_core.py draws them
 
 
 def device(name, nodes, model, size, note):
@@ -113,6 +114,14 @@ def trimdac():
                            "w=1u l=0.13u ng=1", "static"))
         body.append(device(f"xinvn{bit}", [f"trim{bit}b", f"trim{bit}", "vss", "vss"], "sg13_lv_nmos",
                            "w=0.5u l=0.13u ng=1", "static"))
+
+    body += ["", "* antenna diodes",
+             "* trim0 to trim2 reach only gates and run as Metal3 buses through every row of the",
+             "* unit array; the kit's cumulative antenna ratio was 532, 346 and 211 against 200.",
+             "* A kit dantenna (substrate, then the N+ cathode) on each makes them diode-protected."]
+    for bit in ANTENNA_BITS:
+        body.append(device(f"xant{bit}", ["vss", f"trim{bit}"], "dantenna", "w=0.78u l=0.78u",
+                           "reverse-biased at either code level, under the bit's pad"))
 
     body += ["", "* sign steering",
              device("xsp", ["fp", "trim7", "sum", "vdd"], "sg13_lv_pmos", "w=2u l=0.5u ng=1",

@@ -147,7 +147,7 @@ layout/noaci_core.py draws the core with the kit's PCells, and `make layout` wri
 
    Drawn core, from `make layout`.
 
-The project writes no measurement of its own for the latch-up rule LU.b or the wide-line spacing rules. The kit's KLayout deck that sign-off runs on the core holds both, and the layout script keeps them by construction, with a substrate-tie ring around the core, tie strips in every block and wide-line spacing between wide wires. The antenna rules are not run by sign-off, and the README gives the estimate for the trim lines.
+The project writes no measurement of its own for the latch-up rule LU.b or the wide-line spacing rules. The kit's KLayout deck that sign-off runs on the core holds both, and the layout script keeps them by construction, with a substrate-tie ring around the core, tie strips in every block and wide-line spacing between wide wires. The antenna rules are not run by sign-off; `make antenna` runs the kit's antenna deck on the core, which is clean with a dantenna on each of trim0 to trim2 (doc/notes/antenna.rst).
 
 7. Model
 --------

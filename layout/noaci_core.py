@@ -183,6 +183,13 @@ def draw_dac_array(layout, cell):
 # Trim DAC periphery
 # ----------------------------------------------------------------------------
 
+# Antenna diodes. trim0, trim1 and trim2 reach only gates (the bit inverter and 1, 2 or 4 units' on
+# switches, 0.45 to 1.2 um^2) and run as Metal3 row buses through all three rows of the unit array, so
+# the kit's cumulative ratio is 532, 346 and 211 against Ant.b's 200. A kit dantenna on each line moves
+# it to Ant.e (20000). The other way, a Metal4 jump beside each of the 13 gates, would cut the buses at
+# 7 units only, so those units would no longer be drawn like the rest, and any later Metal3 link to a
+# gate would open the rule again; a diode guards the whole line wherever it runs.
+ANTENNA_BITS = (0, 1, 2)
 LEFT_NETS = ["vdac", "sum"] + [f"trim{k}{suffix}" for k in range(7) for suffix in ("", "b")]
 ANALOG_X = 20.5
 RESISTOR_BENDS = 34
@@ -234,6 +241,15 @@ def draw_dac_periph(layout, cell):
         box("metal3", x1, y1, x2, y2)
         pads.setdefault(net, []).append(pya.DBox(x1, y1, x2, y2))
 
+    def antenna_diode(xc):
+        # A kit dantenna (N+ in the substrate) under the bit's bottom pad, on the input's Metal2 riser,
+        # 0.57 um below the substrate rail, which ties it (LU.b). The PCell's Metal1 ends at its contacts'
+        # edges, so a Metal1 box 0.05 um larger goes over it (M1.c1).
+        x0, y0 = xc - 0.39, 0.25
+        place(cell, pcell(layout, "dantenna", w="0.78u", l="0.78u"), x0, y0)
+        box("metal1", x0 + 0.09, y0 + 0.09, x0 + 0.69, y0 + 0.69)
+        via(cell, "via1", xc, y0 + 0.5)
+
     # substrate rail
     place(cell, pcell(layout, "ptap1", w="47.4u", l="0.5u"), 1.0, 1.6)
     box("metal1", 0.8, 1.55, xm + 28.1, 2.15)
@@ -261,6 +277,8 @@ def draw_dac_periph(layout, cell):
 
         pad(f"trim{k}", xc - 0.25, 0.0, xc + 0.25, 1.0)
         via(cell, "via2", xc, 0.5)
+        if k in ANTENNA_BITS:
+            antenna_diode(xc)
         top = left_y[f"trim{k}"] if k < 7 else 38.56
         vertical("metal2", xc, 0.3, top + 0.2)
         output_top = left_y[f"trim{k}b"] if k < 7 else 37.33

@@ -41,3 +41,13 @@ def test_trimdac_units_are_repeated_not_multiplied():
     units = [row for row in load_generator().trimdac().splitlines() if "noaci_dacunit" in row]
     assert len(units) == 127 + 4
     assert not any(" m=" in row for row in units)
+
+
+def test_trimdac_antenna_diodes():
+    # one kit dantenna (substrate first, then the N+ cathode) on each trim line that the layout guards
+    generator = load_generator()
+    rows = [row.split() for row in generator.trimdac().splitlines() if row.startswith("xant")]
+    assert [row[:4] for row in rows] == [[f"xant{bit}", "vss", f"trim{bit}", "dantenna"] for bit in (0, 1, 2)]
+    assert all(row[4:6] == ["w=0.78u", "l=0.78u"] and row[6] == "$" for row in rows)
+    drawn = (CELLS.parent / "layout" / "noaci_core.py").read_text()
+    assert f"ANTENNA_BITS = {generator.ANTENNA_BITS}" in drawn

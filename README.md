@@ -83,7 +83,7 @@ The following table gives the figures of the core's configuration in the same CI
 | Pair gates gp and gn | 65.46 and 65.39 fF |
 | Pair drains fp and fn | 30.7 and 32.9 fF |
 
-The sign-off command does not run the antenna rules, and no antenna check was run on the core. An estimate from the drawing gives each trim line about 360 um of Metal3 bus (some 216 um^2), on 0.25 um^2 of switch gate for bit 0 and 16 um^2 for bit 6, so the lines of the low bits exceed the kit's antenna ratio of 200. The level that wires the macro must give those lines a diode or a driver before its long wires are made.
+The sign-off command does not run the antenna rules, so `make antenna` runs the kit's KLayout antenna deck on every GDS under build/layout/ (layout/antenna.py) and `make check` includes it. On the first drawing the deck found trim0, trim1 and trim2, which reach only gates and run as Metal3 buses through the unit array, at cumulative ratios of 532, 346 and 211 against 200. Each of them now carries a kit dantenna under its pad, in the layout and in the schematic, and the core is clean (doc/notes/antenna.rst). With the three diodes, lvs matches 439 devices and the wiring capacitance is 4150.5 fF; the table above is from the CI run before them.
 
 ## 4. Use
 
@@ -92,8 +92,9 @@ Two commands do all set-up on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make demo` | simulates the amplifier at the typical corner with a 5 mV bridge and prints the settled output |
-| `make check` | runs the unit tests, draws the core, then runs `signoff run` on every configuration in signoff/ |
+| `make check` | runs the unit tests, draws the core, checks its antenna rules, then runs `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the core into build/layout/noaci_core.gds and doc/noaci_core_layout.png |
+| `make antenna` | runs the kit's antenna deck on every GDS under build/layout/ and prints one line for each |
 | `make datasheet` | after `make check`, rebuilds the tables and plots of doc/datasheet.rst from the last sign-off run, the model and short ngspice runs (installs matplotlib from PyPI) |
 | `make cells` | types out the regular cells noaci_fb and noaci_trimdac from cells/typeout.py |
 | `make crossings` | runs the block benches once at the crossings of the specification's ranges (sweeps/crossings.toml), outside CI; doc/crossings.rst holds the figures |
@@ -112,7 +113,7 @@ The project needs these tools, which the `chip` machine provides:
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; noaci_core, noaci_ota and noaci_amp are the parents |
-| layout/ | noaci_core.py, the KLayout script that draws the core |
+| layout/ | noaci_core.py, the KLayout script that draws the core, and antenna.py, which runs the kit's antenna deck |
 | benches/ | plain ngspice decks, one a figure, around benches/fixture.spice |
 | noaci/ | the production trim procedure, the shared deck and header code (deck.py, runs.py, tones.py) and one file for each command bench |
 | signoff/ | the sign-off configurations of the amplifier (noaci.toml) and of the core alone (noaci_core.toml), the locked limits and the list of open items |
