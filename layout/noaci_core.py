@@ -701,17 +701,30 @@ def draw_core(layout):
         rect(top, "metal3", left.right, left.bottom, right.left, left.top)
 
     # steering outputs up to the pair's drains
+    # The pair's drains lie mirrored about the column's middle, but both sign switches sit 4 um apart left
+    # of it, so a straight route gave fn 31 um more Metal3 than fp. Each route now runs towards the middle
+    # on the upper track, drops at half the switches' distance from the middle and runs on its own lower
+    # track to its switch: the upper parts are mirror images, the lower parts shifted copies of one length,
+    # and each route crosses the other once and the vss track once.
     periphery_top = low + periphery.height()
-    for net, track in (("fp", periphery_top + 3.0), ("fn", periphery_top + 6.0)):
-        upper, lower = pads("front", net)[0], pads("periphery", net)[0]
-        wire(top, 0.6, [(upper.center().x, upper.center().y), (upper.center().x, track),
-                        (lower.center().x, track), (lower.center().x, lower.center().y)])
+    upper_track = periphery_top + 11.5
+    lower_track = {"fp": periphery_top + 3.0, "fn": periphery_top + 5.0}
+    drain = {net: pads("front", net)[0].center() for net in ("fp", "fn")}
+    switch = {net: pads("periphery", net)[0].center() for net in ("fp", "fn")}
+    half = (switch["fn"].x - switch["fp"].x) / 2
+    if abs(drain["fp"].x + drain["fn"].x - 2 * column_middle) > 1e-6 or half <= 0:
+        raise RuntimeError("fp and fn of the pair are not mirrored about the column's middle")
+    for net, drop in (("fp", column_middle - half), ("fn", column_middle + half)):
+        wire(top, 0.6, [(drain[net].x, drain[net].y), (drain[net].x, upper_track), (drop, upper_track),
+                        (drop, lower_track[net]), (switch[net].x, lower_track[net]), (switch[net].x, switch[net].y)])
 
-    # vss of chopper and pair down to the periphery's vss strip
+    # vss of chopper and pair down to the periphery's vss strip, with a mirrored arm to the left so that
+    # fp crosses it as fn does
     strip, source = pads("periphery", "vss")[0], pads("front", "vss")[0]
-    track = periphery_top + 10.0
+    track = periphery_top + 8.0
     wire(top, 2.0, [(source.center().x, source.center().y), (source.center().x, track),
                     (strip.center().x, track), (strip.center().x, strip.top - 1.0)])
+    wire(top, 2.0, [(2 * source.center().x - strip.center().x, track), (source.center().x, track)])
 
     # extent of the ring
     column_right = max(origin["periphery"][0] + periphery.right, origin["front"][0] + front.right)

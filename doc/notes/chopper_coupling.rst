@@ -29,4 +29,4 @@ Each clock comes down on a mirrored pair of risers, and the sump and sumn strap 
      - 65.46 fF
      - 65.39 fF
 
-The total on sump and sumn is 20.25 fF each, on fp and fn 30.7 and 32.9 fF.
+The total on sump and sumn is 20.25 fF each, on fp and fn 30.7 and 32.9 fF. The routes of fp and fn from the sign switches to the pair were later drawn as mirror images with the same length and crossings, which gives 33.55 and 33.58 fF.

@@ -83,7 +83,7 @@ The following table gives the figures of the core's configuration in the same CI
 | Pair gates gp and gn | 65.46 and 65.39 fF |
 | Pair drains fp and fn | 30.7 and 32.9 fF |
 
-The sign-off command does not run the antenna rules, so `make antenna` runs the kit's KLayout antenna deck on every GDS under build/layout/ (layout/antenna.py) and `make check` includes it. On the first drawing the deck found trim0, trim1 and trim2, which reach only gates and run as Metal3 buses through the unit array, at cumulative ratios of 532, 346 and 211 against 200. Each of them now carries a kit dantenna under its pad, in the layout and in the schematic, and the core is clean (doc/notes/antenna.rst). With the three diodes, lvs matches 439 devices and the wiring capacitance is 4150.5 fF; the table above is from the CI run before them.
+The sign-off command does not run the antenna rules, so `make antenna` runs the kit's KLayout antenna deck on every GDS under build/layout/ (layout/antenna.py) and `make check` includes it. On the first drawing the deck found trim0, trim1 and trim2, which reach only gates and run as Metal3 buses through the unit array, at cumulative ratios of 532, 346 and 211 against 200. Each of them now carries a kit dantenna under its pad, in the layout and in the schematic, and the core is clean (doc/notes/antenna.rst). With the three diodes, lvs matches 439 devices and the wiring capacitance is 4150.5 fF; the table above is from the CI run before them. The routes of fp and fn between the sign switches and the pair were then drawn as mirror images of one length, each crossing the other and vss once, so fp and fn extract to 33.55 and 33.58 fF (30.70 and 32.95 fF before) and the wiring capacitance to 4153.4 fF.
 
 ## 4. Use
 
