@@ -183,6 +183,13 @@ def draw_dac_array(layout, cell):
 # Trim DAC periphery
 # ----------------------------------------------------------------------------
 
+# Antenna diodes. trim0, trim1 and trim2 reach only gates (the bit inverter and 1, 2 or 4 units' on
+# switches, 0.45 to 1.2 um^2) and run as Metal3 row buses through all three rows of the unit array, so
+# the kit's cumulative ratio is 532, 346 and 211 against Ant.b's 200. A kit dantenna on each line moves
+# it to Ant.e (20000). The other way, a Metal4 jump beside each of the 13 gates, would cut the buses at
+# 7 units only, so those units would no longer be drawn like the rest, and any later Metal3 link to a
+# gate would open the rule again; a diode guards the whole line wherever it runs.
+ANTENNA_BITS = (0, 1, 2)
 LEFT_NETS = ["vdac", "sum"] + [f"trim{k}{suffix}" for k in range(7) for suffix in ("", "b")]
 ANALOG_X = 20.5
 RESISTOR_BENDS = 34
@@ -234,6 +241,15 @@ def draw_dac_periph(layout, cell):
         box("metal3", x1, y1, x2, y2)
         pads.setdefault(net, []).append(pya.DBox(x1, y1, x2, y2))
 
+    def antenna_diode(xc):
+        # A kit dantenna (N+ in the substrate) under the bit's bottom pad, on the input's Metal2 riser,
+        # 0.57 um below the substrate rail, which ties it (LU.b). The PCell's Metal1 ends at its contacts'
+        # edges, so a Metal1 box 0.05 um larger goes over it (M1.c1).
+        x0, y0 = xc - 0.39, 0.25
+        place(cell, pcell(layout, "dantenna", w="0.78u", l="0.78u"), x0, y0)
+        box("metal1", x0 + 0.09, y0 + 0.09, x0 + 0.69, y0 + 0.69)
+        via(cell, "via1", xc, y0 + 0.5)
+
     # substrate rail
     place(cell, pcell(layout, "ptap1", w="47.4u", l="0.5u"), 1.0, 1.6)
     box("metal1", 0.8, 1.55, xm + 28.1, 2.15)
@@ -261,6 +277,8 @@ def draw_dac_periph(layout, cell):
 
         pad(f"trim{k}", xc - 0.25, 0.0, xc + 0.25, 1.0)
         via(cell, "via2", xc, 0.5)
+        if k in ANTENNA_BITS:
+            antenna_diode(xc)
         top = left_y[f"trim{k}"] if k < 7 else 38.56
         vertical("metal2", xc, 0.3, top + 0.2)
         output_top = left_y[f"trim{k}b"] if k < 7 else 37.33
@@ -683,17 +701,30 @@ def draw_core(layout):
         rect(top, "metal3", left.right, left.bottom, right.left, left.top)
 
     # steering outputs up to the pair's drains
+    # The pair's drains lie mirrored about the column's middle, but both sign switches sit 4 um apart left
+    # of it, so a straight route gave fn 31 um more Metal3 than fp. Each route now runs towards the middle
+    # on the upper track, drops at half the switches' distance from the middle and runs on its own lower
+    # track to its switch: the upper parts are mirror images, the lower parts shifted copies of one length,
+    # and each route crosses the other once and the vss track once.
     periphery_top = low + periphery.height()
-    for net, track in (("fp", periphery_top + 3.0), ("fn", periphery_top + 6.0)):
-        upper, lower = pads("front", net)[0], pads("periphery", net)[0]
-        wire(top, 0.6, [(upper.center().x, upper.center().y), (upper.center().x, track),
-                        (lower.center().x, track), (lower.center().x, lower.center().y)])
+    upper_track = periphery_top + 11.5
+    lower_track = {"fp": periphery_top + 3.0, "fn": periphery_top + 5.0}
+    drain = {net: pads("front", net)[0].center() for net in ("fp", "fn")}
+    switch = {net: pads("periphery", net)[0].center() for net in ("fp", "fn")}
+    half = (switch["fn"].x - switch["fp"].x) / 2
+    if abs(drain["fp"].x + drain["fn"].x - 2 * column_middle) > 1e-6 or half <= 0:
+        raise RuntimeError("fp and fn of the pair are not mirrored about the column's middle")
+    for net, drop in (("fp", column_middle - half), ("fn", column_middle + half)):
+        wire(top, 0.6, [(drain[net].x, drain[net].y), (drain[net].x, upper_track), (drop, upper_track),
+                        (drop, lower_track[net]), (switch[net].x, lower_track[net]), (switch[net].x, switch[net].y)])
 
-    # vss of chopper and pair down to the periphery's vss strip
+    # vss of chopper and pair down to the periphery's vss strip, with a mirrored arm to the left so that
+    # fp crosses it as fn does
     strip, source = pads("periphery", "vss")[0], pads("front", "vss")[0]
-    track = periphery_top + 10.0
+    track = periphery_top + 8.0
     wire(top, 2.0, [(source.center().x, source.center().y), (source.center().x, track),
                     (strip.center().x, track), (strip.center().x, strip.top - 1.0)])
+    wire(top, 2.0, [(2 * source.center().x - strip.center().x, track), (source.center().x, track)])
 
     # extent of the ring
     column_right = max(origin["periphery"][0] + periphery.right, origin["front"][0] + front.right)
