@@ -1,12 +1,6 @@
 # ============================================================================
 # antenna.py    The kit's antenna deck on every GDS, one line each
 # ============================================================================
-#
-#   python3 layout/antenna.py [--deck RUN_DRC] [--out DIR] PATH ...
-#
-# PATH is a GDS or a folder searched for *.gds. Each GDS runs the kit's KLayout antenna deck on one thread;
-# its report is read here. The exit is 1 when any GDS has a violation, when the deck can't run or ends
-# abnormally, when a report is missing or can't be read, and when there is no GDS at all.
 
 import argparse
 import math
@@ -45,7 +39,7 @@ def read_report(path):
     if root.tag != "report-database" or items is None or root.find("categories") is None:
         raise AntennaError(f"{path} is not a KLayout report database")
 
-    gates, worst, worst_rule = set(), None, None
+    gates, worst, worst_rule, worst_rank = set(), None, None, None
     for item in items.findall("item"):
         rule = (item.findtext("category") or "").strip().strip("'")
         if not rule:
@@ -63,12 +57,15 @@ def read_report(path):
                 except ValueError:
                     raise AntennaError(f"{path}: {rule} has an unreadable {name}: {text!r}") from None
         gates.add((item.findtext("cell"), polygon if polygon is not None else f"{rule}#{len(gates)}"))
-        key = CUMULATIVE.get(rule.partition("_")[2])
+        layer = rule.partition("_")[2]
+        key = CUMULATIVE.get(layer)
         if key is not None and rule.startswith(("Ant.b_", "Ant.e_", "Ant.d_", "Ant.f_")):
             if key not in values or not math.isfinite(values[key]):
                 raise AntennaError(f"{path}: {rule} has no {key}")
-            if worst is None or values[key] > worst:
-                worst, worst_rule = values[key], rule
+            # equal ratios on higher layers name the lowest, whatever the report's order
+            rank = (values[key], -list(CUMULATIVE).index(layer))
+            if worst is None or rank > worst_rank:
+                worst, worst_rule, worst_rank = values[key], rule, rank
     return len(gates), worst, worst_rule
 
 

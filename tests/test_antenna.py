@@ -1,14 +1,10 @@
 # ============================================================================
 # test_antenna.py    make antenna: the kit's antenna deck and its report
 # ============================================================================
-#
-# Sign-off runs no antenna rules, so this is the project's own check. A small gate on a long Metal3
-# wire must fail through the real kit deck and its twin with a dantenna must pass; the reading of the
-# report is held to a hand-written one, and every way of not getting a report must fail.
 
 import importlib.util
 import os
-import shutil
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -42,10 +38,6 @@ def run_script(*args, cwd):
 # Through the kit's deck
 # ----------------------------------------------------------------------------
 
-needs_kit = pytest.mark.skipif(shutil.which("klayout") is None or not antenna.DECK.is_file(),
-                               reason="needs klayout and the kit's antenna deck")
-
-
 @pytest.fixture(scope="module")
 def cases(tmp_path_factory):
     out = tmp_path_factory.mktemp("antenna_cases")
@@ -55,7 +47,6 @@ def cases(tmp_path_factory):
     return out
 
 
-@needs_kit
 def test_long_wire_on_a_small_gate_fails(cases, tmp_path):
     code, lines = run_script(cases / "wire.gds", "--out", tmp_path / "runs", cwd=tmp_path)
     assert code == 1
@@ -67,7 +58,6 @@ def test_long_wire_on_a_small_gate_fails(cases, tmp_path):
     assert "(Ant.b_Metal3)" in lines[0]
 
 
-@needs_kit
 def test_mended_twin_with_a_dantenna_passes(cases, tmp_path):
     code, lines = run_script(cases / "mended.gds", "--out", tmp_path / "runs", cwd=tmp_path)
     assert (code, lines) == (0, [f"{cases / 'mended.gds'}: clean"])
@@ -83,6 +73,16 @@ def test_known_report():
     assert gates == 3
     assert worst == pytest.approx(346.105889209, rel=1e-6)
     assert rule == "Ant.b_Metal3"
+
+
+def test_worst_ratio_in_either_order(tmp_path):
+    text = (CASES / "antenna_known.lyrdb").read_text()
+    head, _, rest = text.partition("<items>")
+    body, _, tail = rest.partition("</items>")
+    items = re.findall(r"<item>.*?</item>", body, re.DOTALL)
+    reversed_report = tmp_path / "reversed.lyrdb"
+    reversed_report.write_text(head + "<items>" + "".join(reversed(items)) + "</items>" + tail)
+    assert antenna.read_report(reversed_report) == antenna.read_report(CASES / "antenna_known.lyrdb")
 
 
 def test_missing_report_fails(tmp_path):

@@ -1,12 +1,6 @@
 # ============================================================================
 # antenna_wire.py    A small gate on a long Metal3 wire, and its mended twin
 # ============================================================================
-#
-#   klayout -zz -r tests/cases/antenna_wire.py -rd out=DIR
-#
-# Writes DIR/wire.gds, an nmos of 0.5 um x 0.5 um whose gate rises through Metal1 and Metal2 to a
-# Metal3 wire 200 um long and 0.5 um wide (about 400 times the gate's area, where Ant.b allows 200),
-# and DIR/mended.gds, the same with a kit dantenna on the gate's Metal1, as the core's trim lines have.
 
 import os
 
@@ -28,7 +22,7 @@ def draw(mended):
     def place(cell, x, y):
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
 
-    # the gate, its poly pad and contact, and the climb to Metal3
+    # 0.25 um^2 gate on 100 um^2 of Metal3, twice what Ant.b allows
     place(layout.create_cell("nmos", "SG13_dev", {"w": "0.5u", "l": "0.5u", "ng": "1"}), 0.0, 0.0)
     rect("gatpoly", 0.34, 0.5, 0.84, 1.2)
     rect("cont", 0.51, 0.82, 0.67, 0.98)
