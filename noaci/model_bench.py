@@ -6,7 +6,7 @@ import math
 import os
 
 from noaci import model, ngspice
-from noaci.deck import deck, header_vdd, held_control, sample_instants
+from noaci.deck import MEASURE_STEP, deck, header_vdd, held_control, sample_instants
 from noaci.model import CHOP_FREQUENCY, PAIR_RATE, Parameters
 from noaci.ngspice import SimulationError
 from noaci.runs import held_reading, print_figures, write_header
@@ -200,7 +200,7 @@ def function_control():
     sample1, sample2 = sample_instants(SETTLED_PERIOD)
     return [
         "save outp outn",
-        f"tran 20n {sample2 + 0.5e-6:.6g}",
+        f"tran 20n {sample2 + 0.5e-6:.6g} 0 {MEASURE_STEP:g}",
         "let out = v(outp) - v(outn)",
         f"meas tran settled_phase1 find out at={sample1:.6g}",
         f"meas tran settled_phase2 find out at={sample2:.6g}",

@@ -2,7 +2,6 @@
 # psrr_bench.py    Supply rejection of five trimmed mismatch draws
 # ============================================================================
 
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 
 from noaci import ngspice
@@ -36,17 +35,14 @@ def psrr_draw(setup):
 
 
 def run_psrr(setup):
-    # The draws are independent, so they run side by side, each ngspice run
-    # on one thread in a folder of its own, and are reported in seed order.
-    draws = mismatch_draws(setup.header)
-    setups = [replace(setup, folder=ngspice.write_spiceinit(setup.folder / f"draw{seed}"), header=header)
-              for seed, header in draws]
-    with ThreadPoolExecutor(max_workers=len(draws)) as pool:
-        futures = [pool.submit(psrr_draw, draw_setup) for draw_setup in setups]
+    # The draws run one after another, each in a folder of its own, because
+    # sign-off already keeps every core busy with one run each.
     rejections = {}
-    for (seed, _), future in zip(draws, futures):
+    for seed, header in mismatch_draws(setup.header):
+        draw_setup = replace(setup, folder=ngspice.write_spiceinit(setup.folder / f"draw{seed}"),
+                             header=header)
         try:
-            figures = future.result()
+            figures = psrr_draw(draw_setup)
         except (SimulationError, HeaderError, TrimError) as error:
             raise type(error)(f"draw {seed}: {error}") from None
         print_figures(figures, prefix=f"draw{seed}_")

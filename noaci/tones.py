@@ -14,7 +14,7 @@ TONE_AMPLITUDE  = 20e-3      # supply tone
 TONE_FREQUENCY  = 10e3
 TONE_SETTLE     = 100e-6
 TONE_PERIODS    = 4
-TONE_STEP       = 20e-9      # largest transient step, also the waveform grid
+TONE_STEP       = 200e-9     # largest transient step, also the coarsest waveform grid
 TONE_CM         = 0.55
 TONE_WAVEFORM   = "psrr_wave.txt"
 
@@ -34,7 +34,7 @@ def tone_control(waveform):
     start, stop = tone_window()
     return [
         "save outp outn vcm",
-        f"tran {TONE_STEP:g} {stop:.6g} 0 {TONE_STEP:g}",
+        f"tran 20n {stop:.6g} 0 {TONE_STEP:g}",
         "let out = v(outp) - v(outn)",
         *cm_control(start, stop),
         "set wr_singlescale",

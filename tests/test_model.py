@@ -277,3 +277,10 @@ def test_bench_fails_on_ngspice_error(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER")
     with pytest.raises(SimulationError, match="SIGNOFF_CORNER"):
         model_bench.run_model(setup)
+
+
+def test_function_check_samples_the_fifth_period_at_a_bounded_step():
+    lines = model_bench.function_control()
+    assert "tran 20n 0.000100028 0 2e-07" in lines
+    assert "meas tran settled_phase1 find out at=8.95275e-05" in lines
+    assert "meas tran settled_phase2 find out at=9.95275e-05" in lines

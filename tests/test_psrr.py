@@ -61,7 +61,7 @@ def test_tone_pairs_need_whole_periods():
 
 def test_tone_control_writes_the_waveform():
     lines = tones.tone_control("wave.txt")
-    assert "tran 2e-08 0.0005 0 2e-08" in lines
+    assert "tran 20n 0.0005 0 2e-07" in lines
     assert lines[-1] == "wrdata wave.txt out"
     assert lines.index("set wr_singlescale") < len(lines) - 1
     assert lines.index("set wr_vecnames") < len(lines) - 1
@@ -227,8 +227,16 @@ def test_short_waveform_fails(tmp_path):
         tones.tone_waveform(path)
 
 
+def test_waveform_at_the_step_bound_passes(tmp_path):
+    time = _grid(step=200e-9)
+    path = _write(tmp_path / "wave.txt", time, np.cos(OMEGA * time))
+    read_time, value = tones.tone_waveform(path)
+    assert len(read_time) == 2501
+    assert value[0] == pytest.approx(1.0)
+
+
 def test_coarse_waveform_fails(tmp_path):
-    time = _grid(step=100e-9)
+    time = _grid(step=400e-9)
     path = _write(tmp_path / "wave.txt", time, np.cos(OMEGA * time))
     with pytest.raises(SimulationError, match="coarser"):
         tones.tone_waveform(path)
