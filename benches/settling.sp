@@ -22,7 +22,8 @@ vph2 ph2s 0 pulse(0 {vdd} 10.025u 5n 5n 49.945u 100u)
 
 * measured edges at 60, 110, 160 and 210 us
 .save v(outp) v(outn) v(vcm)
-.tran 20n 260u
+* step bound 100 ns, same figures as 20 ns at slow, tt and fast
+.tran 20n 260u 0 100n
 .meas tran final0 find par('v(outp)-v(outn)') at=59.9u
 .meas tran early1 find par('v(outp)-v(outn)') at=68.025u
 .meas tran final1 find par('v(outp)-v(outn)') at=109.9u
