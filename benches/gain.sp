@@ -19,7 +19,8 @@ vph1 ph1s 0 pulse({vdd} 0 9.975u 5n 5n 10.04u {tper})
 vph2 ph2s 0 pulse(0 {vdd} 10.025u 5n 5n 9.945u {tper})
 
 .save v(outp) v(outn) v(vcm)
-.tran 20n 120u
+* step bound 200 ns, same figures as 20 ns at fast, tt and slow
+.tran 20n 120u 0 200n
 .meas tran vpos avg par('v(outp)-v(outn)') from=40u to=60u
 .meas tran vneg avg par('v(outp)-v(outn)') from=100u to=120u
 * A response of the wrong sign or none at all is floored at 1 pV, so it still prints a failing gain.
