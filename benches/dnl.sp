@@ -17,6 +17,10 @@ vshort  bn bp 0
 vph1 ph1s 0 {vdd}
 vph2 ph2s 0 0
 
+* Each code alters the trim sources in place, because a reset reloads the
+* whole netlist. Same figures as alterparam and reset at tt, samples 3 and 7.
+.csparam supply={vdd}
+
 .control
 
 * codes either side of each major carry, in rising order
@@ -25,8 +29,17 @@ let cm   = vector(25)
 let good = vector(25)
 let k = 0
 foreach code -64 -63 -32 -31 -16 -15 -8 -7 -4 -3 -2 -1 0 1 2 3 4 7 8 15 16 31 32 63 64
-  alterparam code=$code
-  reset
+
+  * trim pins, magnitude on t0 to t6 and sign on t7
+  let magnitude = abs($code)
+  alter vt0 dc = supply * (floor(magnitude / 1) - 2 * floor(magnitude / 2))
+  alter vt1 dc = supply * (floor(magnitude / 2) - 2 * floor(magnitude / 4))
+  alter vt2 dc = supply * (floor(magnitude / 4) - 2 * floor(magnitude / 8))
+  alter vt3 dc = supply * (floor(magnitude / 8) - 2 * floor(magnitude / 16))
+  alter vt4 dc = supply * (floor(magnitude / 16) - 2 * floor(magnitude / 32))
+  alter vt5 dc = supply * (floor(magnitude / 32) - 2 * floor(magnitude / 64))
+  alter vt6 dc = supply * (floor(magnitude / 64) - 2 * floor(magnitude / 128))
+  alter vt7 dc = supply * ($code lt 0)
 
   * With the old plots gone a failed op leaves no v(outp), so the reading
   * keeps its marks below instead of the previous code's output.
