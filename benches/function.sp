@@ -20,7 +20,8 @@ vph1 ph1s 0 pulse(0 {vdd} 25n 5n 5n 9.945u {tper})
 vph2 ph2s 0 pulse(0 {vdd} 10.025u 5n 5n 9.945u {tper})
 
 .save v(outp) v(outn) v(vcm)
-.tran 20n 100u
+* step bound 200 ns, same figures as 20 ns at fast, tt and slow
+.tran 20n 100u 0 200n
 .meas tran vph1 find par('v(outp)-v(outn)') at=89.525u
 .meas tran vph2 find par('v(outp)-v(outn)') at=99.525u
 .meas tran vout_mv param='500*(vph1 + vph2)'
