@@ -19,7 +19,8 @@ vph1 ph1s 0 pulse({vdd} 0 9.975u 5n 5n 10.04u {tper})
 vph2 ph2s 0 pulse(0 {vdd} 10.025u 5n 5n 9.945u {tper})
 
 .save i(vdd)
-.tran 20n 40u
+* step bound 200 ns, same figures as 20 ns at tt, slow and fast
+.tran 20n 40u 0 200n
 .meas tran idd avg i(vdd) from=20u to=40u
 .meas tran idd_ua param='-1e6*idd'
 .end
