@@ -35,7 +35,7 @@ foreach run 0 1
   let level = levels[$run]
   alterparam vcmin = $&level
   reset
-  * step bound 1 us, same figures as 50 ns at slow and tt, sample 10
+  * step bound 1 us, same figures as 50 ns at slow, tt and fast, sample 10
   tran 50n 50u 0 1u
 
   * A run that stops early or a measure that fails leaves 1 V in its place,
