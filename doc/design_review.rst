@@ -176,31 +176,215 @@ Two findings came before the model was written.
      - The README and the datasheet say that the clock comes from the SAR, the trim bits are pins and the trim procedure runs on the tester, so no logic is synthesised, and that the kit's KLayout deck that sign-off runs holds LU.b and the wide-line spacing rules, so no second checker is written.
      - README sections 1 and 3, datasheet sections 1 and 6.
 
+Findings of the review of the drawn core and the model
+------------------------------------------------------
+
+The review of the drawn core and the model read its cells, layout script, benches and model and made short runs at one corner each. Two of its findings are covered below. Its findings 21, 23 and 24 (the trim current after power-up, a trim that averages noisy reads, and a tighter model row) are not built yet, and the item dac_powerup in signoff/pending stands for finding 21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 22
+     - CI took 48.4 minutes and 364 CPU minutes against its 30-minute aim. trim, drift and psrr took 260 of them. Each trim search started five ngspice processes that each loaded the kit, and every measurement transient bounded its step at 10 or 20 ns, at least 10,000 steps through flat phases.
+     - moderate
+     - Each trim search runs in one ngspice process in pipe mode, which alters the trim sources and repeats the two held operating points for each read (noaci/ngspice.py, Session). The measurement transient of trim and drift follows one settled clock period instead of four and bounds its step at 200 ns. The psrr tone run and the model's check run bound theirs at 200 ns, settling at 100 ns, gain, function and supply at 200 ns and cm at 1 us, and dnl alters the trim sources in place instead of reloading the netlist for each code. The five psrr draws run one after another. Each change was adopted only where a run at the old setting on the same sample and corner gave the same figures (table below). The DAC units keep their own switches, since the run met the time without the shared-switch DAC.
+     - CI run of the commit that made these changes: 20.7 minutes of wall time and 131.9 CPU minutes, with every row met (tables below).
+   * - 25
+     - fp and fn were routed unequally in the drawn core (30.70 and 32.95 fF extracted), because fn's Metal3 run to its steering switch was about 31 um longer. Both nodes sit between the choppers, so the difference moves ripple and not offset.
+     - minor
+     - The routes of fp and fn from the sign switches to the pair are drawn as mirror images of one length, each crossing the other and the vss track once. fp grows, because both switches sit on one side of the pair's axis.
+     - pex of signoff/noaci_core.toml in the same CI run: fp 33.55 fF and fn 33.58 fF. drc, lvs and the layout fault passed.
+
 Measured CPU time
 -----------------
 
-The whole CI run with the model (`bash .ci/run` on a clean clone, empty HOME, 8 cores, one ngspice thread a run) took 48.4 minutes of wall time and 364 CPU minutes (362.7 user, 1.1 system), pytest, the layout and both configurations included. The run that first drew the core took 54.5 minutes and 405 CPU minutes, and the last run on the schematic 49.6 minutes and 318 CPU minutes. The table gives, for each bench of the run with the model, the time from the first file to the last file of each run folder on the loaded machine, which is wall time and not CPU time alone.
+The CI run of the commit that made the faster benches (`bash .ci/run` on a clean clone, empty HOME, 8 cores, one ngspice thread a run, timed with /usr/bin/time) took 20.7 minutes of wall time and 131.9 CPU minutes (131.2 user, 0.7 system), pytest, the layout, the antenna check and both configurations included. The run with the model took 48.4 minutes and 364 CPU minutes. The table gives, for each bench, the time from the first file to the last file of each run folder on the loaded machine in both runs, which is wall time and not CPU time alone.
 
-==========  ====  ===========  ===========
-Bench       Runs  Each (s)     Total (min)
-==========  ====  ===========  ===========
-trim        30    220          109.8
-drift       10    528          88.1
-psrr        3     1236         61.8
-cm          30    54           27.1
-settling    3     467          23.4
-dnl         10    130          21.6
-gain        3     104          5.2
-model       3     103          5.2
-function    3     81           4.1
-supply      1     115          1.9
-noise       3     29           1.5
-stability   3     20           1.0
-span        1     22           0.4
-headroom    1     7            0.1
-startup     3     2            0.1
-==========  ====  ===========  ===========
+==========  ====  ==========  =========  ============  ===========
+Bench       Runs  Before (s)  After (s)  Before (min)  After (min)
+==========  ====  ==========  =========  ============  ===========
+trim        30    220         55         109.8         27.7
+drift       10    528         69         88.1          11.5
+psrr        3     1236        893        61.8          44.7
+cm          30    54          36         27.1          18.2
+settling    3     467         43         23.4          2.2
+dnl         10    130         87         21.6          14.4
+gain        3     104         41         5.2           2.1
+model       3     103         58         5.2           2.9
+function    3     81          35         4.1           1.7
+supply      1     115         16         1.9           0.3
+noise       3     29          9          1.5           0.4
+stability   3     20          18         1.0           0.9
+span        1     22          16         0.4           0.3
+headroom    1     7           4          0.1           0.1
+startup     3     2           1          0.1           0.1
+Total                                    351.3         127.5
+==========  ====  ==========  =========  ============  ===========
 
-The two planted circuit faults, which rerun the gain bench and the model bench at three corners, took 127 s together. In the core's configuration signoff reported drc 15 s, lvs 7 s, pex 7 s, core_headroom 13 s and the layout fault 20 s. `make datasheet` after that run took 4.3 minutes of wall time and 7.5 CPU minutes.
+The spec check of signoff/noaci.toml took 18.9 minutes and the two circuit faults 60 s. In the core's configuration signoff reported drc 11 s, lvs 6 s, pex 6 s, core_headroom 10 s and the layout fault 14 s. The step bounds gave most of the gain: the measurement transient of trim and drift fell from about 105 to 14 CPU seconds, the psrr tone run from 287 to 132 s and settling from 117 to 32 s. One ngspice process for each trim search saves only the kit's load, about 1.4 s of each read of 5 to 7 s, because each held operating point still needs gmin stepping, about 2.5 s. psrr is the longest chain of the run: its three runs of five draws started 3.5 minutes in and ended 4 minutes after every other bench, at 18.9 minutes. Running its draws side by side would shorten the tail by a few minutes and load the machine beyond its cores while the other benches run, so they run one after another.
 
-The run is well over the 30 minutes aimed at. The extracted core holds 598 MOS against 434 MOS instances in its schematic: the pair's 40 fingers, the tail's 8 units and 110 dummies, each a device that ngspice evaluates although the dummies carry no current. Every run that simulates the whole amplifier also pays for the trim DAC's 131 unit cells of three transistors each, and trim, drift and psrr repeat the trim at tt and 27 C for every corner of a sample.
+Each change was adopted only where a run at the old setting, on the same extracted netlist, corner and sample, gave every printed figure within 0.1 uV of offset, 0.01 mV of a step, settling error or common mode, 0.01 dB and 0.1 degree. The table gives those runs, each a run folder of `signoff sim` rerun with ngspice after changing only the analysis, with the user CPU seconds of each ngspice process on the shared machine (load average 1 to 9 on 8 cores). These runs were made on the core before its fp and fn routes were mirrored. The trim reads of one process matched those of separate processes within 20 nV at codes 0, 24, 25, 26 and 32 of sample 1 at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 18 40 18
+
+   * - Bench
+     - Corner, sample
+     - Old and new setting
+     - Figures, old / new
+     - CPU s, old / new
+   * - trim, drift (measurement)
+     - tt, 1
+     - 4 settling periods, 10 ns / 1 period, 200 ns
+     - offset 1.07395 / 1.07181 uV, step 5.60838 / 5.60837 mV, common mode 2.7146 / 2.7162 mV
+     - 100 (loaded) / 13.6
+   * - trim
+     - fast, 1
+     - same
+     - offset 1.52923 / 1.55113 uV, step 21.3311 / 21.3313 mV, common mode 1.9273 / 1.9283 mV
+     - 104.6 / 13 to 14
+   * - trim
+     - fast, 2
+     - same
+     - offset -4.64068 / -4.63814 uV, step 15.2471 / 15.2471 mV, common mode 1.0492 / 1.0504 mV
+     - 105.1 / 13 to 14
+   * - trim
+     - slow, 1
+     - same
+     - offset -1.65259 / -1.64669 uV, step 2.02720 / 2.02715 mV, common mode 8.4906 / 8.4916 mV
+     - 107.5 / 13 to 14
+   * - trim
+     - slow, 2
+     - same
+     - offset 0.85059 / 0.85478 uV, step 1.48020 / 1.48024 mV, common mode 7.1992 / 7.1996 mV
+     - 101.9 / 13 to 14
+   * - drift
+     - tt, 1
+     - same
+     - offset at 0 C 1.15409 / 1.14008 uV, at 70 C 0.88381 / 0.88453 uV, drift -0.00386 / -0.00365 uV/C
+     - 106.8 / 13 to 14
+   * - drift
+     - tt, 2
+     - same
+     - offset at 0 C -2.97515 / -2.97711 uV, at 70 C -3.69051 / -3.69455 uV, drift -0.01022 / -0.01025 uV/C
+     - 106.8 / 13 to 14
+   * - psrr (tone run)
+     - slow, draw 1, code 25
+     - 20 ns / 200 ns
+     - rejection (sample pairs) 77.8742 / 77.8740 dB, continuous output 113.94 / 113.83 dB, common mode 5.0538 / 5.0549 mV
+     - 286.8 / 131.8
+   * - model (check run)
+     - fast
+     - 20 ns / 200 ns
+     - phase samples 492.6453 and 492.5759 mV, the same to seven digits
+     - 65.1 / 30.4
+   * - settling
+     - slow, tt, fast
+     - 20 ns / 100 ns
+     - error 0.0462 / 0.0450, 0.00156 / 0.00143 and 0.000016 / 0.000043 mV; step 141.161, 133.776 and 133.600 mV at both
+     - 117.3 / 31.5 (slow, lightly loaded)
+   * - cm
+     - slow, tt, fast, 10
+     - 50 ns / 1 us
+     - error 10.3014 / 10.3017, 7.7147 / 7.7153 and 6.6235 / 6.6238 mV
+     - 42.3 / 32.9 (slow)
+   * - dnl
+     - tt, 3 and 7
+     - alterparam and reset / trim sources altered in place
+     - DNL -0.167949 / -0.167953 and 0.234507 / 0.234506 LSB, LSB 5.658047 / 5.658048 and 5.269361 / 5.269361 mV
+     - 83.1 / 64.0 (sample 3)
+   * - gain
+     - fast, tt, slow
+     - 20 ns / 200 ns
+     - 39.8711, 39.9321 and 39.9726 / 39.8711, 39.9321 and 39.9727 dB; common mode within 0.003 mV
+     - 66.1 / 28.8 (fast)
+   * - function
+     - fast, tt, slow
+     - 20 ns / 200 ns
+     - 492.611, 496.145 and 498.503 mV at both; step and common mode within 0.003 mV
+     - 56.1 / 27.8 (fast)
+   * - supply
+     - tt, slow, fast
+     - 20 ns / 200 ns
+     - 296.933, 214.195 and 422.066 uA at both
+     - 23.4 / 11.1 (tt)
+
+The continuous-output term of the psrr bench is the one printed figure that moved by more than 0.01 dB: 113.94 dB at 20 ns and 113.83 dB at 200 ns. It is the 10 kHz term of about 4 uV of output, and it moves by 0.05 dB between 10 ns (113.89 dB) and 20 ns as well, so the old bound did not fix it to 0.01 dB either. The row takes the smaller of the two terms, and the sample-pair term that sets it agreed within 0.0002 dB, 36 dB below the continuous term.
+
+The figures of the whole run against the run with the model, both on the extracted core, are given below for every row. The mirrored fp and fn routes and the antenna diodes change the extracted netlist between the two runs, so the mismatch rows may move slightly apart from the bounds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Row
+     - Run with the model
+     - This run
+     - Moved by
+   * - gain, worst (fast)
+     - 39.871 dB
+     - 39.871 dB
+     - none
+   * - offset, 30 runs
+     - -4.64 to 3.07 uV
+     - -4.637 to 3.065 uV
+     - within the rounding of the earlier record; 0.003 uV at fast, sample 2, against the rerun at the old setting
+   * - ripple, 10 samples at tt
+     - 1.23 to 5.61 mV
+     - 1.228 to 5.608 mV
+     - within the rounding of the earlier record
+   * - psrr, worst draw (slow)
+     - 77.9 dB
+     - 77.876 dB
+     - 0.002 dB against the rerun at 20 ns (77.874 dB)
+   * - noise (slow)
+     - 27.832 nV/rtHz
+     - 27.832 nV/rtHz
+     - none
+   * - settling (slow)
+     - 0.0462 mV
+     - 0.0450 mV
+     - 0.0012 mV (the bound, table above)
+   * - supply (tt)
+     - 296.93 uA
+     - 296.93 uA
+     - none
+   * - drift, 10 samples
+     - -0.010 to 0.010 uV/C
+     - -0.0103 to 0.0098 uV/C
+     - 0.00003 uV/C at sample 2 (-0.01022 and -0.01025 uV/C)
+   * - function (fast)
+     - 492.61 mV
+     - 492.611 mV
+     - none
+   * - stability_dm, stability_cm
+     - 85.44 and 64.51 deg
+     - 85.439 and 64.510 deg
+     - none
+   * - output_cm, 30 runs
+     - 1.84 to 10.30 mV
+     - 1.841 to 10.302 mV
+     - 0.002 mV (the bound, table above)
+   * - dac_dnl, 10 samples
+     - -0.168 to 0.235 LSB
+     - -0.168 to 0.235 LSB
+     - under 0.0001 LSB
+   * - trim_step_extremes
+     - 21.33 mV (fast, sample 1)
+     - 21.331 mV (fast, sample 1)
+     - none
+   * - model, model_gain
+     - 0.0190 %, 39.872 dB
+     - 0.0190 %, 39.872 dB
+     - none
+   * - core_headroom, headroom
+     - 175.96 mV
+     - 175.96 mV
+     - none
