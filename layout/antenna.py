@@ -39,7 +39,7 @@ def read_report(path):
     if root.tag != "report-database" or items is None or root.find("categories") is None:
         raise AntennaError(f"{path} is not a KLayout report database")
 
-    gates, worst, worst_rule, worst_rank = set(), None, None, None
+    gates, worst_rule, worst_rank = set(), None, None
     for item in items.findall("item"):
         rule = (item.findtext("category") or "").strip().strip("'")
         if not rule:
@@ -51,7 +51,7 @@ def read_report(path):
                 polygon = text
             elif text.startswith("[#"):
                 name, _, rest = text[2:].partition("]")
-                kind, _, number = rest.strip().partition(":")
+                number = rest.partition(":")[2]
                 try:
                     values[name] = float(number)
                 except ValueError:
@@ -64,9 +64,9 @@ def read_report(path):
                 raise AntennaError(f"{path}: {rule} has no {key}")
             # equal ratios on higher layers name the lowest, whatever the report's order
             rank = (values[key], -list(CUMULATIVE).index(layer))
-            if worst is None or rank > worst_rank:
-                worst, worst_rule, worst_rank = values[key], rule, rank
-    return len(gates), worst, worst_rule
+            if worst_rank is None or rank > worst_rank:
+                worst_rule, worst_rank = rule, rank
+    return len(gates), None if worst_rank is None else worst_rank[0], worst_rule
 
 
 def run_deck(gds, run_dir, deck=DECK):
