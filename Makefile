@@ -65,12 +65,12 @@ datasheet: .SHELLFLAGS := -o pipefail -ec
 datasheet: setup layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	@mkdir -p build/datasheet
-	code=$$($(PYTHON) -m noaci.datasheet code --signoff $(DATASHEET_SIGNOFF)); \
+	code=$$($(PYTHON) -m noaci_datasheet code --signoff $(DATASHEET_SIGNOFF)); \
 	$(SIGNOFF) sim sweeps/datasheet.toml plot_powerup plot_loop plot_noise --corner tt -j 2 \
 		--out build/datasheet/runs | tee build/datasheet/runs.log; \
 	$(SIGNOFF) sim sweeps/datasheet.toml plot_phase --corner tt --at trimmed=$$code -j 2 \
 		--out build/datasheet/phase | tee build/datasheet/phase.log
-	$(PYTHON) -m noaci.datasheet build --signoff $(DATASHEET_SIGNOFF) --runs build/datasheet/runs \
+	$(PYTHON) -m noaci_datasheet build --signoff $(DATASHEET_SIGNOFF) --runs build/datasheet/runs \
 		--phase build/datasheet/phase --out doc/datasheet
 
 pending:

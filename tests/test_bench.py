@@ -9,9 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from noaci import bench, deck, drift_bench, ngspice, runs
-from noaci.deck import HeaderError
-from noaci.ngspice import SimulationError
+from noaci_bench import bench, deck, drift_bench, ngspice, runs
+from noaci_bench.deck import HeaderError
+from noaci_bench.ngspice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
 MODELS = "/opt/kit/ihp-sg13g2/libs.tech/ngspice/models"

@@ -11,10 +11,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from noaci import model, model_bench
+from noaci import model
 from noaci.model import ParameterError, Parameters
-from noaci.ngspice import SimulationError, run
-from noaci.runs import Setup
+from noaci_bench import model_bench
+from noaci_bench.ngspice import SimulationError, run
+from noaci_bench.runs import Setup
 
 CASES = Path(__file__).parent / "cases"
 

@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from noaci import deck, psrr_bench, tones
-from noaci.deck import HeaderError
-from noaci.ngspice import SimulationError
+from noaci_bench import deck, psrr_bench, tones
+from noaci_bench.deck import HeaderError
+from noaci_bench.ngspice import SimulationError
 from test_bench import FAST_HEADER, MODELS, SLOW_HEADER, TT_HEADER, _part, _project, _run, _sections
 
 OMEGA = 2 * np.pi * tones.TONE_FREQUENCY

@@ -2,8 +2,8 @@
 # drift_bench.py    Offset drift from 0 C to 70 C
 # ============================================================================
 
-from noaci.deck import DRIFT_TEMPS, TYPICAL_VDD, rewrite_header
-from noaci.runs import measure, print_figures, trim_at_typical, trim_figures, write_header
+from noaci_bench.deck import DRIFT_TEMPS, TYPICAL_VDD, rewrite_header
+from noaci_bench.runs import measure, print_figures, trim_at_typical, trim_figures, write_header
 
 
 def run_drift(setup):

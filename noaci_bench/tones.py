@@ -6,9 +6,9 @@ import math
 
 import numpy as np
 
-from noaci import ngspice
-from noaci.deck import GAIN, PERIOD, cm_control, sample_instants
-from noaci.ngspice import SimulationError
+from noaci_bench import ngspice
+from noaci_bench.deck import GAIN, PERIOD, cm_control, sample_instants
+from noaci_bench.ngspice import SimulationError
 
 TONE_AMPLITUDE  = 20e-3      # supply tone
 TONE_FREQUENCY  = 10e3

@@ -5,11 +5,12 @@
 import math
 import os
 
-from noaci import model, ngspice
-from noaci.deck import MEASURE_STEP, deck, header_vdd, held_control, sample_instants
+from noaci import model
 from noaci.model import CHOP_FREQUENCY, PAIR_RATE, Parameters
-from noaci.ngspice import SimulationError
-from noaci.runs import held_reading, print_figures, write_header
+from noaci_bench import ngspice
+from noaci_bench.deck import MEASURE_STEP, deck, header_vdd, held_control, sample_instants
+from noaci_bench.ngspice import SimulationError
+from noaci_bench.runs import held_reading, print_figures, write_header
 
 # ----------------------------------------------------------------------------
 # Bench conditions

@@ -4,12 +4,12 @@
 
 from dataclasses import replace
 
-from noaci import ngspice
-from noaci.deck import HeaderError, deck, mismatch_draws
-from noaci.ngspice import SimulationError
-from noaci.runs import cm_figures, print_figures, trim_at_typical, trim_figures, write_header
-from noaci.tones import TONE_CM, TONE_WAVEFORM, tone_control, tone_figures, tone_supply, tone_waveform
 from noaci.trim import TrimError
+from noaci_bench import ngspice
+from noaci_bench.deck import HeaderError, deck, mismatch_draws
+from noaci_bench.ngspice import SimulationError
+from noaci_bench.runs import cm_figures, print_figures, trim_at_typical, trim_figures, write_header
+from noaci_bench.tones import TONE_CM, TONE_WAVEFORM, tone_control, tone_figures, tone_supply, tone_waveform
 
 
 def worst_draw(rejections):

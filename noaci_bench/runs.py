@@ -7,11 +7,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from noaci import ngspice
-from noaci.deck import (GAIN, MIN_IDD, PARENTS, READ_CM, TYPICAL_VDD, Timing, deck, measurement_cm,
-                        read_commands, rewrite_header, running_control)
-from noaci.ngspice import SimulationError
 from noaci.trim import find_code, TrimError
+from noaci_bench import ngspice
+from noaci_bench.deck import (GAIN, MIN_IDD, PARENTS, READ_CM, TYPICAL_VDD, Timing, deck, measurement_cm,
+                              read_commands, rewrite_header, running_control)
+from noaci_bench.ngspice import SimulationError
 
 # ----------------------------------------------------------------------------
 # Figures

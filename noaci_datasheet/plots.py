@@ -7,10 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from noaci.datasheet import (DatasheetError, banner, list_table, number, printed, read_values,
-                             relative, run_folder)
-from noaci.ngspice import SimulationError, read_wrdata
 from noaci.trim import FULL_SCALE
+from noaci_bench.ngspice import SimulationError, read_wrdata
+from noaci_datasheet.datasheet import (DatasheetError, banner, list_table, number, printed, read_values,
+                                       relative, run_folder)
 
 SIZE        = (6.4, 4.0)
 DPI         = 100
@@ -252,7 +252,7 @@ def model_table(spec_folder, run):
     rows += [[about, unit, *[number(function(parameters[c])) for c in CORNERS]]
              for about, unit, function in derived]
     header = ["Parameter or prediction", "Unit", *CORNERS]
-    lines = [*banner("model.rst", f"noaci/plots.py from the model bench of {run}"),
+    lines = [*banner("model.rst", f"noaci_datasheet/plots.py from the model bench of {run}"),
              *list_table(header, rows, [40, 12, 12, 12, 12]), ""]
     return "\n".join(lines), parameters
 
@@ -260,7 +260,7 @@ def model_table(spec_folder, run):
 def curves_table(figures, runs):
     rows = [[name, number(value) if not isinstance(value, list) else
              ", ".join(number(v) for v in value)] for name, value in figures.items()]
-    lines = [*banner("curves.rst", f"noaci/plots.py from {', '.join(runs)}"),
+    lines = [*banner("curves.rst", f"noaci_datasheet/plots.py from {', '.join(runs)}"),
              *list_table(["Figure", "Value"], rows, [40, 30]), ""]
     return "\n".join(lines)
 

@@ -12,7 +12,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from noaci.ngspice import SimulationError, parse_figures
+from noaci_bench.ngspice import SimulationError, parse_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/noaci.toml"
@@ -201,7 +201,7 @@ def characteristics_table(summaries, run):
                      f"{number(summary.margin, 3)} {unit}", spread,
                      MODEL_SOURCE if spec.figure.startswith("model.") else SOURCE, summary.status])
     header = ["Row", "Limit", "Worst", "Where", "Margin", "Range", "Source", "Status"]
-    return "\n".join([*banner("characteristics.rst", f"noaci/datasheet.py from {run}"),
+    return "\n".join([*banner("characteristics.rst", f"noaci_datasheet/datasheet.py from {run}"),
                       *list_table(header, rows, [30, 12, 10, 10, 9, 16, 7, 6]), ""])
 
 
@@ -256,7 +256,7 @@ def run_folder(runs, bench, pattern="tt*"):
 # ----------------------------------------------------------------------------
 
 def build(arguments):
-    from noaci import plots
+    from noaci_datasheet import plots
 
     signoff = Path(arguments.signoff)
     spec_folder = signoff / "spec"
@@ -275,7 +275,7 @@ def build(arguments):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m noaci.datasheet")
+    parser = argparse.ArgumentParser(prog="python3 -m noaci_datasheet")
     parser.add_argument("command", choices=["build", "code"])
     parser.add_argument("--signoff", default="build/signoff/noaci")
     parser.add_argument("--config", default=CONFIG)
@@ -292,9 +292,3 @@ def main(argv=None):
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0
-
-
-# Run through the imported module, so that plots.py raises the same DatasheetError.
-if __name__ == "__main__":
-    from noaci import datasheet
-    sys.exit(datasheet.main())

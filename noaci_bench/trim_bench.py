@@ -2,8 +2,8 @@
 # trim_bench.py    Trim at typical, offset and step at the corner
 # ============================================================================
 
-from noaci.deck import REJECTED_STEP, header_vdd
-from noaci.runs import measure, print_figures, trim_at_typical, trim_figures, write_header
+from noaci_bench.deck import REJECTED_STEP, header_vdd
+from noaci_bench.runs import measure, print_figures, trim_at_typical, trim_figures, write_header
 
 
 def run_trim(setup):

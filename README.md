@@ -117,7 +117,9 @@ The project needs these tools, which the `chip` machine provides:
 | cells/ | one SPICE subcircuit a block; noaci_core, noaci_ota and noaci_amp are the parents |
 | layout/ | noaci_core.py, the KLayout script that draws the core, and antenna.py, which runs the kit's antenna deck |
 | benches/ | plain ngspice decks, one a figure, around benches/fixture.spice |
-| noaci/ | the production trim procedure, the shared deck and header code (deck.py, runs.py, tones.py) and one file for each command bench |
+| noaci/ | the product, which a tester or a system model imports: the production trim procedure (trim.py) and the Python model (model.py) |
+| noaci_bench/ | the command line of the command benches (bench.py, run as `python3 -m noaci_bench trim`), the shared deck, header and ngspice code (deck.py, runs.py, tones.py, ngspice.py) and one file for each command bench |
+| noaci_datasheet/ | the generator of the datasheet's tables (datasheet.py) and plots (plots.py), run by `make datasheet` |
 | signoff/ | the sign-off configurations of the amplifier (noaci.toml) and of the core alone (noaci_core.toml), the locked limits and the list of open items |
 | sweeps/ | corners outside sign-off: the crossings of the specification's ranges |
 | tests/ | unit tests, test cases and the planted faults |
