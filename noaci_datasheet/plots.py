@@ -9,8 +9,8 @@ import numpy as np
 
 from noaci.trim import FULL_SCALE
 from noaci_bench.ngspice import SimulationError, read_wrdata
-from noaci_datasheet.datasheet import (DatasheetError, banner, list_table, number, printed, read_values,
-                                       relative, run_folder)
+from noaci_datasheet.common import (DatasheetError, banner, list_table, number, printed, read_values,
+                                    relative, run_folder)
 
 SIZE        = (6.4, 4.0)
 DPI         = 100
