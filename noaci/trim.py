@@ -2,6 +2,7 @@
 # trim.py    Production ripple trim search
 # ============================================================================
 
+import inspect
 import math
 import numbers
 from dataclasses import dataclass, field
@@ -24,6 +25,28 @@ NOMINAL_LSB     = 55e-6      # V per code, input-referred
 NOISE_GAIN      = 101
 NOMINAL_SLOPE   = 2 * NOISE_GAIN * NOMINAL_LSB
 SLOPE_TOLERANCE = 0.30       # largest relative slope error of a good part
+
+# ----------------------------------------------------------------------------
+# Tester reads through the SAR
+# ----------------------------------------------------------------------------
+
+# Density and crossover are each taken at their worst corner (slow, fast),
+# so the noise bounds every part that the tester sees.
+NOISE_DENSITY     = 27.83e-9                        # V/rtHz input-referred at 50 kHz, slow
+CROSSOVER         = 287e3                           # Hz, differential loop, fast
+NOISE_BANDWIDTH   = math.pi / 2 * CROSSOVER         # Hz, one-pole closed loop
+SAMPLE_NOISE      = NOISE_GAIN * NOISE_DENSITY * math.sqrt(NOISE_BANDWIDTH)    # V rms, 1.89 mV
+SAR_BITS          = 10
+SAR_STEP          = 2 * FULL_SCALE / 2 ** SAR_BITS  # V, 0.98 mV over 1 V differential
+QUANTIZATION      = SAR_STEP / math.sqrt(12)        # V rms, 0.28 mV
+SAMPLE_ERROR      = math.hypot(SAMPLE_NOISE, QUANTIZATION)                     # V rms, 1.91 mV
+
+# A lone best step of half a code sits 3.6 sigma of STEP_ERROR under the
+# reject and reads above it about once in 7000, against once in 200 with
+# 8 pairs.
+LARGEST_GOOD_STEP = NOMINAL_SLOPE / 2               # V, 5.6 mV
+DEFAULT_PAIRS     = 16                              # running pairs averaged a code
+STEP_ERROR        = SAMPLE_ERROR * math.sqrt(2 / DEFAULT_PAIRS)                # V rms, 0.67 mV
 
 
 class TrimError(Exception):
@@ -54,6 +77,7 @@ class TrimResult:
     rejected: bool
     slope: float
     reads: list = field(default_factory=list)
+    pairs: int = None
 
     @property
     def read_count(self):
@@ -83,6 +107,24 @@ def _check_reading(code, values):
     return Reading(code, float(values[0]), float(values[1]))
 
 
+def check_pairs(pairs):
+    if isinstance(pairs, bool) or not isinstance(pairs, numbers.Integral) or pairs < 1:
+        raise ValueError(f"pairs = {pairs!r} is not a whole number of sample pairs")
+    return int(pairs)
+
+
+def _takes_pairs(read):
+    try:
+        signature = inspect.signature(read)
+    except (TypeError, ValueError):
+        return True
+    try:
+        signature.bind(0, 1)
+    except TypeError:
+        return False
+    return True
+
+
 def _nearest_integer(value):
     return int(math.floor(value + 0.5))
 
@@ -91,14 +133,28 @@ def _nearest_integer(value):
 # Search
 # ----------------------------------------------------------------------------
 
-def find_code(read, expected_sign=+1, reject_step=REJECT_STEP):
-    """Return the TrimResult for a part read through read(code) -> (phase1, phase2).
+def find_code(read, expected_sign=+1, reject_step=REJECT_STEP, pairs=None):
+    """Return the TrimResult for a part read through read(code, pairs) -> (phase1, phase2).
+
+    The reader returns the mean of pairs running sample pairs at the code,
+    DEFAULT_PAIRS unless given. A reader that takes only the code is read
+    as it stands, as the sign-off bench's held reads are, and the result then
+    states no count.
 
     expected_sign is the sign of d(step)/d(code). The default is the circuit's:
     code +N sinks at dp, a positive input-referred offset in phase 1.
     """
     if expected_sign not in (+1, -1):
         raise ValueError("expected_sign must be +1 or -1")
+
+    # A count that the reader cannot take would be dropped silently.
+    if _takes_pairs(read):
+        pairs = check_pairs(DEFAULT_PAIRS if pairs is None else pairs)
+        measure = lambda code: read(code, pairs)
+    elif pairs is None:
+        measure = read
+    else:
+        raise ValueError(f"pairs = {pairs!r} given to a reader that takes only the code")
 
     reads = []
     by_code = {}
@@ -107,7 +163,7 @@ def find_code(read, expected_sign=+1, reject_step=REJECT_STEP):
         if abs(code) > CODE_LIMIT:
             raise TrimError(f"code {code} is beyond plus or minus {CODE_LIMIT}")
         if code not in by_code:
-            reading = _check_reading(code, read(code))
+            reading = _check_reading(code, measure(code))
             by_code[code] = reading
             reads.append(reading)
         return by_code[code]
@@ -167,4 +223,5 @@ def find_code(read, expected_sign=+1, reject_step=REJECT_STEP):
     best = min(candidates, key=lambda r: (r.clipped, abs(r.step)))
 
     rejected = best.clipped or abs(best.step) > reject_step or wrong_slope
-    return TrimResult(best.code, best.step, best.phase1, best.phase2, rejected, slope, list(reads))
+    return TrimResult(best.code, best.step, best.phase1, best.phase2, rejected, slope, list(reads),
+                      pairs)

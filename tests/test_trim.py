@@ -6,7 +6,8 @@ import math
 
 import pytest
 
-from noaci.trim import CODE_LIMIT, NOMINAL_LSB, TrimError, find_code
+from noaci.trim import (CODE_LIMIT, DEFAULT_PAIRS, LARGEST_GOOD_STEP, NOMINAL_LSB, REJECT_STEP,
+                        SAMPLE_NOISE, SAR_STEP, STEP_ERROR, TrimError, find_code)
 
 NOISE_GAIN  = 101
 LSB         = 50.3e-6
@@ -324,3 +325,67 @@ def test_garbled_later_read_fails(reading):
 
     with pytest.raises(TrimError):
         find_code(read)
+
+
+# ----------------------------------------------------------------------------
+# Averaged reads
+# ----------------------------------------------------------------------------
+
+def averaging_part(offset, log):
+    part = chopped_part(offset)
+
+    def read(code, pairs):
+        log.append(pairs)
+        return part(code)
+    return read
+
+
+def test_default_pairs_reach_the_reader():
+    log = []
+    result = find_code(averaging_part(1.3e-3, log))
+    assert result.code == -26
+    assert len(log) == result.read_count
+    assert set(log) == {DEFAULT_PAIRS}
+    assert result.pairs == DEFAULT_PAIRS == 16
+
+
+def test_given_pairs_reach_the_reader():
+    log = []
+    result = find_code(averaging_part(-2.2e-3, log), pairs=4)
+    assert result.code == 44
+    assert set(log) == {4}
+    assert result.pairs == 4
+
+
+def test_code_only_reader_states_no_pairs():
+    result = find_code(chopped_part(1.3e-3))
+    assert result.code == -26
+    assert result.pairs is None
+
+
+def test_pairs_for_a_code_only_reader_fail():
+    with pytest.raises(ValueError, match="only the code"):
+        find_code(chopped_part(1.3e-3), pairs=4)
+
+
+@pytest.mark.parametrize("pairs", [0, -16, 2.5, 16.0, "16", True])
+def test_garbled_pairs_fail(pairs):
+    log = []
+    with pytest.raises(ValueError, match="pairs"):
+        find_code(averaging_part(1.3e-3, log), pairs=pairs)
+    assert log == []
+
+
+def test_noise_arithmetic():
+    # 27.83 nV/rtHz x 101 x sqrt(pi / 2 x 287 kHz), then with 0.28 mV of
+    # quantization, sqrt(2) for the pair and over 16 pairs
+    assert SAMPLE_NOISE == pytest.approx(1.8873e-3, rel=1e-4)
+    assert SAR_STEP == pytest.approx(0.97656e-3, rel=1e-4)
+    assert STEP_ERROR == pytest.approx(0.67466e-3, rel=1e-4)
+
+
+def test_default_pairs_margin():
+    margin = REJECT_STEP - LARGEST_GOOD_STEP
+    assert LARGEST_GOOD_STEP == pytest.approx(5.555e-3, rel=1e-4)
+    assert margin / STEP_ERROR > 3.5
+    assert margin / (STEP_ERROR * math.sqrt(2)) < 3
