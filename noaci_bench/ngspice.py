@@ -22,6 +22,8 @@ FAILURE_PATTERNS = [
     re.compile(r"no such vector", re.IGNORECASE),
     re.compile(r"is not available", re.IGNORECASE),
     re.compile(r"^\s*meas\b.*\bfailed", re.IGNORECASE),
+    # op fell back to a transient operating point, which a held read cannot trust
+    re.compile(r"transient op started", re.IGNORECASE),
 ]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -323,6 +323,7 @@ def test_parse_figures_reads_exact_names():
     "doAnalyses: TRAN:  Timestep too small; time = 1e-05, timestep = 1e-21: trouble with node",
     "tran simulation(s) aborted",
     "ERROR: unknown subckt: xdut vdd 0 noaci_amp",
+    "Note: Transient op started",
 ])
 def test_check_log_failures(line):
     with pytest.raises(SimulationError):

@@ -1,0 +1,85 @@
+NOACI trim current after a supply ramp, full code against a bridge counter-voltage
+* ============================================================================
+* wakeup.sp    Trim current settling after power-up
+* ============================================================================
+
+.include fixture.spice
+
+.param vcmin=0.55 vin=0 rise=0
+
+* supply, flat for the settled reads and ramped from 0 V for the wake-up
+vdd vdd 0 pwl(0 {rise ? 0 : vdd} 10u {vdd})
+
+* bridge, one differential source
+vcms cm 0 {vcmin}
+vhalf bp cm {vin/2}
+ehalf bn cm bp cm -1
+
+* chopper clock held in phase 1, rising with the supply
+vph1 ph1s 0 pwl(0 {rise ? 0 : vdd} 10u {vdd})
+vph2 ph2s 0 0
+
+.control
+save v(outp) v(outn)
+
+* code-0 output, the level that the counter-voltage restores
+op
+let out0 = v(outp) - v(outn)
+
+foreach side 1 -1
+  let full = 127 * $side
+  let less = 126 * $side
+  set code = $&full
+  set near = $&less
+
+  * counter-voltage at full code
+  alterparam rise = 0
+  alterparam vin = 0
+  alterparam code = $code
+  reset
+  dc vhalf -5m 5m 0.1m
+  let vout = v(outp) - v(outn) - op1.out0
+  meas dc xcounter when vout=0
+  let counter = 2 * xcounter
+  set counter = $&counter
+
+  * settled output at full code and one unit less
+  alterparam vin = $&counter
+  reset
+  op
+  let settled = v(outp) - v(outn)
+  let settled_cm = (v(outp) + v(outn)) / 2
+  set settled = $&settled
+  set settled_cm = $&settled_cm
+  alterparam code = $near
+  reset
+  op
+  let near_out = v(outp) - v(outn)
+  set near_out = $&near_out
+
+  * power-up at full code
+  alterparam code = $code
+  alterparam rise = 1
+  reset
+  * step bound 200 ns
+  tran 200n 160u 0 200n
+  let diff = v(outp) - v(outn)
+  let cm = (v(outp) + v(outn)) / 2
+  set wr_singlescale
+  set wr_vecnames
+  if $side > 0
+    set waveform = wakeup_high.txt
+    set levels = levels_high.txt
+  else
+    set waveform = wakeup_low.txt
+    set levels = levels_low.txt
+  end
+  wrdata $waveform diff cm
+  echo code = $code > $levels
+  echo counter = $counter >> $levels
+  echo settled = $settled >> $levels
+  echo settled_cm = $settled_cm >> $levels
+  echo near = $near_out >> $levels
+end
+.endc
+.end
