@@ -4,12 +4,27 @@
 
 .subckt noaci_trimdac fp fn trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbp vdd vss
 
-* reference, 4 units
-xptat    vdac   vbp    vdd    vdd    sg13_lv_pmos w=1u l=9.5u ng=1                 $ 87 nA off the bias unit, 70% of the reference; long l tracks the unit over corners
+* reference, 16 units
+* vdac holds the gates of all units, about 55 pF. Its time constant after power-up is
+* that charge over the reference units' gm, so 16 units at 31 nA each settle it four
+* times faster than 4 did (22 us at tt, 120 us to half an LSB at full code).
+xptat    vdac   vbp    vdd    vdd    sg13_lv_pmos w=2u l=4.5u ng=1                 $ 0.35 uA off the bias unit, 70% of the reference; 9 um^2 and long l as the 1u/9.5u of 4 units
 xref0    vdac   vdd    vdd    vss    vdac   vss  noaci_dacunit                     $ diode unit, the same cell as the bits
 xref1    vdac   vdd    vdd    vss    vdac   vss  noaci_dacunit                     $ diode unit, the same cell as the bits
 xref2    vdac   vdd    vdd    vss    vdac   vss  noaci_dacunit                     $ diode unit, the same cell as the bits
 xref3    vdac   vdd    vdd    vss    vdac   vss  noaci_dacunit                     $ diode unit, the same cell as the bits
+xref4    vdac   vdd    vdd    vss    vdac   vss  noaci_dacunit                     $ diode unit, the same cell as the bits
+xref5    vdac   vdd    vdd    vss    vdac   vss  noaci_dacunit                     $ diode unit, the same cell as the bits
+xref6    vdac   vdd    vdd    vss    vdac   vss  noaci_dacunit                     $ diode unit, the same cell as the bits
+xref7    vdac   vdd    vdd    vss    vdac   vss  noaci_dacunit                     $ diode unit, the same cell as the bits
+xref8    vdac   vdd    vdd    vss    vdac   vss  noaci_dacunit                     $ diode unit, the same cell as the bits
+xref9    vdac   vdd    vdd    vss    vdac   vss  noaci_dacunit                     $ diode unit, the same cell as the bits
+xref10   vdac   vdd    vdd    vss    vdac   vss  noaci_dacunit                     $ diode unit, the same cell as the bits
+xref11   vdac   vdd    vdd    vss    vdac   vss  noaci_dacunit                     $ diode unit, the same cell as the bits
+xref12   vdac   vdd    vdd    vss    vdac   vss  noaci_dacunit                     $ diode unit, the same cell as the bits
+xref13   vdac   vdd    vdd    vss    vdac   vss  noaci_dacunit                     $ diode unit, the same cell as the bits
+xref14   vdac   vdd    vdd    vss    vdac   vss  noaci_dacunit                     $ diode unit, the same cell as the bits
+xref15   vdac   vdd    vdd    vss    vdac   vss  noaci_dacunit                     $ diode unit, the same cell as the bits
 
 * Vgs share
 * The pair's gm per ampere falls as temperature rises, so a reference that only
@@ -22,10 +37,7 @@ xfollow  mirror sense  vgs    vss    sg13_lv_nmos w=2u l=1u ng=1                
 xvgsres  vgs    vss    vss           rppd w=0.5u l=1750u                           $ about 0.9 Mohm, 0.3 uA; rppd like the bias resistor, so both scale alike
 xcomp    sense  vss                  cap_cmim w=15u l=15u                          $ 0.34 pF, dominant pole of the xsense loop; 10 um left 6% overshoot at fast
 xmirror  mirror mirror vdd    vdd    sg13_lv_pmos w=1u l=2u ng=1 m=2               $ two units take the Vgs current
-xshare1  share1 mirror vdd    vdd    sg13_lv_pmos w=1u l=2u ng=1                   $ 4 units in series give an eighth of the Vgs current, 37 nA
-xshare2  share2 mirror share1 vdd    sg13_lv_pmos w=1u l=2u ng=1                   $ same as xshare1
-xshare3  share3 mirror share2 vdd    sg13_lv_pmos w=1u l=2u ng=1                   $ same as xshare1
-xshare4  vdac   mirror share3 vdd    sg13_lv_pmos w=1u l=2u ng=1                   $ same as xshare1
+xshare1  vdac   mirror vdd    vdd    sg13_lv_pmos w=1u l=2u ng=1                   $ one unit takes half of the Vgs current, 0.15 uA
 
 * power-up kick
 xkup     kick   vbp    vdd    vdd    sg13_lv_pmos w=0.3u l=20u ng=1                $ a few nA, lifts kick while vdac is low

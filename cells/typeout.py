@@ -53,8 +53,8 @@ def feedback():
 # ----------------------------------------------------------------------------
 
 BITS        = 7
-REF_UNITS   = 4
-SHARE_STACK = 4
+REF_UNITS   = 16
+SHARE_STACK = 1
 ANTENNA_BITS = (0, 1, 2)  # the trim lines that carry a dantenna, as layout/noaci_core.py draws them
 
 
@@ -73,8 +73,11 @@ def trimdac():
             ".subckt noaci_trimdac fp fn trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbp vdd vss", ""]
 
     body += [f"* reference, {REF_UNITS} units",
-             device("xptat", ["vdac", "vbp", "vdd", "vdd"], "sg13_lv_pmos", "w=1u l=9.5u ng=1",
-                    "87 nA off the bias unit, 70% of the reference; long l tracks the unit over corners")]
+             "* vdac holds the gates of all units, about 55 pF. Its time constant after power-up is",
+             "* that charge over the reference units' gm, so 16 units at 31 nA each settle it four",
+             "* times faster than 4 did (22 us at tt, 120 us to half an LSB at full code).",
+             device("xptat", ["vdac", "vbp", "vdd", "vdd"], "sg13_lv_pmos", "w=2u l=4.5u ng=1",
+                    "0.35 uA off the bias unit, 70% of the reference; 9 um^2 and long l as the 1u/9.5u of 4 units")]
     body += [unit(f"xref{k}", "vdac", "vdd", "vss", "diode unit, the same cell as the bits") for k in range(REF_UNITS)]
 
     body += ["", "* Vgs share",
@@ -97,7 +100,8 @@ def trimdac():
     for k in range(1, SHARE_STACK + 1):
         drain = "vdac" if k == SHARE_STACK else f"share{k}"
         source = "vdd" if k == 1 else f"share{k - 1}"
-        note = f"{SHARE_STACK} units in series give an eighth of the Vgs current, 37 nA" if k == 1 else "same as xshare1"
+        note = "one unit takes half of the Vgs current, 0.15 uA" if SHARE_STACK == 1 else (
+            f"{SHARE_STACK} units in series give 1/{2 * SHARE_STACK} of the Vgs current" if k == 1 else "same as xshare1")
         body.append(device(f"xshare{k}", [drain, "mirror", source, "vdd"], "sg13_lv_pmos", "w=1u l=2u ng=1", note))
 
     body += ["", "* power-up kick",

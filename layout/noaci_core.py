@@ -47,7 +47,7 @@ def label(cell, name, text, x, y):
 # Trim DAC unit array
 # ----------------------------------------------------------------------------
 
-ROWS, COLUMNS = 3, 45
+ROWS, COLUMNS = 3, 49
 PITCH_X, PITCH_Y = 2.5, 52.4
 ARRAY_X = 3.0
 BITS = 7
@@ -63,7 +63,7 @@ def draw_dac_array(layout, cell):
     # Pairs of positions p and its mirror are dealt out in raster order of the lower half; each
     # role takes its n pairs at the slots nearest (j + 0.5) / n of the way, so no role clusters.
     counts = {f"bit{k}": 2 ** (k - 1) for k in range(1, BITS)}
-    counts.update(ref=2, spare=2)
+    counts.update(ref=8, spare=2)
     deal = sorted(((j + 0.5) / n, -n, name) for name, n in counts.items() for j in range(n))
     positions = ROWS * COLUMNS
     role = {positions // 2: "bit0"}
@@ -347,7 +347,7 @@ def draw_dac_periph(layout, cell):
     vertical("metal2", xm + 13.34, 4.29, 5.2)
     contact_pad(xm + 19.65, 3.5)
     vertical("metal2", xm + 19.65, 3.3, 5.2)
-    for x in (xm + 0.15, xm + 13.34, xm + 16.53, xm + 19.65):
+    for x in (xm + 12.15, xm + 13.34, xm + 16.53, xm + 19.65):
         via(cell, "via2", x, left_y["vdac"])
 
     # xkick drain to vdd
@@ -355,43 +355,45 @@ def draw_dac_periph(layout, cell):
     vertical("metal2", xm + 20.53, 3.3, 9.1)
     via(cell, "via1", xm + 20.53, 8.9)
 
-    # mirror and share row: drains left, sources right, in series from xshare1 leftwards
+    # mirror and share row: xshare1 at i = 3, its drain (left) down to vdac, then the two mirror units;
+    # all three sources (right) up to the vdd tie
     y_share = 6.6
-    for i in range(6):
+    for i in range(3, 6):
         x = xm + 4.0 * i
         device("pmos", "1u", "2u", x, y_share)
         gate_bottom(x, y_share, 2.0)
-        if i < 3:
-            box("metal1", x + 2.45, y_share + 0.3, x + 4.23, y_share + 0.7)
-        if i >= 3:
-            box("metal1", x + 2.45, y_share + 1.0, x + 2.61, 8.6)
+        box("metal1", x + 2.45, y_share + 1.0, x + 2.61, 8.6)
         if i >= 4:
             box("metal1", x + 0.07, 6.01, x + 0.23, y_share)
-    box("metal1", xm + 1.19, 6.01, xm + 21.49, 6.31)
-    contact_pad(xm + 0.15, 7.1)
-    vertical("metal2", xm + 0.15, 4.85, 7.3)
+    box("metal1", xm + 6.3, 6.01, xm + 21.49, 6.31)
+    contact_pad(xm + 12.15, 7.1)
+    vertical("metal2", xm + 12.15, 4.85, 7.3)
     place(cell, pcell(layout, "ntap1", w="23u", l="1u"), xm, 8.4)
     box("metal1", xm - 0.9, 8.45, xm + 0.5, 9.35)
 
-    # reference row: xfeed and xptat, gates on the vbp line
+    # reference row: xfeed and xptat, gates below on the vbp line. xptat's source is its right strip
+    # (down to the vdd tie) and its drain the left one, which rises over the device to the vdac riser.
     y_ref = 10.2
     device("pmos", "1u", "2u", xm + 1.9, y_ref)
-    device("pmos", "1u", "9.5u", xm + 6.5, y_ref)
-    gate_top(xm + 1.9, y_ref, 1.0, 2.0)
-    gate_top(xm + 6.5, y_ref, 1.0, 9.5)
-    for x in (xm + 1.97, xm + 6.57):
-        box("metal1", x, 9.2, x + 0.16, y_ref)
-    box("metal1", xm + 3.09, 11.49, xm + 11.99, 11.79)
+    device("pmos", "2u", "4.5u", xm + 6.5, y_ref)
+    gate_bottom(xm + 1.9, y_ref, 2.0)
+    gate_bottom(xm + 6.5, y_ref, 4.5)
+    box("metal1", xm + 1.97, 9.2, xm + 2.13, y_ref)
+    box("metal1", xm + 11.45, 9.2, xm + 11.61, y_ref)
+    box("metal1", xm + 3.09, 9.61, xm + 9.24, 9.91)
     contact_pad(xm + 4.43, 10.7)
-    contact_pad(xm + 16.53, 10.7)
-    vertical("metal2", xm + 16.53, 4.85, 10.9)
+    box("metal1", xm + 6.57, y_ref + 1.8, xm + 6.73, 12.62)
+    box("metal1", xm + 6.57, 12.4, xm + 16.64, 12.62)
+    contact_pad(xm + 16.53, 12.51)
+    vertical("metal2", xm + 16.53, 4.85, 12.71)
 
-    # kick source xkup, gate below on the vbp line
+    # kick source xkup, gate above, reached from the vbp riser
     y_kick = 12.8
     device("pmos", "0.3u", "20u", xm, y_kick)
-    box("gatpoly", xm + 9.9, y_kick - 0.70, xm + 10.4, y_kick - 0.18)
-    box("cont", xm + 10.07, y_kick - 0.52, xm + 10.23, y_kick - 0.36)
-    box("metal1", xm + 10.0, 11.49, xm + 10.3, y_kick - 0.29)
+    box("gatpoly", xm + 9.9, y_kick + 0.48, xm + 10.4, y_kick + 1.0)
+    box("cont", xm + 10.07, y_kick + 0.66, xm + 10.23, y_kick + 0.82)
+    box("metal1", xm + 8.35, y_kick + 0.59, xm + 10.3, y_kick + 0.89)
+    via(cell, "via1", xm + 8.5, y_kick + 0.74)
     box("metal1", xm + 0.07, y_kick + 0.3, xm + 0.23, 14.0)
     box("metal1", xm + 20.38, y_kick - 0.03, xm + 20.68, y_kick + 0.33)
     via(cell, "via1", xm + 20.53, 12.95)
@@ -402,8 +404,8 @@ def draw_dac_periph(layout, cell):
     # vbp: bottom pad up to the vbp line
     pad("vbp", xm + 8.25, 0.0, xm + 8.75, 1.0)
     via(cell, "via2", xm + 8.5, 0.5)
-    vertical("metal2", xm + 8.5, 0.3, 11.84)
-    via(cell, "via1", xm + 8.5, 11.64)
+    vertical("metal2", xm + 8.5, 0.3, y_kick + 0.89)
+    via(cell, "via1", xm + 8.5, 9.76)
 
     # Vgs resistor, folded by the PCell's own bends
     rx, ry = xm + 2.09, 16.8
