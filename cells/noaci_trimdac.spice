@@ -5,9 +5,9 @@
 .subckt noaci_trimdac fp fn trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbp vdd vss
 
 * reference, 16 units
-* vdac holds the gates of all units, about 55 pF. Its time constant after power-up is
-* that charge over the reference units' gm, so 16 units at 31 nA each settle it four
-* times faster than 4 did (22 us at tt, 120 us to half an LSB at full code).
+* vdac holds the gates of all units, tens of pF. Its time constant after power-up is
+* that capacitance over the reference units' gm, so 16 units at 31 nA each settle it
+* four times faster than 4 did (22 us at tt, 126 us to half an LSB at full code).
 xptat    vdac   vbp    vdd    vdd    sg13_lv_pmos w=2u l=4.5u ng=1                 $ 0.35 uA off the bias unit, 70% of the reference; 9 um^2 and long l as the 1u/9.5u of 4 units
 xref0    vdac   vdd    vdd    vss    vdac   vss  noaci_dacunit                     $ diode unit, the same cell as the bits
 xref1    vdac   vdd    vdd    vss    vdac   vss  noaci_dacunit                     $ diode unit, the same cell as the bits

@@ -39,8 +39,12 @@ def test_trimdac_bits_are_binary_units():
 
 def test_trimdac_units_are_repeated_not_multiplied():
     units = [row for row in load_generator().trimdac().splitlines() if "noaci_dacunit" in row]
-    assert len(units) == 127 + 4
+    assert len(units) == 127 + 16
     assert not any(" m=" in row for row in units)
+    # the reference units are diodes on vdac, always on
+    references = [row.split() for row in units if row.startswith("xref")]
+    assert len(references) == 16
+    assert all(row[1:7] == ["vdac", "vdd", "vdd", "vss", "vdac", "vss"] for row in references)
 
 
 def test_trimdac_antenna_diodes():
