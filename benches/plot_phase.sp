@@ -11,8 +11,8 @@ NOACI chopped output at the trimmed code and at code 0, inputs shorted
 .param tper=20u
 
 * Start from the operating point with phase 1 held, as the trim bench's
-* measurement does. After a supply ramp from 0 V in 10 us, sample 1 at its
-* trimmed code read a step of 0.34 mV at 90 and 100 us instead of 5.61 mV.
+* measurement does. After a supply ramp the trim current needs about 40 us to
+* reach its operating-point value (wakeup bench).
 vdd vdd 0 {vdd}
 
 * inputs shorted

@@ -88,7 +88,9 @@ Every figure in the table below comes from the last sign-off run of signoff/noac
 
 .. include:: datasheet/characteristics.rst
 
-The noise row is estimated from .noise of the unchopped amplifier at 50 kHz, because ngspice's devices are silent in transient. The model row compares the model of section 7 with the whole-circuit run of the same corner.
+The noise row is estimated from .noise of the unchopped amplifier at 50 kHz, because ngspice's devices are silent in transient. The model row compares the model of section 7 with the whole-circuit run of the same corner, and the model_agreement row holds the same figure at 0.2%, which a model without its amplifier term (0.60 to 0.84% apart) misses.
+
+Wake-up. After the supply rises from 0 V in 10 us, the trim current at codes +127 and -127 stays within half an LSB of its operating-point value, and the output common mode within 5 mV of its own, 38.5 us (tt), 39.5 us (slow) and 39.6 us (fast) after the start of the ramp (wakeup row, benches/wakeup.sp, extracted core, in the CI run of a59864b that the table comes from). The bench holds the choppers in phase 1 and reads the trim current at the output, with a bridge counter-voltage that keeps the output within full scale. A trimmed part is read after that time; every trimmed figure of the table is read from an operating point.
 
 4. Typical curves
 -----------------
@@ -103,11 +105,11 @@ Figure 1 shows the power-up with a 5 mV bridge, the supply ramped from 0 V in 10
 
    Power-up with a 5 mV bridge at tt, extracted core (plot_powerup).
 
-Figure 2 shows the differential output of mismatch sample 1 with the inputs shorted, at code 0 and at the code that the trim bench of the sign-off run found for that sample. Both runs start from the operating point with phase 1 held, as the trim bench's measurement does. After a power-up the trim current is not yet settled 100 us later, so a trimmed part read 0.34 mV there against 5.61 mV from its operating point. The settling time of the trim current is not yet measured (doc/notes/dac_powerup.rst).
+Figure 2 shows the differential output of mismatch sample 2 with the inputs shorted, at code 0 and at the code that the trim bench of the sign-off run found for that sample. Both runs start from the operating point with phase 1 held, as the trim bench's measurement does. A part read after power-up reads the same once its trim current has settled, which the wake-up row below holds.
 
 .. figure:: datasheet/phase_step.png
 
-   Phase step before and after trim, sample 1 at tt, extracted core (plot_phase).
+   Phase step before and after trim, sample 2 at tt, extracted core (plot_phase).
 
 Figure 3 shows the trim transfer. The line is the model's phase step at all 255 codes with the nominal tt parameters. The dots are twice the held phase-1 output of the dnl bench's ten mismatch samples at its codes, and the squares are the span bench's end points on the nominal part, placed at twice the code-0 output plus the gain times the offset added, all from the sign-off run's folders. The dashed lines mark twice the output's full scale of 0.5 V, so the points beyond them are the span bench's input-referred figures carried to the output, not outputs that the amplifier reaches.
 
@@ -138,10 +140,46 @@ Figure 6 shows a 20 s record of the model, chopped and unchopped, at the meter's
 
 The ripple trim runs once on the tester, at 27 C and the typical supply, with the inputs shorted at the bridge common mode. noaci/trim.py holds the procedure behind a tester-shaped interface, a function that returns the two held-phase outputs for a code. It reads code 0, then a code 32 away on the side that shrinks the step (64 away when code 0 is clipped), and interpolates the code that nulls the step. A reading within 5% of full scale counts as clipped and is never interpolated. The interpolation repeats from the two in-range readings nearest the null until the code stops moving, three rounds at most, and the code is confirmed against its neighbours, clamped to plus or minus 127. The procedure fails on a code beyond plus or minus 127, a slope of the wrong sign or a garbled reading, and rejects a part whose best step exceeds 8 mV. The trim code is then written to the trim pins. The README gives the trim bench that runs the procedure in sign-off.
 
+A tester reads the outputs through the SAR, with the amplifier's noise on every sample and the SAR's 10-bit steps. The procedure therefore passes a count of sample pairs with each code, and the tester's reader returns the mean of that many running pairs of phase-1 and phase-2 samples. The count is a parameter of find_code (pairs), 16 unless given. It comes from the noise of one sample: the noise row's worst density, 27.83 nV/rtHz at slow, times the noise gain of 101 over the loop's noise bandwidth, pi/2 times the largest differential crossover of 287 kHz (fast, stability bench), is 1.89 mV rms, and with the SAR's step of 0.98 mV (0.28 mV rms of quantization) 1.91 mV rms a sample. Both figures come from the CI run of ae1117f. A step read from 16 pairs then has 0.67 mV rms of error, and a good part's best step, at most half a code's slope or 5.6 mV, sits 3.6 times that under the 8 mV reject. The trim bench of sign-off keeps held reads, which agree with running reads in simulation, through a reader that takes only the code.
+
+tests/test_tester.py trims 1000 seeded parts (seed 1; core offset 1 mV rms, trim step spread 3% rms, unit spread 2% rms) once without noise and once through a seeded reader with 1.89 mV rms of noise a sample and 10-bit quantization, and counts the following (model parts, not transistor runs). No test requires a count of zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pairs a code
+     - Parts
+     - Good parts (noiseless search)
+     - Found code more than one from the noiseless code
+     - Good parts rejected
+     - Other parts accepted
+     - Searches failed
+   * - 16 (default)
+     - 1000
+     - 1000
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 1
+     - 1000
+     - 1000
+     - 1
+     - 14
+     - 0
+     - 0
+   * - 16, trim step spread 30% rms
+     - 1000
+     - 664
+     - 1
+     - 3
+     - 2
+     - 5
+
 6. Layout
 ---------
 
-layout/noaci_core.py draws the core with the kit's PCells, and `make layout` writes build/layout/noaci_core.gds and the picture below. The core measures 200.66 um by 275.34 um. The trim DAC's 131 units form a common-centroid array of 3 rows by 45 columns inside a ring of dummies. The pair is split into four units a side in two rows, A B B A over B A A B, with the eight tail units under them on the same axis, and the four transmission gates of the input chopper are mirrored about that axis.
+layout/noaci_core.py draws the core with the kit's PCells, and `make layout` writes build/layout/noaci_core.gds and the picture below. The core measures 210.66 um by 275.34 um. The trim DAC's 143 units (16 reference units, 127 bit units) and 4 spares form a common-centroid array of 3 rows by 49 columns inside a ring of dummies. The pair is split into four units a side in two rows, A B B A over B A A B, with the eight tail units under them on the same axis, and the four transmission gates of the input chopper are mirrored about that axis.
 
 .. figure:: noaci_core_layout.png
 

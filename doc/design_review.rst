@@ -179,7 +179,7 @@ Two findings came before the model was written.
 Findings of the review of the drawn core and the model
 ------------------------------------------------------
 
-The review of the drawn core and the model read its cells, layout script, benches and model and made short runs at one corner each. Two of its findings are covered below. Its findings 21, 23 and 24 (the trim current after power-up, a trim that averages noisy reads, and a tighter model row) are not built yet, and the item dac_powerup in signoff/pending stands for finding 21.
+The review of the drawn core and the model read its cells, layout script, benches and model and made short runs at one corner each. Its five findings are covered below. The figures of findings 21 and 24 come from the CI run of a59864b (`bash .ci/run` on a clean clone, extracted core) unless the column names another run.
 
 .. list-table::
    :header-rows: 1
@@ -190,10 +190,25 @@ The review of the drawn core and the model read its cells, layout script, benche
      - Severity
      - Fix
      - Test or run
+   * - 21
+     - The trim current settled long after power-up, while every trimmed figure is read from an operating point. The wake-up bench (supply ramped from 0 V in 10 us, codes +127 and -127 against a bridge counter-voltage, choppers held in phase 1) gave 126.1, 126.8 and 128.2 us at tt, slow and fast until the current stayed within half an LSB, against 100 us. The kick released with vdac 75 to 88 mV short, and 4 reference diode units at 31 nA charged the rest of the line (131 unit gates) with a time constant of 22 us.
+     - serious
+     - The reference has 16 diode units at four times the current (xptat 2u/4.5u of the same gate area, one share unit in place of four in series), so each unit keeps its 31 nA and the LSB, and the line settles four times faster. The sinks keep their 50 um^2. The unit array grows to 3 by 49 positions, the core to 210.66 um wide. Project row wakeup, at most 100 us at every corner. doc/notes/dac_powerup.rst.
+     - wakeup row: 38.5, 39.5 and 39.6 us at tt, slow and fast. The 100 ns step bound gave 38.592 us at tt against 38.549 us at 200 ns. Before the mend, `signoff sim ... wakeup` at each corner on d9494b0. With the kick removed (one run at tt, not a planted fault): 148.7 us on the DAC with 4 reference units, which fails the row, and 44.5 us on the mended DAC, which meets it without the kick.
+   * - 23
+     - The trim procedure read as a noiseless simulator does. A tester reads through the SAR with 1.89 mV rms of noise a sample (27.83 nV/rtHz at slow times 101 over pi/2 times the 287 kHz crossover at fast) and 0.98 mV steps, so a single pair misjudges a good part's step near the 8 mV reject.
+     - moderate
+     - find_code takes a count of running sample pairs (pairs, default 16), which the reader averages for each code; a step read from 16 pairs has 0.67 mV rms of error, and the largest good step of 5.6 mV sits 3.6 times that under the reject. A reader that takes only the code, as the trim bench's held reads, is read as it stands. noaci/tester.py holds a seeded SAR reader with that noise and 10-bit quantization and seeded parts.
+     - tests/test_tester.py over 1000 seeded parts (seed 1): with 16 pairs, 0 codes more than one from the noiseless code and 0 of 1000 good parts rejected; with 1 pair, 1 and 14. No test sets a bar of zero. The datasheet's trim section gives the counts.
+   * - 24
+     - The 2% model row could not catch a model without its amplifier term: the finite open-loop gain moves the closed-loop gain by 0.64, 0.60 and 0.84% at tt, slow and fast (the model bench's gain_error_pct).
+     - moderate
+     - Project row model_agreement holds model.error_pct at 0.2% at every corner.
+     - model_agreement row: 0.0051, 0.0020 and 0.019% at tt, slow and fast.
    * - 22
      - CI took 48.4 minutes and 364 CPU minutes against its 30-minute aim. trim, drift and psrr took 260 of them. Each trim search started five ngspice processes that each loaded the kit, and every measurement transient bounded its step at 10 or 20 ns, at least 10,000 steps through flat phases.
      - moderate
-     - Each trim search runs in one ngspice process in pipe mode, which alters the trim sources and repeats the two held operating points for each read (noaci/ngspice.py, Session). The measurement transient of trim and drift follows one settled clock period instead of four and bounds its step at 200 ns. The psrr tone run and the model's check run bound theirs at 200 ns, settling at 100 ns, gain, function and supply at 200 ns and cm at 1 us, and dnl alters the trim sources in place instead of reloading the netlist for each code. The five psrr draws run one after another. Each change was adopted only where a run at the old setting on the same sample and corner gave the same figures (table below). The DAC units keep their own switches, since the run met the time without the shared-switch DAC.
+     - Each trim search runs in one ngspice process in pipe mode, which alters the trim sources and repeats the two held operating points for each read (now noaci_bench/ngspice.py, Session). The measurement transient of trim and drift follows one settled clock period instead of four and bounds its step at 200 ns. The psrr tone run and the model's check run bound theirs at 200 ns, settling at 100 ns, gain, function and supply at 200 ns and cm at 1 us, and dnl alters the trim sources in place instead of reloading the netlist for each code. The five psrr draws run one after another. Each change was adopted only where a run at the old setting on the same sample and corner gave the same figures (table below). The DAC units keep their own switches, since the run met the time without the shared-switch DAC.
      - CI run of the commit that made these changes: 20.7 minutes of wall time and 131.9 CPU minutes, with every row met (tables below).
    * - 25
      - fp and fn were routed unequally in the drawn core (30.70 and 32.95 fF extracted), because fn's Metal3 run to its steering switch was about 31 um longer. Both nodes sit between the choppers, so the difference moves ripple and not offset.
@@ -228,6 +243,30 @@ Total                                    351.3         127.5
 ==========  ====  ==========  =========  ============  ===========
 
 The spec check of signoff/noaci.toml took 18.9 minutes and the two circuit faults 60 s. In the core's configuration signoff reported drc 11 s, lvs 6 s, pex 6 s, core_headroom 10 s and the layout fault 14 s. The step bounds gave most of the gain: the measurement transient of trim and drift fell from about 105 to 14 CPU seconds, the psrr tone run from 287 to 132 s and settling from 117 to 32 s. One ngspice process for each trim search saves only the kit's load, about 1.4 s of each read of 5 to 7 s, because each held operating point still needs gmin stepping, about 2.5 s. psrr is the longest chain of the run: its three runs of five draws started 3.5 minutes in and ended 4 minutes after every other bench, at 18.9 minutes. Running its draws side by side would shorten the tail by a few minutes and load the machine beyond its cores while the other benches run, so they run one after another.
+
+The CI run of a59864b, which added the wakeup bench and mended the DAC, ran on a slower machine: 50.5 minutes of wall time and 326.7 CPU minutes (325.4 user, 1.2 system) with /usr/bin/time, on a clean clone with an empty HOME, 8 cores, one ngspice thread a run. The settling deck at slow, rerun alone on that machine from the run folders, took 81.5 user CPU seconds on ae1117f's core (a `signoff sim` run of 483ebc3) and 100.6 s on the mended core, against 31.5 s in the measurement above, so the machine is about 2.6 times slower on the same deck. The spec check took 45.2 minutes, the two circuit faults 190 s, and the core's configuration drc 34 s, lvs 19 s, pex 18 s, core_headroom 31 s and the layout fault 50 s. The table gives, for each bench of that run, the number of runs, the mean time from the first file to the last of a run folder, and their sum, which is wall time on a loaded machine and not CPU time alone. psrr's five draws a corner, one after another, ran from minute 5.9 to minute 45.0 of the spec check, while every other bench had ended by minute 36.1. The run misses the aim of 30 minutes and 200 CPU minutes, which stands as ci_time in signoff/pending.
+
+==========  ====  ============  ===========
+Bench       Runs  Mean run (s)  Total (min)
+==========  ====  ============  ===========
+psrr        3     2301          115.1
+cm          30    101           51.0
+trim        30    97            48.9
+dnl         10    255           42.6
+drift       10    132           22.1
+wakeup      3     163           8.2
+model       3     110           5.5
+settling    3     74            3.7
+gain        3     74            3.7
+function    3     73            3.7
+stability   3     32            1.6
+noise       3     12            0.6
+span        1     32            0.5
+supply      1     25            0.4
+headroom    1     10            0.2
+startup     3     2             0.1
+Total                           307.9
+==========  ====  ============  ===========
 
 Each change was adopted only where a run at the old setting, on the same extracted netlist, corner and sample, gave every printed figure within 0.1 uV of offset, 0.01 mV of a step, settling error or common mode, 0.01 dB and 0.1 degree. The table gives those runs, each a run folder of `signoff sim` rerun with ngspice after changing only the analysis, with the user CPU seconds of each ngspice process on the shared machine (load average 1 to 9 on 8 cores). These runs were made on the core before its fp and fn routes were mirrored. The trim reads of one process matched those of separate processes within 20 nV at codes 0, 24, 25, 26 and 32 of sample 1 at tt.
 

@@ -11,6 +11,10 @@ from noaci_bench.ngspice import SimulationError, parse_figures
 ROOT = Path(__file__).resolve().parents[1]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
+# The mismatch sample whose trim the datasheet plots. Sample 1 of the core with 16 reference
+# units trims to code 0, so its plot would show no trim; sample 2 trims to code 24.
+TRIM_SAMPLE = 2
+
 
 class DatasheetError(Exception):
     pass

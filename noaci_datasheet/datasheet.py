@@ -12,14 +12,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from noaci_datasheet import plots
-from noaci_datasheet.common import (ROOT, DatasheetError, banner, list_table, number, printed,
-                                    read_values, relative)
+from noaci_datasheet.common import (ROOT, TRIM_SAMPLE, DatasheetError, banner, list_table, number,
+                                    printed, read_values, relative)
 
 CONFIG = "signoff/noaci.toml"
 PENDING = "signoff/pending"
 SOURCE = "extracted core"
 MODEL_SOURCE = "model, from block runs on the extracted core"
-TRIM_SAMPLE = "tt_sample_1"
 
 
 # ----------------------------------------------------------------------------
@@ -171,7 +170,7 @@ def run_name(folder):
 # ----------------------------------------------------------------------------
 
 def trimmed_code(spec_folder):
-    log = Path(spec_folder) / "trim" / TRIM_SAMPLE / "command.log"
+    log = Path(spec_folder) / "trim" / f"tt_sample_{TRIM_SAMPLE}" / "command.log"
     return int(printed(log, ["code"])["code"])
 
 

@@ -9,8 +9,8 @@ import numpy as np
 
 from noaci.trim import FULL_SCALE
 from noaci_bench.ngspice import SimulationError, read_wrdata
-from noaci_datasheet.common import (DatasheetError, banner, list_table, number, printed, read_values,
-                                    relative, run_folder)
+from noaci_datasheet.common import (TRIM_SAMPLE, DatasheetError, banner, list_table, number, printed,
+                                    read_values, relative, run_folder)
 
 SIZE        = (6.4, 4.0)
 DPI         = 100
@@ -132,7 +132,7 @@ def phase_step(folder, code, path):
         axis.plot(wave["time"][keep] * 1e6, wave["vout"][keep] * 1e3, lw=0.8, label=label)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("outp - outn (mV)")
-    save(fig, path, "Inputs shorted, mismatch sample 1, tt, extracted core")
+    save(fig, path, f"Inputs shorted, mismatch sample {TRIM_SAMPLE}, tt, extracted core")
     return {f"plot_phase.{name}": value for name, value in steps.items()}
 
 
@@ -276,7 +276,7 @@ def build_all(spec_folder, runs, phase, code, out):
     typical = parameters["tt"]
     figures = {}
     figures |= powerup(run_folder(runs, "plot_powerup"), out / "powerup.png")
-    figures |= phase_step(run_folder(phase, "plot_phase", f"tt_trimmed_{code}.0_sample_1"),
+    figures |= phase_step(run_folder(phase, "plot_phase", f"tt_trimmed_{code}.0_sample_{TRIM_SAMPLE}"),
                           code, out / "phase_step.png")
     figures |= loop_gain(run_folder(runs, "plot_loop"), out / "loop_gain.png")
     figures |= noise_density(run_folder(runs, "plot_noise"), typical, out / "noise_density.png")

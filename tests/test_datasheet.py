@@ -160,7 +160,7 @@ def test_garbled_waveform(tmp_path):
 
 
 def test_trimmed_code(tmp_path):
-    folder = tmp_path / "trim" / "tt_sample_1"
+    folder = tmp_path / "trim" / "tt_sample_2"
     folder.mkdir(parents=True)
     (folder / "command.log").write_text("code = -25\nreads = 5\n")
     assert datasheet.trimmed_code(tmp_path) == -25

@@ -13,7 +13,7 @@ The gate line vdac holds the gates of all the DAC's sinks, 131 units of 50 um^2,
 
 Fix
 ---
-The reference has 16 diode units at four times the current (xptat 2u/4.5u in place of 1u/9.5u, the same gate area, and one share unit in place of four in series), so each unit still carries 31 nA and the LSB stays where it was (4.1806 against 4.1822 uA at code 127 at tt in the scratch run, within 1% at slow and fast). Four times the gm on the same line settles it four times faster. The sinks keep their 50 um^2. The unit array grows from 3 by 45 to 3 by 49 positions, 16 reference units and 4 spares among the bits, and the core from 200.66 to 210.66 um wide. drc, lvs and the kit's antenna deck pass on the new core.
+The reference has 16 diode units at four times the current (xptat 2u/4.5u in place of 1u/9.5u, the same gate area, and one share unit in place of four in series), so each unit still carries 31 nA and the LSB stays where it was (4.1806 against 4.1822 uA at code 127 at tt in the scratch run, within 1% at slow and fast). Four times the gm on the same line settles it four times faster. The sinks keep their 50 um^2. The unit array grows from 3 by 45 to 3 by 49 positions, 16 reference units and 4 spares among the bits, and the core from 200.66 to 210.66 um wide. drc, lvs and the kit's antenna deck pass on the new core. The first drawing of the new reference row failed drc once (M1.b, Metal1 space): xptat's drain, which rises over the device to the vdac riser, ran closer than the rule's 0.18 um to the top of its source strip; the drain line moved up by 0.08 um, into the gap between the device and the kick PMOS above, and drc passed.
 
 The mended DAC gave 38.5 us at tt in the same bench (run wakeup_after_tt, extracted core). The figures at slow and fast come from the CI run and are in the README's results table.
 

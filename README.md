@@ -33,38 +33,40 @@ The macro (`noaci_amp`, cells/noaci_amp.spice) has the following ports.
 
 ## 2. Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of the commit that made the benches faster and added the antenna diodes (ae1117f), whose `make check` built the layout, ran the antenna check and ran `signoff run` on signoff/noaci.toml and signoff/noaci_core.toml. The drawn core (input chopper, pair and trim DAC) was simulated from its extraction, with the wiring capacitance of its layout, and every other cell from its schematic with estimated wire loads. The two model rows come from the model, whose parameters come from block runs on the same netlists, and are labelled so. Rows with samples ran a fixed-seed mismatch run. The worst figure and the corner or sample where it occurred are given first, then the range over all runs. The last column gives the worst figure of the CI run with the model, before the benches were made faster, also on the extracted core.
+The figures below come from one run of `bash .ci/run` on a clean clone of the commit that mended the trim DAC's wake-up and added the wakeup and model_agreement rows (a59864b), whose `make check` built the layout, ran the antenna check and ran `signoff run` on signoff/noaci.toml and signoff/noaci_core.toml. The drawn core (input chopper, pair and trim DAC) was simulated from its extraction, with the wiring capacitance of its layout, and every other cell from its schematic with estimated wire loads. The three model rows come from the model, whose parameters come from block runs on the same netlists, and are labelled so. Rows with samples ran a fixed-seed mismatch run. The worst figure and the corner or sample where it occurred are given first, then the range over all runs. The column Before gives the worst figure of the CI run of ae1117f, the DAC with 4 reference units, also on the extracted core.
 
 | Row | Limit | Worst (where) | Range | Before: worst | Status |
 |---|---|---|---|---|---|
 | Gain from the bridge's open-circuit voltage | 39.5 to 40.5 dB | 39.87 dB (fast) | 39.87 to 39.97 dB | 39.87 dB (fast) | met |
-| Residual input offset after trim, 10 samples at each corner | -40 to 40 uV | -4.64 uV (fast, sample 2) | -4.64 to 3.07 uV | -4.64 uV (fast, sample 2) | met |
-| Output step between phases after trim, 10 samples | at most 8 mV | 5.61 mV (tt, sample 1) | 1.23 to 5.61 mV | 5.61 mV (tt, sample 1) | met |
-| Rejection of a 20 mV, 10 kHz supply tone, worst of five trimmed mismatch draws | at least 60 dB | 77.9 dB (slow, draw 1) | worst draw 81.9, 77.9 and 87.1 dB at tt, slow and fast; best draw 106.5 dB | 77.9 dB (slow, draw 1) | met |
+| Residual input offset after trim, 10 samples at each corner | -40 to 40 uV | -5.56 uV (fast, sample 2) | -5.56 to 2.28 uV | -4.64 uV (fast, sample 2) | met |
+| Output step between phases after trim, 10 samples | at most 8 mV | 5.75 mV (tt, sample 3) | 0.008 to 5.75 mV | 5.61 mV (tt, sample 1) | met |
+| Rejection of a 20 mV, 10 kHz supply tone, worst of five trimmed mismatch draws | at least 60 dB | 82.6 dB (fast) | worst draw 82.6 to 92.3 dB over the corners | 77.9 dB (slow, draw 1) | met |
 | Input noise density at 50 kHz, estimated from .noise of the unchopped amplifier | at most 40 nV/rtHz | 27.8 nV/rtHz (slow) | 27.1 to 27.8 nV/rtHz | 27.8 nV/rtHz (slow) | met |
-| Settling error 8 us after a chopper edge, phase step of at least 100 mV | at most 0.8 mV | 0.045 mV (slow) | 0.000036 to 0.045 mV | 0.046 mV (slow) | met |
-| Supply current at typical | at most 450 uA | 296.9 uA (tt) | | 296.9 uA (tt) | met |
-| Offset drift, 0 C to 70 C (stretch), 10 samples | -0.3 to 0.3 uV/C | -0.010 uV/C (tt, sample 2) | -0.010 to 0.010 uV/C | -0.010 uV/C (tt, sample 2) | met |
+| Settling error 8 us after a chopper edge, phase step of at least 100 mV | at most 0.8 mV | 0.045 mV (slow) | 0.000014 to 0.045 mV | 0.045 mV (slow) | met |
+| Supply current at typical | at most 450 uA | 297.3 uA (tt) | | 296.9 uA (tt) | met |
+| Offset drift, 0 C to 70 C (stretch), 10 samples | -0.3 to 0.3 uV/C | -0.011 uV/C (tt, sample 2) | -0.011 to 0.004 uV/C | -0.010 uV/C (tt, sample 2) | met |
 | Least Vds - Vdsat of the pair and tail | at least 0 mV | 175.96 mV (slow) | | 175.96 mV (slow) | met |
-| Trim span at code -127 and +127 | at most -6 mV, at least 6 mV | -7.16 mV, 7.16 mV (tt) | | -7.16 mV, 7.16 mV (tt) | met |
+| Trim span at code -127 and +127 | at most -6 mV, at least 6 mV | -7.15 mV, 7.15 mV (tt) | | -7.16 mV, 7.16 mV (tt) | met |
 | Settled output for a 5 mV bridge after power-up | 472 to 529.7 mV | 492.6 mV (fast) | 492.6 to 498.5 mV (496.1 mV at tt) | 492.6 mV (fast) | met |
 | Phase margin, differential loop | at least 45 deg | 85.4 deg (fast) | 85.4 to 87.0 deg | 85.4 deg (fast) | met |
 | Phase margin, common-mode loop | at least 45 deg | 64.5 deg (slow) | 64.5 to 67.7 deg | 64.5 deg (slow) | met |
 | Bias settling after power-up, ramp and zero-current start | at most 50 us | 8.7 us (slow) | 0.33 to 8.7 us | 8.7 us (slow) | met |
 | Bias reference current | at least 1 uA | 3.64 uA (slow) | 3.64 to 7.09 uA | 3.64 uA (slow) | met |
 | Model against transistors, settled output for a 5 mV bridge (model) | at most 2% | 0.019% (fast) | 0.002 to 0.019% | 0.019% (fast) | met |
-| Output common mode against vcm, bridge at 0.55 and 0.65 V (project row output_cm), 10 samples at each corner | at most 50 mV | 10.3 mV (slow, sample 10) | 1.8 to 10.3 mV | 10.3 mV (slow, sample 10) | met |
-| DNL at the major carries and the sign change (project rows dac_dnl_max and dac_dnl_min), 10 samples at tt | -0.9 to 0.4 LSB | -0.168 LSB (sample 3), 0.235 LSB (sample 7) | -0.168 to 0.235 LSB | -0.168 LSB, 0.235 LSB | met |
-| Phase step of the settling stimulus (project row settling_step) | at least 100 mV | 133.6 mV (fast) | 133.6 to 141.2 mV | 133.6 mV (fast) | met |
-| Trimmed phase step at slow and fast (project row trim_step_extremes), 10 samples | at most 100 mV | 21.3 mV (fast, sample 1) | 1.48 to 21.3 mV | 21.3 mV (fast, sample 1) | met |
+| Output common mode against vcm, bridge at 0.55 and 0.65 V (project row output_cm), 10 samples at each corner | at most 50 mV | 12.7 mV (slow, sample 1) | 1.6 to 12.7 mV | 10.3 mV (slow, sample 10) | met |
+| DNL at the major carries and the sign change (project rows dac_dnl_max and dac_dnl_min), 10 samples at tt | -0.9 to 0.4 LSB | -0.141 LSB (sample 1), 0.351 LSB (sample 4) | -0.141 to 0.351 LSB | -0.168 LSB, 0.235 LSB | met |
+| Phase step of the settling stimulus (project row settling_step) | at least 100 mV | 132.9 mV (fast) | 132.9 to 142.5 mV | 133.6 mV (fast) | met |
+| Trimmed phase step at slow and fast (project row trim_step_extremes), 10 samples | at most 100 mV | 16.0 mV (fast, sample 2) | 0.06 to 16.0 mV | 21.3 mV (fast, sample 1) | met |
 | Closed-loop gain of the model (project row model_gain, model) | 39.5 to 40.5 dB | 39.87 dB (fast) | 39.87 to 39.97 dB | 39.87 dB (fast) | met |
+| Model against transistors at 0.2% (project row model_agreement, model) | at most 0.2% | 0.019% (fast) | 0.002 to 0.019% | no row | met |
+| Wake-up: trim current at codes +127 and -127 within half an LSB and output common mode within 5 mV of their operating-point values after a 10 us supply ramp (project row wakeup) | at most 100 us | 39.6 us (fast) | 38.5 us (tt), 39.5 us (slow), 39.6 us (fast) | no row; 126.1, 126.8 and 128.2 us | met |
 | Least Vds - Vdsat of the core's pair and tail, signoff/noaci_core.toml (core_headroom) | at least 0 mV | 175.96 mV (slow) | | 175.96 mV (slow) | met |
 
-Every row moved by less than the rounding of this table, except the settling error, which moved by 0.0012 mV with its step bound. doc/design_review.rst gives the runs at the old and new settings of every changed bench and the CPU time of each bench before and after.
+The mismatch rows (offset, ripple, psrr, drift, output_cm, dac_dnl, trim_step_extremes) moved more than the others because the core now has more devices (639 extracted MOS against 598), so the fixed-seed draws fall differently on them: every sample is a new part, not the same part moved. The wake-up figures under Before come from `signoff sim signoff/noaci.toml wakeup --corner C` on the DAC with 4 reference units (commit d9494b0, extracted core), one run at each corner, outside CI. doc/notes/dac_powerup.rst gives the cause and the fix, and the runs with the kick removed.
 
-The verdict was SIGNOFF PASS on both configurations; drc, lvs and pex passed on the core, and `make antenna` reported the core clean. The planted faults were caught: the swapped output-chopper phases failed the gain row, the open Rf segment failed the model_gain row, and the missing tie strip on the chopper's side of the pair failed drc (LU.b). The model's figures at tt, slow and fast were a gain of 39.933, 39.974 and 39.872 dB, a settled output of 496.17, 498.51 and 492.70 mV against 496.15, 498.50 and 492.61 mV of the transistors, and a 0.1 to 10 Hz noise of 88.0, 90.3 and 88.8 nV chopped against 7694, 7823 and 7859 nV unchopped over a 10 s record of sample pairs (model, input-referred). The stability bench also gave differential crossovers of 210, 151 and 287 kHz and common-mode crossovers of 1.42, 1.09 and 1.81 MHz at tt, slow and fast, with the CMFB error amplifier's pole at 24.3, 21.4 and 27.5 MHz. The trim bench prints each sample's output common-mode error beside its offset; the largest was 10.7 mV. Trimmed codes ran from -36 to 25.
+The verdict was SIGNOFF PASS on both configurations; drc, lvs and pex passed on the core, and `make antenna` reported the core clean. The planted faults were caught: the swapped output-chopper phases failed the gain row, the open Rf segment failed the model_gain row, and the missing tie strip on the chopper's side of the pair failed drc (LU.b). The model's figures at tt, slow and fast were a gain of 39.933, 39.974 and 39.872 dB, a settled output of 496.17, 498.51 and 492.70 mV against 496.15, 498.50 and 492.61 mV of the transistors (model_agreement 0.0051, 0.0020 and 0.019%), and a 0.1 to 10 Hz noise of 88.0, 90.3 and 88.8 nV chopped against 7694, 7823 and 7859 nV unchopped over a 10 s record of sample pairs (model, input-referred). A model without its amplifier term would predict the gain 0.64, 0.60 and 0.84% higher (the model bench's gain_error_pct), outside the 0.2% of model_agreement and inside the 2% of the model row. The stability bench also gave differential crossovers of 210, 151 and 287 kHz and common-mode crossovers of 1.42, 1.09 and 1.81 MHz at tt, slow and fast, with the CMFB error amplifier's pole at 24.3, 21.4 and 27.5 MHz. The trim bench prints each sample's output common-mode error beside its offset; the largest was 12.7 mV. Trimmed codes ran from -10 to 24.
 
-That run took 20.7 minutes of wall time and 131.9 CPU minutes on 8 cores, one ngspice thread a run, against 48.4 minutes and 364 CPU minutes before. Each trim search runs in one ngspice process, and every transient bounds its step only as far as its figure needs, shown by a run at the finer bound on the same sample and corner. The five psrr draws at each corner run one after another and form the run's longest chain, about 15 minutes. doc/crossings.rst gives the block benches at the crossings of the ranges on the schematic, which CI does not run.
+That run took 50.5 minutes of wall time and 326.7 CPU minutes (325.4 user, 1.2 system) on 8 cores, one ngspice thread a run, against the project's aim of 30 minutes and 200 CPU minutes, which it misses (signoff/pending, ci_time). The machine of this run is slower than the one that measured 20.7 minutes and 131.9 CPU minutes for ae1117f: the settling deck at slow of ae1117f's core took 81.5 CPU seconds here against 31.5 s in that measurement, and the mended core's 100.6 s. The five psrr draws at each corner run one after another and form the run's longest chain, 39 minutes of the 45 that the spec check took; every other bench had ended by minute 36. doc/design_review.rst gives the CPU time of each bench. doc/crossings.rst gives the block benches at the crossings of the ranges on the schematic, which CI does not run.
 
 ## 3. Layout
 
@@ -72,16 +74,16 @@ layout/noaci_core.py draws the core with the kit's PCells, placed one at a time,
 
 ![Drawn core](doc/noaci_core_layout.png)
 
-The trim DAC's 131 units (4 reference units and 127 bit units) form one array of 3 rows by 45 columns inside a ring of dummies, with each bit's units in pairs placed point-symmetric about the array's centre, so every bit and the reference share that centroid. Bit 0 is the centre unit. The DAC's periphery (reference, Vgs share, kick, bit inverters and sign switches) sits to the right of the array, and the chopper and pair above it. The pair is split into four units a side in two rows, A B B A over B A A B, with a dummy at each row end, and the eight tail units sit in a row under them on the same axis. The four transmission gates of the input chopper are mirrored about that axis. A substrate-tie ring surrounds the core, and each block carries its own tie strips, so every N+ area lies within 20 um of a tie. The project writes no own measurement of LU.b or of the wide-line spacing, because the kit's KLayout deck that sign-off runs holds both rules, and the script keeps them by construction with the tie ring and strips and wide spacing beside wide lines.
+The trim DAC's 143 units (16 reference units and 127 bit units) and 4 spares form one array of 3 rows by 49 columns inside a ring of dummies, with each bit's units in pairs placed point-symmetric about the array's centre, so every bit and the reference share that centroid. Bit 0 is the centre unit. The DAC's periphery (reference, Vgs share, kick, bit inverters and sign switches) sits to the right of the array, and the chopper and pair above it. The pair is split into four units a side in two rows, A B B A over B A A B, with a dummy at each row end, and the eight tail units sit in a row under them on the same axis. The four transmission gates of the input chopper are mirrored about that axis. A substrate-tie ring surrounds the core, and each block carries its own tie strips, so every N+ area lies within 20 um of a tie. The project writes no own measurement of LU.b or of the wide-line spacing, because the kit's KLayout deck that sign-off runs holds both rules, and the script keeps them by construction with the tie ring and strips and wide spacing beside wide lines.
 
 The following table gives the figures of the core's configuration in the CI run of section 2.
 
 | Figure | Value |
 |---|---|
-| Size | 200.66 um x 275.34 um (55,250 um^2) |
-| drc, lvs, pex | passed; 439 schematic devices and 20 ports match |
-| Extracted devices | 598 MOS (110 of them dummies tied to vss), three antenna diodes, one rppd, one MIM capacitor |
-| Wiring capacitance | 4153 fF in all; 1533 fF of it from vdac to vss, mostly the DAC sinks' gate poly beyond the active |
+| Size | 210.66 um x 275.34 um (58,003 um^2) |
+| drc, lvs, pex | passed; 472 schematic devices and 20 ports match |
+| Extracted devices | 639 MOS (118 of them dummies tied to vss), three antenna diodes, one rppd, one MIM capacitor |
+| Wiring capacitance | 4432 fF in all; 1701 fF of it from vdac to vss, mostly the DAC sinks' gate poly beyond the active |
 | Pair gates gp and gn | 65.46 and 65.39 fF |
 | Pair drains fp and fn | 33.55 and 33.58 fF |
 
@@ -117,10 +119,12 @@ The project needs these tools, which the `chip` machine provides:
 | cells/ | one SPICE subcircuit a block; noaci_core, noaci_ota and noaci_amp are the parents |
 | layout/ | noaci_core.py, the KLayout script that draws the core, and antenna.py, which runs the kit's antenna deck |
 | benches/ | plain ngspice decks, one a figure, around benches/fixture.spice |
-| noaci/ | the product, which a tester or a system model imports: the production trim procedure (trim.py) and the Python model (model.py) |
+| noaci/ | the product, which a tester or a system model imports: the production trim procedure (trim.py), the Python model (model.py) and a seeded model of the tester's noisy 10-bit reads with trim statistics over seeded parts (tester.py) |
 | noaci_bench/ | the command line of the command benches (bench.py, run as `python3 -m noaci_bench trim`), the shared deck, header and ngspice code (deck.py, runs.py, tones.py, ngspice.py) and one file for each command bench |
 | noaci_datasheet/ | the generator of the datasheet's tables (datasheet.py) and plots (plots.py), run by `make datasheet` |
 | signoff/ | the sign-off configurations of the amplifier (noaci.toml) and of the core alone (noaci_core.toml), the locked limits and the list of open items |
 | sweeps/ | corners outside sign-off: the crossings of the specification's ranges |
 | tests/ | unit tests, test cases and the planted faults |
 | doc/ | the datasheet with its generated tables and plots, the design review and the design notes |
+
+noaci imports neither of the other two packages, and noaci_bench does not import noaci_datasheet; tests/test_imports.py holds that direction and finds no import cycle (with a cycle case in tests/cases/imports/). The packages were split by moving files only. The model bench at tt (`signoff sim signoff/noaci.toml model --corner tt`) printed the same figures on 483ebc3, before the split, and on d0a8056, after it. The datasheet generator of 483ebc3 and that of a59864b, run on the same run folders of the CI run of a59864b, wrote the same tables, but for the generator's name in their first line, and pixel-equal plots.
