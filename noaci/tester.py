@@ -37,6 +37,12 @@ def _check_real(name, value):
     return float(value)
 
 
+def _check_seed(seed):
+    if isinstance(seed, bool) or not isinstance(seed, numbers.Integral) or seed < 0:
+        raise ValueError(f"seed = {seed!r} is not a non-negative whole number")
+    return int(seed)
+
+
 def _noiseless(part, code):
     try:
         values = tuple(part(code))
@@ -126,8 +132,7 @@ class TrimStatistics:
 def compare_parts(parts, pairs=DEFAULT_PAIRS, noise=SAMPLE_NOISE, seed=SEED):
     """Trim each part noiselessly and through its own seeded tester reader."""
     pairs = check_pairs(pairs)
-    if isinstance(seed, bool) or not isinstance(seed, numbers.Integral) or seed < 0:
-        raise ValueError(f"seed = {seed!r} is not a non-negative whole number")
+    seed = _check_seed(seed)
     parts = list(parts)
     if not parts:
         raise ValueError("no parts to trim")
@@ -164,7 +169,6 @@ def trim_statistics(pairs=DEFAULT_PAIRS, parts=PARTS, seed=SEED, noise=SAMPLE_NO
     """
     if isinstance(parts, bool) or not isinstance(parts, numbers.Integral) or parts < 1:
         raise ValueError(f"parts = {parts!r} is not a whole number of parts")
-    if isinstance(seed, bool) or not isinstance(seed, numbers.Integral) or seed < 0:
-        raise ValueError(f"seed = {seed!r} is not a non-negative whole number")
+    seed = _check_seed(seed)
     drawn = draw_parts(parts, np.random.default_rng(seed), **spreads)
     return compare_parts(drawn, pairs, noise, seed)
