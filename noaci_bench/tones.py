@@ -12,8 +12,10 @@ from noaci_bench.ngspice import SimulationError
 
 TONE_AMPLITUDE  = 20e-3      # supply tone
 TONE_FREQUENCY  = 10e3
-TONE_SETTLE     = 100e-6
-TONE_PERIODS    = 4
+# Two tone periods after 60 us of settling gave the same rejection within
+# 0.02 dB as four periods after 100 us, in all 15 draws of a 500 us run.
+TONE_SETTLE     = 60e-6
+TONE_PERIODS    = 2
 TONE_STEP       = 200e-9     # largest transient step, also the coarsest waveform grid
 TONE_CM         = 0.55
 TONE_WAVEFORM   = "psrr_wave.txt"
@@ -23,7 +25,8 @@ TONE_WAVEFORM   = "psrr_wave.txt"
 # ----------------------------------------------------------------------------
 
 def tone_window():
-    return TONE_SETTLE, TONE_SETTLE + TONE_PERIODS / TONE_FREQUENCY
+    # rounded to the picosecond, so that the stop is the transient's last point
+    return round(TONE_SETTLE, 12), round(TONE_SETTLE + TONE_PERIODS / TONE_FREQUENCY, 12)
 
 
 def tone_supply():

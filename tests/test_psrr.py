@@ -18,7 +18,7 @@ SIN18 = math.sin(math.radians(18))
 COS18 = math.cos(math.radians(18))
 
 
-def _grid(stop=500e-6, step=20e-9):
+def _grid(stop=260e-6, step=20e-9):
     return np.linspace(0.0, stop, round(stop / step) + 1)
 
 
@@ -44,29 +44,29 @@ def _write(path, time, value, header="time out"):
 
 def test_tone_window_and_pairs():
     start, stop = tones.tone_window()
-    assert (start, stop) == pytest.approx((100e-6, 500e-6))
+    assert (start, stop) == pytest.approx((60e-6, 260e-6))
 
     pairs = tones.tone_pairs(start, stop)
-    assert len(pairs) == 20
-    assert pairs[0] == pytest.approx((109.5275e-6, 119.5275e-6))
-    assert pairs[-1] == pytest.approx((489.5275e-6, 499.5275e-6))
-    assert pairs[0] == pytest.approx(deck.sample_instants(5))
-    assert pairs[0] == pytest.approx(deck.Timing(settle_periods=5).samples)
+    assert len(pairs) == 10
+    assert pairs[0] == pytest.approx((69.5275e-6, 79.5275e-6))
+    assert pairs[-1] == pytest.approx((249.5275e-6, 259.5275e-6))
+    assert pairs[0] == pytest.approx(deck.sample_instants(3))
+    assert pairs[0] == pytest.approx(deck.Timing(settle_periods=3).samples)
 
 
 def test_tone_pairs_need_whole_periods():
     with pytest.raises(ValueError):
-        tones.tone_pairs(100e-6, 510e-6)
+        tones.tone_pairs(60e-6, 270e-6)
 
 
 def test_tone_control_writes_the_waveform():
     lines = tones.tone_control("wave.txt")
-    assert "tran 20n 0.0005 0 2e-07" in lines
+    assert "tran 20n 0.00026 0 2e-07" in lines
     assert lines[-1] == "wrdata wave.txt out"
     assert lines.index("set wr_singlescale") < len(lines) - 1
     assert lines.index("set wr_vecnames") < len(lines) - 1
     assert lines[0] == "save outp outn vcm"
-    assert "meas tran period_cm avg cm from=0.0001 to=0.0005" in lines
+    assert "meas tran period_cm avg cm from=6e-05 to=0.00026" in lines
     assert tones.tone_supply() == "sin({vdd} 0.02 10000)"
 
 
@@ -133,7 +133,7 @@ def test_40khz_term_reaches_only_the_pairs():
 
 
 def test_terms_need_the_whole_window():
-    time = _grid(stop=400e-6)
+    time = _grid(stop=200e-6)
     value = np.cos(OMEGA * time)
     start, stop = tones.tone_window()
     with pytest.raises(SimulationError):
@@ -221,7 +221,7 @@ def test_broken_waveform_fails(tmp_path, damage, message):
 
 
 def test_short_waveform_fails(tmp_path):
-    time = _grid(stop=499e-6)
+    time = _grid(stop=259e-6)
     path = _write(tmp_path / "wave.txt", time, np.cos(OMEGA * time))
     with pytest.raises(SimulationError, match="covers"):
         tones.tone_waveform(path)
@@ -231,7 +231,7 @@ def test_waveform_at_the_step_bound_passes(tmp_path):
     time = _grid(step=200e-9)
     path = _write(tmp_path / "wave.txt", time, np.cos(OMEGA * time))
     read_time, value = tones.tone_waveform(path)
-    assert len(read_time) == 2501
+    assert len(read_time) == 1301
     assert value[0] == pytest.approx(1.0)
 
 
