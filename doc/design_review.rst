@@ -244,7 +244,7 @@ Total                                    351.3         127.5
 
 The spec check of signoff/noaci.toml took 18.9 minutes and the two circuit faults 60 s. In the core's configuration signoff reported drc 11 s, lvs 6 s, pex 6 s, core_headroom 10 s and the layout fault 14 s. The step bounds gave most of the gain: the measurement transient of trim and drift fell from about 105 to 14 CPU seconds, the psrr tone run from 287 to 132 s and settling from 117 to 32 s. One ngspice process for each trim search saves only the kit's load, about 1.4 s of each read of 5 to 7 s, because each held operating point still needs gmin stepping, about 2.5 s. psrr is the longest chain of the run: its three runs of five draws started 3.5 minutes in and ended 4 minutes after every other bench, at 18.9 minutes. Running its draws side by side would shorten the tail by a few minutes and load the machine beyond its cores while the other benches run, so they run one after another.
 
-The CI run of a59864b, which added the wakeup bench and mended the DAC, ran on a slower machine: 50.5 minutes of wall time and 326.7 CPU minutes (325.4 user, 1.2 system) with /usr/bin/time, on a clean clone with an empty HOME, 8 cores, one ngspice thread a run. The settling deck at slow, rerun alone on that machine from the run folders, took 81.5 user CPU seconds on ae1117f's core (a `signoff sim` run of 483ebc3) and 100.6 s on the mended core, against 31.5 s in the measurement above, so the machine is about 2.6 times slower on the same deck. The spec check took 45.2 minutes, the two circuit faults 190 s, and the core's configuration drc 34 s, lvs 19 s, pex 18 s, core_headroom 31 s and the layout fault 50 s. The table gives, for each bench of that run, the number of runs, the mean time from the first file to the last of a run folder, and their sum, which is wall time on a loaded machine and not CPU time alone. psrr's five draws a corner, one after another, ran from minute 5.9 to minute 45.0 of the spec check, while every other bench had ended by minute 36.1. The run misses the aim of 30 minutes and 200 CPU minutes, which stands as ci_time in signoff/pending.
+The CI run of a59864b, which added the wakeup bench and mended the DAC, ran on a slower machine: 50.5 minutes of wall time and 326.7 CPU minutes (325.4 user, 1.2 system) with /usr/bin/time, on a clean clone with an empty HOME, 8 cores, one ngspice thread a run. The settling deck at slow, rerun alone on that machine from the run folders, took 81.5 user CPU seconds on ae1117f's core (a `signoff sim` run of 483ebc3) and 100.6 s on the mended core, against 31.5 s in the measurement above, so the machine is about 2.6 times slower on the same deck. The spec check took 45.2 minutes, the two circuit faults 190 s, and the core's configuration drc 34 s, lvs 19 s, pex 18 s, core_headroom 31 s and the layout fault 50 s. The table gives, for each bench of that run, the number of runs, the mean time from the first file to the last of a run folder, and their sum, which is wall time on a loaded machine and not CPU time alone. psrr's five draws a corner, one after another, ran from minute 5.9 to minute 45.0 of the spec check, while every other bench had ended by minute 36.1. The run missed the aim of 30 minutes and 200 CPU minutes, which stood as ci_time in signoff/pending until the run of 8c80458 below.
 
 ==========  ====  ============  ===========
 Bench       Runs  Mean run (s)  Total (min)
@@ -267,6 +267,35 @@ headroom    1     10            0.2
 startup     3     2             0.1
 Total                           307.9
 ==========  ====  ============  ===========
+
+The CI run of 8c80458, on the same machine and in the same way, took 26.2 minutes of wall time and 182.7 CPU minutes (181.9 user, 0.8 system) and met the aim; ci_time left signoff/pending. The spec check took 22.7 minutes, the two circuit faults 114 s, and the core's configuration drc 21 s, lvs 11 s, pex 10 s, core_headroom 17 s and the layout fault 24 s. Every row gave the same worst figure and range as the run of a59864b. Two changes made the difference, and no row runs at fewer corners, samples or draws:
+
+- Shared trim reads. The code of a part is found at typical and 27 C, so the trim runs of one sample at tt, slow and fast, its drift run and the psrr draw of the same seed each simulated the same reads deck, up to five searches a part (55 in all). Under `make signoff` the first run of a part keeps its held reads in build/trim_reads under a SHA-256 of the reads deck with every included file in place and comment lines left out (noaci_bench/shared_reads.py); a later run of the part waits on the same lock, then repeats find_code on those reads and writes reads_shared.txt, which names the run that simulated each read. In the run, 10 searches simulated (trim at tt, samples 1 to 10) and 45 took every read from them. A `signoff sim` or `signoff run` without NOACI_TRIM_READS simulates every search as before. The run of a59864b simulated all 55 searches and that of 8c80458 only 10, and the offset, ripple, trim_step_extremes, psrr and drift rows gave the same worst figure and range in both.
+- A shorter supply-tone window. The psrr run takes its continuous and pair terms over 2 tone periods after 60 us of settling instead of 4 periods after 100 us, a 260 us transient instead of 500 us. The 15 waveforms of the a59864b run (5 draws at each corner, 500 us, extracted core) were read over both windows: the continuous term moved by at most 0.016 dB and the pair term by at most 0.0001 dB. After 40 us of settling the terms moved by at most 0.017 dB and after 20 us by up to 0.55 dB, so 60 us keeps one clock period beyond the shortest settling that held 0.02 dB. The run of 8c80458 gave the same worst draw at each corner, 92.30, 89.30 and 82.56 dB at tt, slow and fast.
+
+==========  ====  ============  ===========
+Bench       Runs  Mean run (s)  Total (min)
+==========  ====  ============  ===========
+cm          30    76            38.1
+psrr        3     750           37.5
+trim        30    61            30.4
+dnl         10    165           27.4
+drift       10    66            11.0
+model       3     122           6.1
+wakeup      3     102           5.1
+gain        3     94            4.7
+function    3     78            3.9
+settling    3     73            3.6
+stability   3     40            2.0
+noise       3     18            0.9
+supply      1     39            0.7
+span        1     30            0.5
+headroom    1     11            0.2
+startup     3     3             0.1
+Total                           172.3
+==========  ====  ============  ===========
+
+psrr ran from minute 4.1 to 17.1 of the spec check and is no longer its longest chain; dnl, which starts late, ended at minute 22.5. A held operating point still takes about 900 Newton iterations through dynamic gmin stepping (895 at code 0 of sample 1, tt), against about 2.5 iterations a transient step. Two ways to cut that were tried at tt and not adopted: a dc sweep that steps the trim code by continuation fell back to gmin stepping at most codes, because the DAC's switch inverters jump at their threshold; source stepping alone (noopiter, gminsteps=0) took 586 iterations and moved the DNL of the 10 samples by up to 0.004 LSB, but it leaves one fewer method before the transient-op fallback, which the dnl deck does not yet refuse.
 
 Each change was adopted only where a run at the old setting, on the same extracted netlist, corner and sample, gave every printed figure within 0.1 uV of offset, 0.01 mV of a step, settling error or common mode, 0.01 dB and 0.1 degree. The table gives those runs, each a run folder of `signoff sim` rerun with ngspice after changing only the analysis, with the user CPU seconds of each ngspice process on the shared machine (load average 1 to 9 on 8 cores). These runs were made on the core before its fp and fn routes were mirrored. The trim reads of one process matched those of separate processes within 20 nV at codes 0, 24, 25, 26 and 32 of sample 1 at tt.
 
