@@ -61,11 +61,11 @@ def deck_key(deck, commands):
 # Store
 # ----------------------------------------------------------------------------
 
-def _checked_reads(path, data):
+def _checked_reads(path):
     # code -> (phase 1, phase 2, folder of the run that simulated it)
     reads = {}
     try:
-        for code, phase1, phase2, source in data["reads"]:
+        for code, phase1, phase2, source in json.loads(path.read_text())["reads"]:
             if isinstance(code, bool) or not isinstance(code, int) or not isinstance(source, str):
                 raise TypeError
             values = (float(phase1), float(phase2))
@@ -94,12 +94,7 @@ class SharedReads:
         fcntl.flock(self.lock, fcntl.LOCK_EX)
         if self.path.exists():
             try:
-                data = json.loads(self.path.read_text())
-            except ValueError:
-                self.close()
-                raise SimulationError(f"{self.path}: not a list of shared reads") from None
-            try:
-                self.reads = _checked_reads(self.path, data)
+                self.reads = _checked_reads(self.path)
             except SimulationError:
                 self.close()
                 raise
