@@ -22,6 +22,10 @@ vph2 ph2s 0 0
 .csparam supply={vdd}
 
 .control
+* A held operating point never falls back to ngspice's transient one, which
+* can return a wrong point without an error: iteration, gmin and source
+* stepping stay on, the transient method is off, and a failed op prints no figure.
+optran 1 1 1 0 0 0
 
 * codes either side of each major carry, in rising order
 let out  = vector(25)

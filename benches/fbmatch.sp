@@ -27,6 +27,10 @@ voutp outp 0 0.5
 * ----------------------------------------------------------------------------
 
 .control
+* A held operating point never falls back to ngspice's transient one, which
+* can return a wrong point without an error: iteration, gmin and source
+* stepping stay on, the transient method is off, and a failed op prints no figure.
+optran 1 1 1 0 0 0
 op
 let rin_p = 0.01 / -i(vinp)
 let rin_n = 0.01 / -i(vinn)

@@ -19,6 +19,10 @@ vph1 ph1s 0 {vdd}
 vph2 ph2s 0 0
 
 .control
+* A held operating point never falls back to ngspice's transient one, which
+* can return a wrong point without an error: iteration, gmin and source
+* stepping stay on, the transient method is off, and a failed op prints no figure.
+optran 1 1 1 0 0 0
 op
 let out0 = v(outp) - v(outn)
 let swing_mv = 1000 * out0

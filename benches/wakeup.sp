@@ -20,6 +20,10 @@ vph1 ph1s 0 pwl(0 {rise ? 0 : vdd} 10u {vdd})
 vph2 ph2s 0 0
 
 .control
+* A held operating point never falls back to ngspice's transient one, which
+* can return a wrong point without an error: iteration, gmin and source
+* stepping stay on, the transient method is off, and a failed op prints no figure.
+optran 1 1 1 0 0 0
 save v(outp) v(outn)
 
 * code-0 output, the level that the counter-voltage restores
