@@ -295,7 +295,7 @@ startup     3     3             0.1
 Total                           172.3
 ==========  ====  ============  ===========
 
-psrr ran from minute 4.1 to 17.1 of the spec check and is no longer its longest chain; dnl, which starts late, ended at minute 22.5. A held operating point still takes about 900 Newton iterations through dynamic gmin stepping (895 at code 0 of sample 1, tt), against about 2.5 iterations a transient step. Two ways to cut that were tried at tt and not adopted: a dc sweep that steps the trim code by continuation fell back to gmin stepping at most codes, because the DAC's switch inverters jump at their threshold; source stepping alone (noopiter, gminsteps=0) took 586 iterations and moved the DNL of the 10 samples by up to 0.004 LSB, but it leaves one fewer method before the transient-op fallback, which the dnl deck does not yet refuse.
+psrr ran from minute 4.1 to 17.1 of the spec check and is no longer its longest chain; dnl, which starts late, ended at minute 22.5. A held operating point still takes about 900 Newton iterations through dynamic gmin stepping (895 at code 0 of sample 1, tt), against about 2.5 iterations a transient step. Two ways to cut that were tried at tt and not adopted: a dc sweep that steps the trim code by continuation fell back to gmin stepping at most codes, because the DAC's switch inverters jump at their threshold; source stepping alone (noopiter, gminsteps=0) took 586 iterations and moved the DNL of the 10 samples by up to 0.004 LSB, and it leaves one fewer method before ngspice's transient operating point. The held operating points of the deck benches now refuse that fallback: dnl, span, wakeup and fbmatch set `optran 1 1 1 0 0 0` before their first op, which keeps direct iteration, gmin and source stepping and turns the transient method off, so an op that fails prints no figure. The command benches already fail a read whose log holds "Transient op started". tests/test_held_reads.py forces a diode divider into the fallback: without the line ngspice prints the fallback's point, with it no figure; a test also checks that every bench deck with an op sets the line first. No log of the CI run of cc912ae holds "Transient op", so the line changes no figure that CI prints. The CI run of 1ef1eeb, with the line, took 25.0 minutes of wall time and 177.1 CPU minutes (176.3 user, 0.8 system), and every row gave the same worst figure and range.
 
 Each change was adopted only where a run at the old setting, on the same extracted netlist, corner and sample, gave every printed figure within 0.1 uV of offset, 0.01 mV of a step, settling error or common mode, 0.01 dB and 0.1 degree. The table gives those runs, each a run folder of `signoff sim` rerun with ngspice after changing only the analysis, with the user CPU seconds of each ngspice process on the shared machine (load average 1 to 9 on 8 cores). These runs were made on the core before its fp and fn routes were mirrored. The trim reads of one process matched those of separate processes within 20 nV at codes 0, 24, 25, 26 and 32 of sample 1 at tt.
 

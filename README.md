@@ -66,7 +66,7 @@ The mismatch rows (offset, ripple, psrr, drift, output_cm, dac_dnl, trim_step_ex
 
 The verdict was SIGNOFF PASS on both configurations; drc, lvs and pex passed on the core, and `make antenna` reported the core clean. The planted faults were caught: the swapped output-chopper phases failed the gain row, the open Rf segment failed the model_gain row, and the missing tie strip on the chopper's side of the pair failed drc (LU.b). The model's figures at tt, slow and fast were a gain of 39.933, 39.974 and 39.872 dB, a settled output of 496.17, 498.51 and 492.70 mV against 496.15, 498.50 and 492.61 mV of the transistors (model_agreement 0.0051, 0.0020 and 0.019%), and a 0.1 to 10 Hz noise of 88.0, 90.3 and 88.8 nV chopped against 7694, 7823 and 7859 nV unchopped over a 10 s record of sample pairs (model, input-referred). A model without its amplifier term would predict the gain 0.64, 0.60 and 0.84% higher (the model bench's gain_error_pct), outside the 0.2% of model_agreement and inside the 2% of the model row. The stability bench also gave differential crossovers of 210, 151 and 287 kHz and common-mode crossovers of 1.42, 1.09 and 1.81 MHz at tt, slow and fast, with the CMFB error amplifier's pole at 24.3, 21.4 and 27.5 MHz. The trim bench prints each sample's output common-mode error beside its offset; the largest was 12.7 mV. Trimmed codes ran from -10 to 24.
 
-That run took 50.5 minutes of wall time and 326.7 CPU minutes on 8 cores, against the project's aim of 30 minutes and 200 CPU minutes. The CI run of 8c80458 (`bash .ci/run` on a clean clone, empty HOME, 8 cores, one ngspice thread a run, /usr/bin/time) met the aim on the same machine: 26.2 minutes of wall time and 182.7 CPU minutes (181.9 user, 0.8 system), SIGNOFF PASS on both configurations, with the same worst figure and range as above on every row. Two changes made it, neither of which runs any row at fewer corners, samples or draws. First, the trim, psrr and drift runs of one mismatch part found the same code from the same reads deck at typical, each in its own ngspice process, up to five times a part; under `make signoff` the first run of a part now keeps its held reads under a hash of the reads deck's content (build/trim_reads), and the runs after it repeat the same search on those reads, as a tester trims a part once and measures it at every corner. 10 of the 55 trim searches now simulate. Second, the psrr tone run takes its 10 kHz terms over 2 tone periods after 60 us instead of 4 periods after 100 us, 260 us instead of 500 us; over the 15 draws of the a59864b run, whose 500 us waveforms held both windows, the two gave the same continuous and pair terms within 0.02 dB. The spec check took 22.7 minutes, psrr ran from minute 4.1 to 17.1, and the last bench ended at minute 22.5. doc/design_review.rst gives the CPU time of each bench. doc/crossings.rst gives the block benches at the crossings of the ranges on the schematic, which CI does not run.
+That run took 50.5 minutes of wall time and 326.7 CPU minutes on 8 cores, against the project's aim of 30 minutes and 200 CPU minutes. The CI run of 8c80458 (`bash .ci/run` on a clean clone, empty HOME, 8 cores, one ngspice thread a run, /usr/bin/time) met the aim on the same machine: 26.2 minutes of wall time and 182.7 CPU minutes (181.9 user, 0.8 system), SIGNOFF PASS on both configurations, with the same worst figure and range as above on every row. Two changes made it, neither of which runs any row at fewer corners, samples or draws. First, the trim, psrr and drift runs of one mismatch part found the same code from the same reads deck at typical, each in its own ngspice process, up to five times a part; under `make signoff` the first run of a part now keeps its held reads under a hash of the reads deck's content (build/trim_reads), and the runs after it repeat the same search on those reads, as a tester trims a part once and measures it at every corner. 10 of the 55 trim searches now simulate. Second, the psrr tone run takes its 10 kHz terms over 2 tone periods after 60 us instead of 4 periods after 100 us, 260 us instead of 500 us; over the 15 draws of the a59864b run, whose 500 us waveforms held both windows, the two gave the same continuous and pair terms within 0.02 dB. The spec check took 22.7 minutes, psrr ran from minute 4.1 to 17.1, and the last bench ended at minute 22.5. The CI run of 1ef1eeb, which also turns ngspice's transient operating point off in the held reads of the dnl, span, wakeup and fbmatch decks, took 25.0 minutes and 177.1 CPU minutes (176.3 user, 0.8 system) on the same machine, SIGNOFF PASS on both configurations, with the same worst figure and range on every row. doc/design_review.rst gives the CPU time of each bench. doc/crossings.rst gives the block benches at the crossings of the ranges on the schematic, which CI does not run.
 
 ## 3. Layout
 
