@@ -1,0 +1,8 @@
+* ============================================================================
+* fixture_sar.spice    NOACI driving the SAR's switched sampling capacitor
+* ============================================================================
+
+.include fixture_common.spice
+.include sar_sampler.spice
+
+xsar outp outn ref track reset vdd 0 sar_sampler

@@ -1,0 +1,87 @@
+NOACI settling into the SAR's switched sampling capacitor
+* ============================================================================
+* settling_sar.sp    Settling into the SAR's switched sampling capacitor
+* ============================================================================
+
+.include fixture_sar.spice
+
+* Code 12 untrims the nominal part as in the settling bench. The SAR resets its
+* plates between samples, so every window recharges 2 pF from zero to the
+* whole output. The first two edges track for window_a, the last two for
+* window_b, and each pair holds one edge of each direction. A window of 0
+* keeps those defaults, so a sweep can set both through one parameter.
+.param code=12
+.param vin=5m vcmin=0.55
+.param window=0
+.param window_a={window > 0 ? window : 2u}
+.param window_b={window > 0 ? window : 1u}
+
+vdd vdd 0 {vdd}
+
+* bridge
+vbp bp 0 {vcmin + vin/2}
+vbn bn 0 {vcmin - vin/2}
+
+* chopper clock, each phase held for 50 us, edges near 10, 60, 110, 160, 210 us
+vph1 ph1s 0 pulse({vdd} 0 9.975u 5n 5n 50.04u 100u)
+vph2 ph2s 0 pulse(0 {vdd} 10.025u 5n 5n 49.945u 100u)
+
+* SAR clocks, the sample 9.5 us after each measured edge
+.param ts1=69.5u ts2=119.5u ts3=169.5u ts4=219.5u
+.param edge=1n gap=20n
+vtrack track 0 pwl(0 0
++ {ts1-window_a-edge} 0 {ts1-window_a} {vdd} {ts1} {vdd} {ts1+edge} 0
++ {ts2-window_a-edge} 0 {ts2-window_a} {vdd} {ts2} {vdd} {ts2+edge} 0
++ {ts3-window_b-edge} 0 {ts3-window_b} {vdd} {ts3} {vdd} {ts3+edge} 0
++ {ts4-window_b-edge} 0 {ts4-window_b} {vdd} {ts4} {vdd} {ts4+edge} 0)
+vreset reset 0 pwl(0 {vdd}
++ {ts1-window_a-gap-edge} {vdd} {ts1-window_a-gap} 0 {ts1+gap} 0 {ts1+gap+edge} {vdd}
++ {ts2-window_a-gap-edge} {vdd} {ts2-window_a-gap} 0 {ts2+gap} 0 {ts2+gap+edge} {vdd}
++ {ts3-window_b-gap-edge} {vdd} {ts3-window_b-gap} 0 {ts3+gap} 0 {ts3+gap+edge} {vdd}
++ {ts4-window_b-gap-edge} {vdd} {ts4-window_b-gap} 0 {ts4+gap} 0 {ts4+gap+edge} {vdd})
+
+.save v(outp) v(outn) v(vcm) v(xsar.platep) v(xsar.platen)
+* Step bound 20 ns, within 0.002 mV of 10 ns at slow. At 100 ns the 1 us
+* window's error read 0.04 mV low, because the dip after each connection
+* recovers within 50 ns.
+.tran 20n 260u 0 20n
+
+* The plates are read at the sample instant, against the settled output of
+* that phase. The charge that the track switches inject as they open belongs to
+* the SAR (a few millivolts with these top-plate switches), which samples on its bottom
+* plates so that the charge does not follow the signal.
+.meas tran sample1 find par('v(xsar.platep)-v(xsar.platen)') at={ts1}
+.meas tran sample2 find par('v(xsar.platep)-v(xsar.platen)') at={ts2}
+.meas tran sample3 find par('v(xsar.platep)-v(xsar.platen)') at={ts3}
+.meas tran sample4 find par('v(xsar.platep)-v(xsar.platen)') at={ts4}
+.meas tran final0 find par('v(outp)-v(outn)') at=59.9u
+.meas tran final1 find par('v(outp)-v(outn)') at=109.9u
+.meas tran final2 find par('v(outp)-v(outn)') at=159.9u
+.meas tran final3 find par('v(outp)-v(outn)') at=209.9u
+.meas tran final4 find par('v(outp)-v(outn)') at=259.9u
+.meas tran error1_mv param='1000*abs(sample1 - final1)'
+.meas tran error2_mv param='1000*abs(sample2 - final2)'
+.meas tran error3_mv param='1000*abs(sample3 - final3)'
+.meas tran error4_mv param='1000*abs(sample4 - final4)'
+.meas tran error_a_mv param='max(error1_mv, error2_mv)'
+.meas tran error_b_mv param='max(error3_mv, error4_mv)'
+.meas tran step_mv param='1000*min(min(abs(final1 - final0), abs(final2 - final1)), min(abs(final3 - final2), abs(final4 - final3)))'
+.meas tran window_a_us param='1e6*window_a'
+.meas tran window_b_us param='1e6*window_b'
+
+* output common mode against vcm at each sample and over each window
+.meas tran cm1_mv find par('1000*((v(outp)+v(outn))/2-v(vcm))') at={ts1}
+.meas tran cm2_mv find par('1000*((v(outp)+v(outn))/2-v(vcm))') at={ts2}
+.meas tran cm3_mv find par('1000*((v(outp)+v(outn))/2-v(vcm))') at={ts3}
+.meas tran cm4_mv find par('1000*((v(outp)+v(outn))/2-v(vcm))') at={ts4}
+.meas tran cmhi1 max par('(v(outp)+v(outn))/2-v(vcm)') from={ts1-window_a} to={ts1}
+.meas tran cmlo1 min par('(v(outp)+v(outn))/2-v(vcm)') from={ts1-window_a} to={ts1}
+.meas tran cmhi2 max par('(v(outp)+v(outn))/2-v(vcm)') from={ts2-window_a} to={ts2}
+.meas tran cmlo2 min par('(v(outp)+v(outn))/2-v(vcm)') from={ts2-window_a} to={ts2}
+.meas tran cmhi3 max par('(v(outp)+v(outn))/2-v(vcm)') from={ts3-window_b} to={ts3}
+.meas tran cmlo3 min par('(v(outp)+v(outn))/2-v(vcm)') from={ts3-window_b} to={ts3}
+.meas tran cmhi4 max par('(v(outp)+v(outn))/2-v(vcm)') from={ts4-window_b} to={ts4}
+.meas tran cmlo4 min par('(v(outp)+v(outn))/2-v(vcm)') from={ts4-window_b} to={ts4}
+.meas tran cm_sample_mv param='max(max(abs(cm1_mv), abs(cm2_mv)), max(abs(cm3_mv), abs(cm4_mv)))'
+.meas tran cm_window_mv param='1000*max(max(max(cmhi1, -cmlo1), max(cmhi2, -cmlo2)), max(max(cmhi3, -cmlo3), max(cmhi4, -cmlo4)))'
+.end
