@@ -33,19 +33,19 @@ SLOPE_TOLERANCE = 0.30       # largest relative slope error of a good part
 # Density and crossover are each taken at their worst corner (slow, fast),
 # so the noise bounds every part that the tester sees.
 NOISE_DENSITY     = 27.83e-9                        # V/rtHz input-referred at 50 kHz, slow
-CROSSOVER         = 287e3                           # Hz, differential loop, fast
+CROSSOVER         = 727.5e3                         # Hz, differential loop, fast
 NOISE_BANDWIDTH   = math.pi / 2 * CROSSOVER         # Hz, one-pole closed loop
-SAMPLE_NOISE      = NOISE_GAIN * NOISE_DENSITY * math.sqrt(NOISE_BANDWIDTH)    # V rms, 1.89 mV
+SAMPLE_NOISE      = NOISE_GAIN * NOISE_DENSITY * math.sqrt(NOISE_BANDWIDTH)    # V rms, 3.00 mV
 SAR_BITS          = 10
 SAR_STEP          = 2 * FULL_SCALE / 2 ** SAR_BITS  # V, 0.98 mV over 1 V differential
 QUANTIZATION      = SAR_STEP / math.sqrt(12)        # V rms, 0.28 mV
-SAMPLE_ERROR      = math.hypot(SAMPLE_NOISE, QUANTIZATION)                     # V rms, 1.91 mV
+SAMPLE_ERROR      = math.hypot(SAMPLE_NOISE, QUANTIZATION)                     # V rms, 3.02 mV
 
 # A lone best step of half a code sits 3.6 sigma of STEP_ERROR under the
 # reject and reads above it about once in 7000, against once in 200 with
-# 8 pairs.
+# 20 pairs.
 LARGEST_GOOD_STEP = NOMINAL_SLOPE / 2               # V, 5.6 mV
-DEFAULT_PAIRS     = 16                              # running pairs averaged a code
+DEFAULT_PAIRS     = 40                              # running pairs averaged a code
 STEP_ERROR        = SAMPLE_ERROR * math.sqrt(2 / DEFAULT_PAIRS)                # V rms, 0.67 mV
 
 

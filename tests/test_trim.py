@@ -346,7 +346,7 @@ def test_default_pairs_reach_the_reader():
     assert result.code == -26
     assert len(log) == result.read_count
     assert set(log) == {DEFAULT_PAIRS}
-    assert result.pairs == DEFAULT_PAIRS == 16
+    assert result.pairs == DEFAULT_PAIRS == 40
 
 
 def test_given_pairs_reach_the_reader():
@@ -377,11 +377,11 @@ def test_garbled_pairs_fail(pairs):
 
 
 def test_noise_arithmetic():
-    # 27.83 nV/rtHz x 101 x sqrt(pi / 2 x 287 kHz), then with 0.28 mV of
-    # quantization, sqrt(2) for the pair and over 16 pairs
-    assert SAMPLE_NOISE == pytest.approx(1.8873e-3, rel=1e-4)
+    # 27.83 nV/rtHz x 101 x sqrt(pi / 2 x 727.5 kHz), then with 0.28 mV of
+    # quantization, sqrt(2) for the pair and over 40 pairs
+    assert SAMPLE_NOISE == pytest.approx(3.0048e-3, rel=1e-4)
     assert SAR_STEP == pytest.approx(0.97656e-3, rel=1e-4)
-    assert STEP_ERROR == pytest.approx(0.67466e-3, rel=1e-4)
+    assert STEP_ERROR == pytest.approx(0.67484e-3, rel=1e-4)
 
 
 def test_default_pairs_margin():
