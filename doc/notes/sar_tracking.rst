@@ -85,6 +85,10 @@ Attempt 3 is the design: 1.5 pF Miller capacitors and 120 uA in each second-stag
 
 The second gain range is not built yet, and its loop crosses about nine times higher. A scratch copy of the stability deck at fast, with an ideal 111.1 kohm resistor across each Rf to give range 2's feedback ratio, gave differential margins of 57.5, 61.6 and 54.9 degrees at crossovers of 4.3, 4.3 and 5.4 MHz for attempts 1, 2 and 3, and common-mode margins of 65.7, 66.5 and 64.5 degrees. That estimate leaves the range switch's own resistance and capacitance out.
 
+Step bound
+----------
+The runs above bounded the transient's step at 100 ns. On the cells before the change that read within 0.004 mV of a 20 ns bound at slow (0.638 and 1.773 mV against 0.642 and 1.777 mV). On attempt 3 it did not: the 1 us error at slow read 0.601 mV at 100 ns, 0.633 mV at 50 ns, 0.642 mV at 20 ns and 0.644 mV at 10 ns, because the dip after each connection now recovers within 50 ns. The deck bounds its step at 20 ns, and CI's figures come from that bound. A run at 20 ns took 216 CPU seconds at slow, against 91 s at 100 ns and 487 s at 10 ns.
+
 Bench failure: the held plates
 ------------------------------
 The first settling_sar deck read the plates 10 ns after the track switches opened. At slow it gave 3.30 mV with the 2 us window, against 0.64 mV read at the sample instant, because the switches inject their channel charge as they open, and that charge follows the plate voltage (2.7 mV at 570 mV). That error belongs to the sampler, and a SAR that samples on its bottom plates does not see it. The deck now reads the plates at the sample instant, while the switches are still closed.
