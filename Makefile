@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup cells layout antenna demo test check signoff crossings datasheet pending clean
+.PHONY: setup cells layout antenna demo test check signoff crossings datasheet sar-window pending clean
 
 # tools
 setup:
@@ -61,6 +61,18 @@ crossings: setup layout
 		--out build/crossings/blocks | tee build/crossings/blocks.log
 	$(SIGNOFF) sim sweeps/crossings.toml function --corner $(CROSSINGS) --at vcmin=0.55,0.65 \
 		--out build/crossings/function | tee build/crossings/function.log
+
+# error at the sample against the SAR's tracking window, outside CI
+SAR_WINDOWS := 0.5u,0.75u,1u,1.25u,1.5u,1.75u,2u,2.5u,3u,3.5u,4u
+
+sar-window: SHELL := /bin/bash
+sar-window: .SHELLFLAGS := -o pipefail -ec
+sar-window: setup layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	@rm -rf build/sar_window && mkdir -p build/sar_window
+	$(SIGNOFF) sim sweeps/datasheet.toml sar_window --corner tt,slow,fast --at window=$(SAR_WINDOWS) -j 8 \
+		--out build/sar_window/runs | tee build/sar_window/runs.log
+	$(PYTHON) -m noaci_datasheet window --runs build/sar_window/runs --windows $(SAR_WINDOWS) --out doc/datasheet
 
 # tables and plots of doc/datasheet.rst from the last sign-off run
 DATASHEET_SIGNOFF ?= build/signoff/noaci

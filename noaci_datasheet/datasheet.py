@@ -11,7 +11,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from noaci_datasheet import plots
+from noaci_datasheet import plots, window
 from noaci_datasheet.common import (ROOT, TRIM_SAMPLE, DatasheetError, banner, list_table, number,
                                     printed, read_values, relative)
 
@@ -198,16 +198,19 @@ def build(arguments):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m noaci_datasheet")
-    parser.add_argument("command", choices=["build", "code"])
+    parser.add_argument("command", choices=["build", "code", "window"])
     parser.add_argument("--signoff", default="build/signoff/noaci")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--runs", default="build/datasheet/runs")
     parser.add_argument("--phase", default="build/datasheet/phase")
     parser.add_argument("--out", default="doc/datasheet")
+    parser.add_argument("--windows", default="", help="tracking windows of the sweep, such as 0.5u,1u")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "code":
             print(trimmed_code(Path(arguments.signoff) / "spec"))
+        elif arguments.command == "window":
+            window.build(arguments.runs, arguments.out, arguments.windows)
         else:
             build(arguments)
     except DatasheetError as error:
