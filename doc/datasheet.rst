@@ -81,18 +81,31 @@ The drawn core noaci_core (cells/noaci_core.spice, layout/noaci_core.py) holds t
      - supply
      - supply and ground, vss also ties the substrate ring and the dummies
 
-3. Electrical characteristics
+3. SAR interface
+----------------
+
+The SAR samples once in each chopper phase, with its sample clock in step with ph1 and ph2, and the benches place the sample instant 9.5 us after each chopper edge. A charge-redistribution SAR resets its sampling capacitor during each conversion and joins it to outp and outn only for a tracking window that ends at the sample instant, so the amplifier recharges 2 pF from zero to the whole output within that window. The SAR must track for at least the window in the following table, which is the shortest swept window from which every longer one holds the error at the sample instant within 0.8 mV of the settled output.
+
+.. include:: datasheet/sar_window.rst
+
+The figures come from `make sar-window` on commit a227d84, which runs benches/settling_sar.sp at tt, slow and fast with windows from 0.5 to 4 us on the extracted core and the other cells from the schematic. The bench drives a 2 pF cap_cmim through kit transmission gates (NMOS 10 um, PMOS 20 um, both 0.13 um long), resets both plates to the reference outside the window, and reads the plates at the sample instant for a 5 mV bridge at code 12, two edges of each direction. The charge that the track switches inject as they open is left out, since a SAR that samples on its bottom plates keeps it independent of the signal. The error falls with the closed loop's time constant, about 0.4 us at slow, after a dip that recovers within 0.1 us. At the connection the output common mode moves by up to 43.4 mV (slow) and is back within 4.2 mV of vcm by the sample. A window of 1 us meets 0.8 mV at every corner, with 0.642 mV at slow, and 2 us holds the error under 0.04 mV. Before the second stage was made faster (doc/notes/sar_tracking.rst), the same sweep on the cells of ba37c89 gave 1.5, 2 and 1 us at tt, slow and fast (at a step bound of 100 ns, which read within 0.004 mV of 20 ns on those cells). The sign-off rows settling_sar and settling_sar_1us hold the error at the 2 us and 1 us windows at every corner.
+
+.. figure:: datasheet/sar_window.png
+
+   Error at the sample instant against the SAR's tracking window, extracted core (make sar-window).
+
+4. Electrical characteristics
 -----------------------------
 
 Every figure in the table below comes from the last sign-off run of signoff/noaci.toml (`make check`), whose spec/values.csv the table is generated from. Those rows simulate the drawn core from its extraction, with the wiring capacitance of its layout, and every other cell from its schematic with estimated wire loads, which the Source column calls the extracted core. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, worst-case passives) and fast (ff, 1.26 V, 70 C, best-case passives). Rows with samples ran fixed-seed mismatch draws. The worst figure is the one nearest its limit, and the margin is its distance from that limit in the row's unit, negative where the limit is missed. A row without a figure is open, stands in signoff/pending and is written as such.
 
 .. include:: datasheet/characteristics.rst
 
-The noise row is estimated from .noise of the unchopped amplifier at 50 kHz, because ngspice's devices are silent in transient. The model row compares the model of section 7 with the whole-circuit run of the same corner, and the model_agreement row holds the same figure at 0.2%, which a model without its amplifier term (0.60 to 0.84% apart) misses.
+The noise row is estimated from .noise of the unchopped amplifier at 50 kHz, because ngspice's devices are silent in transient. The model row compares the model of section 8 with the whole-circuit run of the same corner, and the model_agreement row holds the same figure at 0.2%, which a model without its amplifier term (0.60 to 0.84% apart) misses.
 
 Wake-up. After the supply rises from 0 V in 10 us, the trim current at codes +127 and -127 stays within half an LSB of its operating-point value, and the output common mode within 5 mV of its own, 38.5 us (tt), 39.5 us (slow) and 39.6 us (fast) after the start of the ramp (wakeup row, benches/wakeup.sp, extracted core, in the CI run of a59864b that the table comes from). The bench holds the choppers in phase 1 and reads the trim current at the output, with a bridge counter-voltage that keeps the output within full scale. A trimmed part is read after that time; every trimmed figure of the table is read from an operating point.
 
-4. Typical curves
+5. Typical curves
 -----------------
 
 The curves below are made by `make datasheet`. The transistor curves come from short runs of the decks benches/plot_*.sp through sweeps/datasheet.toml at tt, on the same netlists as sign-off (extracted core, other cells from the schematic), into build/datasheet/runs and build/datasheet/phase. The model curves use the tt parameters that the model bench wrote in the last sign-off run. The figures printed by those runs are in the following table.
@@ -135,14 +148,14 @@ Figure 6 shows a 20 s record of the model, chopped and unchopped, at the meter's
 
    Low-frequency noise record at tt, model, seed 1.
 
-5. Trim procedure
+6. Trim procedure
 -----------------
 
 The ripple trim runs once on the tester, at 27 C and the typical supply, with the inputs shorted at the bridge common mode. noaci/trim.py holds the procedure behind a tester-shaped interface, a function that returns the two held-phase outputs for a code. It reads code 0, then a code 32 away on the side that shrinks the step (64 away when code 0 is clipped), and interpolates the code that nulls the step. A reading within 5% of full scale counts as clipped and is never interpolated. The interpolation repeats from the two in-range readings nearest the null until the code stops moving, three rounds at most, and the code is confirmed against its neighbours, clamped to plus or minus 127. The procedure fails on a code beyond plus or minus 127, a slope of the wrong sign or a garbled reading, and rejects a part whose best step exceeds 8 mV. The trim code is then written to the trim pins. The README gives the trim bench that runs the procedure in sign-off.
 
-A tester reads the outputs through the SAR, with the amplifier's noise on every sample and the SAR's 10-bit steps. The procedure therefore passes a count of sample pairs with each code, and the tester's reader returns the mean of that many running pairs of phase-1 and phase-2 samples. The count is a parameter of find_code (pairs), 16 unless given. It comes from the noise of one sample: the noise row's worst density, 27.83 nV/rtHz at slow, times the noise gain of 101 over the loop's noise bandwidth, pi/2 times the largest differential crossover of 287 kHz (fast, stability bench), is 1.89 mV rms, and with the SAR's step of 0.98 mV (0.28 mV rms of quantization) 1.91 mV rms a sample. Both figures come from the CI run of ae1117f. A step read from 16 pairs then has 0.67 mV rms of error, and a good part's best step, at most half a code's slope or 5.6 mV, sits 3.6 times that under the 8 mV reject. The trim bench of sign-off keeps held reads, which agree with running reads in simulation, through a reader that takes only the code.
+A tester reads the outputs through the SAR, with the amplifier's noise on every sample and the SAR's 10-bit steps. The procedure therefore passes a count of sample pairs with each code, and the tester's reader returns the mean of that many running pairs of phase-1 and phase-2 samples. The count is a parameter of find_code (pairs), 40 unless given. It comes from the noise of one sample: the noise row's worst density, 27.83 nV/rtHz at slow, times the noise gain of 101 over the loop's noise bandwidth, pi/2 times the largest differential crossover of 727.5 kHz (fast, stability bench), is 3.00 mV rms, and with the SAR's step of 0.98 mV (0.28 mV rms of quantization) 3.02 mV rms a sample. The density comes from the CI run of ae1117f and the crossover from a `signoff sim` run of the stability bench at fast on the extracted core with 1.5 pF Miller capacitors. The faster loop that the SAR's tracking window needs (section 3) raised the crossover from 287 kHz, so the count rose from 16 pairs to keep the same error. A step read from 40 pairs then has 0.67 mV rms of error, and a good part's best step, at most half a code's slope or 5.6 mV, sits 3.6 times that under the 8 mV reject. The trim bench of sign-off keeps held reads, which agree with running reads in simulation, through a reader that takes only the code.
 
-tests/test_tester.py trims 1000 seeded parts (seed 1; core offset 1 mV rms, trim step spread 3% rms, unit spread 2% rms) once without noise and once through a seeded reader with 1.89 mV rms of noise a sample and 10-bit quantization, and counts the following (model parts, not transistor runs). No test requires a count of zero.
+tests/test_tester.py trims 1000 seeded parts (seed 1; core offset 1 mV rms, trim step spread 3% rms, unit spread 2% rms) once without noise and once through a seeded reader with 3.00 mV rms of noise a sample and 10-bit quantization, and counts the following (model parts, not transistor runs). No test requires a count of zero.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +167,7 @@ tests/test_tester.py trims 1000 seeded parts (seed 1; core offset 1 mV rms, trim
      - Good parts rejected
      - Other parts accepted
      - Searches failed
-   * - 16 (default)
+   * - 40 (default)
      - 1000
      - 1000
      - 0
@@ -164,19 +177,19 @@ tests/test_tester.py trims 1000 seeded parts (seed 1; core offset 1 mV rms, trim
    * - 1
      - 1000
      - 1000
-     - 1
-     - 14
+     - 6
+     - 65
      - 0
-     - 0
-   * - 16, trim step spread 30% rms
+     - 5
+   * - 40, trim step spread 30% rms
      - 1000
      - 664
      - 1
-     - 3
-     - 2
+     - 4
+     - 0
      - 5
 
-6. Layout
+7. Layout
 ---------
 
 layout/noaci_core.py draws the core with the kit's PCells, and `make layout` writes build/layout/noaci_core.gds and the picture below. The core measures 210.66 um by 275.34 um. The trim DAC's 143 units (16 reference units, 127 bit units) and 4 spares form a common-centroid array of 3 rows by 49 columns inside a ring of dummies. The pair is split into four units a side in two rows, A B B A over B A A B, with the eight tail units under them on the same axis, and the four transmission gates of the input chopper are mirrored about that axis.
@@ -187,7 +200,7 @@ layout/noaci_core.py draws the core with the kit's PCells, and `make layout` wri
 
 The project writes no measurement of its own for the latch-up rule LU.b or the wide-line spacing rules. The kit's KLayout deck that sign-off runs on the core holds both, and the layout script keeps them by construction, with a substrate-tie ring around the core, tie strips in every block and wide-line spacing between wide wires. The antenna rules are not run by sign-off; `make antenna` runs the kit's antenna deck on the core, which is clean with a dantenna on each of trim0 to trim2 (doc/notes/antenna.rst).
 
-7. Model
+8. Model
 --------
 
 noaci/model.py computes the settled output as G (vin + Vos), with G = (Rf / (Rs + Rin)) / (1 + 1 / (A0 beta)) and beta = (Rs + Rin) / (Rs + Rin + Rf). The residual offset Vos is the chopped residue plus the feedback-ratio mismatch times the difference between the bridge and output common modes, divided by 1 + Rf / (Rs + Rin). The phase step is 2 G (Vos,core - code x LSB), and the noise is a white density with a flicker term. The model makes what CI cannot simulate, the phase step at all 255 codes and seeded noise records of many seconds. Its parameters come only from the block runs of the model bench at each corner, which the following table gives with the model's predictions.

@@ -216,6 +216,31 @@ The review of the drawn core and the model read its cells, layout script, benche
      - The routes of fp and fn from the sign switches to the pair are drawn as mirror images of one length, each crossing the other and the vss track once. fp grows, because both switches sit on one side of the pair's axis.
      - pex of signoff/noaci_core.toml in the same CI run: fp 33.55 fF and fn 33.58 fF. drc, lvs and the layout fault passed.
 
+Findings of the review of the SAR's sampling
+--------------------------------------------
+
+A review of the benches against the SAR that the amplifier drives gave two findings. The figures of finding 38 come from `signoff sim` runs of the settling_sar bench on the extracted core (doc/notes/sar_tracking.rst) and from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 37
+     - A held read accepted an operating point from ngspice's transient fallback. When every stepping method fails, op prints "Transient op started" and goes on, and a DNL deck forced into the fallback printed a figure with no error.
+     - moderate
+     - The command benches' log check (noaci_bench/ngspice.py) fails a read whose log holds that line, which covers the trim, drift, psrr and model reads. The dnl, span, wakeup and fbmatch decks set `optran 1 1 1 0 0 0` before their first op, so a point that needs the fallback prints no figure.
+     - tests/test_held_reads.py forces a diode divider into the fallback, with and without the line, and checks that every deck with an op sets it; tests/test_bench.py and tests/test_wakeup.py feed the line to the log checks. No CI log holds "Transient op".
+   * - 38
+     - Settling was signed off into a 2 pF that sits across the outputs for good, while the SAR resets its capacitor during each conversion and joins it only for a tracking window that ends at the sample instant. With 4 pF Miller capacitors the error at the sample was 0.64 mV at slow with a 2 us window and 1.77 mV with 1 us, and nothing told an integrator which window the amplifier needs.
+     - serious
+     - benches/sar_sampler.spice holds the SAR's sampling network (kit transmission gates, a 2 pF cap_cmim, reset to the reference outside the window, clocks through kit inverters), and benches/settling_sar.sp reads the plates at the sample instant for two edges with a 2 us window and two with 1 us. Project rows settling_sar, settling_sar_1us and settling_sar_cm. After three attempts the second stage has 1.5 pF Miller capacitors and 120 uA a half, which met the 1 us window at every corner. `make sar-window` sweeps the window for the datasheet.
+     - settling_sar rows at every corner in CI; the shortest window at each corner before and after the change in the datasheet's section 3 and doc/notes/sar_tracking.rst.
+
 Measured CPU time
 -----------------
 

@@ -31,6 +31,8 @@ The macro (`noaci_amp`, cells/noaci_amp.spice) has the following ports.
 | ph1, ph2 | input | non-overlapping 50 kHz chopper clock, CMOS levels |
 | trim7 to trim0 | input | static trim code, sign (trim7 high is negative) and 7-bit magnitude |
 
+The SAR samples once in each chopper phase. A SAR that resets its sampling capacitor between samples must track outp and outn for at least 1 us before each sample instant, which holds the error at the sample within 0.8 mV at every corner (datasheet section 3, `make sar-window`).
+
 ## 2. Results
 
 The figures below come from one run of `bash .ci/run` on a clean clone of the commit that mended the trim DAC's wake-up and added the wakeup and model_agreement rows (a59864b), whose `make check` built the layout, ran the antenna check and ran `signoff run` on signoff/noaci.toml and signoff/noaci_core.toml. The drawn core (input chopper, pair and trim DAC) was simulated from its extraction, with the wiring capacitance of its layout, and every other cell from its schematic with estimated wire loads. The three model rows come from the model, whose parameters come from block runs on the same netlists, and are labelled so. Rows with samples ran a fixed-seed mismatch run. The worst figure and the corner or sample where it occurred are given first, then the range over all runs. The column Before gives the worst figure of the CI run of ae1117f, the DAC with 4 reference units, also on the extracted core.
@@ -102,6 +104,7 @@ Two commands do all set-up on a fresh machine.
 | `make datasheet` | after `make check`, rebuilds the tables and plots of doc/datasheet.rst from the last sign-off run, the model and short ngspice runs (installs matplotlib from PyPI) |
 | `make cells` | types out the regular cells noaci_fb and noaci_trimdac from cells/typeout.py |
 | `make crossings` | runs the block benches once at the crossings of the specification's ranges (sweeps/crossings.toml), outside CI; doc/crossings.rst holds the figures |
+| `make sar-window` | sweeps the SAR's tracking window from 0.5 to 4 us at tt, slow and fast with the settling_sar deck, outside CI, and writes doc/datasheet/sar_window.png and sar_window.rst |
 | `make pending` | prints the open items |
 
 The project needs these tools, which the `chip` machine provides:
@@ -118,7 +121,7 @@ The project needs these tools, which the `chip` machine provides:
 |---|---|
 | cells/ | one SPICE subcircuit a block; noaci_core, noaci_ota and noaci_amp are the parents |
 | layout/ | noaci_core.py, the KLayout script that draws the core, and antenna.py, which runs the kit's antenna deck |
-| benches/ | plain ngspice decks, one a figure, around benches/fixture.spice |
+| benches/ | plain ngspice decks, one a figure, around benches/fixture.spice, which holds the 2 pF across the outputs, or benches/fixture_sar.spice, which reaches it through the SAR's track and reset switches (sar_sampler.spice) |
 | noaci/ | the product, which a tester or a system model imports: the production trim procedure (trim.py), the Python model (model.py) and a seeded model of the tester's noisy 10-bit reads with trim statistics over seeded parts (tester.py) |
 | noaci_bench/ | the command line of the command benches (bench.py, run as `python3 -m noaci_bench trim`), the shared deck, header and ngspice code (deck.py, runs.py, tones.py, ngspice.py) and one file for each command bench |
 | noaci_datasheet/ | the generator of the datasheet's tables (datasheet.py) and plots (plots.py), run by `make datasheet` |
