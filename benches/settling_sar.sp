@@ -22,12 +22,14 @@ vdd vdd 0 {vdd}
 vbp bp 0 {vcmin + vin/2}
 vbn bn 0 {vcmin - vin/2}
 
-* chopper clock, each phase held for 50 us, edges near 10, 60, 110, 160, 210 us
-vph1 ph1s 0 pulse({vdd} 0 9.975u 5n 5n 50.04u 100u)
-vph2 ph2s 0 pulse(0 {vdd} 10.025u 5n 5n 49.945u 100u)
+* Chopper clock, each phase held for 20 us, edges near 10, 30, 50, 70, 90 us.
+* Phases of 50 us gave the same settled outputs within 0.1 uV and the same
+* errors within 0.00001 mV at tt, slow and fast.
+vph1 ph1s 0 pulse({vdd} 0 9.975u 5n 5n 20.04u 40u)
+vph2 ph2s 0 pulse(0 {vdd} 10.025u 5n 5n 19.945u 40u)
 
 * SAR clocks, the sample 9.5 us after each measured edge
-.param ts1=69.5u ts2=119.5u ts3=169.5u ts4=219.5u
+.param ts1=39.5u ts2=59.5u ts3=79.5u ts4=99.5u
 .param edge=1n gap=20n
 vtrack track 0 pwl(0 0
 + {ts1-window_a-edge} 0 {ts1-window_a} {vdd} {ts1} {vdd} {ts1+edge} 0
@@ -44,7 +46,7 @@ vreset reset 0 pwl(0 {vdd}
 * Step bound 20 ns, within 0.002 mV of 10 ns at slow. At 100 ns the 1 us
 * window's error read 0.04 mV low, because the dip after each connection
 * recovers within 50 ns.
-.tran 20n 260u 0 20n
+.tran 20n 110u 0 20n
 
 * The plates are read at the sample instant, against the settled output of
 * that phase. The charge that the track switches inject as they open belongs to
@@ -54,11 +56,11 @@ vreset reset 0 pwl(0 {vdd}
 .meas tran sample2 find par('v(xsar.platep)-v(xsar.platen)') at={ts2}
 .meas tran sample3 find par('v(xsar.platep)-v(xsar.platen)') at={ts3}
 .meas tran sample4 find par('v(xsar.platep)-v(xsar.platen)') at={ts4}
-.meas tran final0 find par('v(outp)-v(outn)') at=59.9u
-.meas tran final1 find par('v(outp)-v(outn)') at=109.9u
-.meas tran final2 find par('v(outp)-v(outn)') at=159.9u
-.meas tran final3 find par('v(outp)-v(outn)') at=209.9u
-.meas tran final4 find par('v(outp)-v(outn)') at=259.9u
+.meas tran final0 find par('v(outp)-v(outn)') at=29.9u
+.meas tran final1 find par('v(outp)-v(outn)') at=49.9u
+.meas tran final2 find par('v(outp)-v(outn)') at=69.9u
+.meas tran final3 find par('v(outp)-v(outn)') at=89.9u
+.meas tran final4 find par('v(outp)-v(outn)') at=109.9u
 .meas tran error1_mv param='1000*abs(sample1 - final1)'
 .meas tran error2_mv param='1000*abs(sample2 - final2)'
 .meas tran error3_mv param='1000*abs(sample3 - final3)'

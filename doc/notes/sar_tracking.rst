@@ -89,6 +89,8 @@ Step bound
 ----------
 The runs above bounded the transient's step at 100 ns. On the cells before the change that read within 0.004 mV of a 20 ns bound at slow (0.638 and 1.773 mV against 0.642 and 1.777 mV). On attempt 3 it did not: the 1 us error at slow read 0.601 mV at 100 ns, 0.633 mV at 50 ns, 0.642 mV at 20 ns and 0.644 mV at 10 ns, because the dip after each connection now recovers within 50 ns. The deck bounds its step at 20 ns, and CI's figures come from that bound. A run at 20 ns took 216 CPU seconds at slow, against 91 s at 100 ns and 487 s at 10 ns.
 
+The phases of the bench were first held for 50 us, as in the settling bench, a 260 us run. Held for 20 us, a 110 us run, they gave the same settled outputs within 0.1 uV and the same errors within 0.00001 mV at tt, slow and fast (`signoff sim` against the CI run of ced329b), at about half the CPU time, so the deck runs 20 us phases.
+
 Bench failure: the held plates
 ------------------------------
 The first settling_sar deck read the plates 10 ns after the track switches opened. At slow it gave 3.30 mV with the 2 us window, against 0.64 mV read at the sample instant, because the switches inject their channel charge as they open, and that charge follows the plate voltage (2.7 mV at 570 mV). That error belongs to the sampler, and a SAR that samples on its bottom plates does not see it. The deck now reads the plates at the sample instant, while the switches are still closed.
