@@ -481,3 +481,30 @@ The figures of the whole run against the run with the model, both on the extract
      - 175.96 mV
      - 175.96 mV
      - none
+
+The CI run of acde361, with the faster second stage and the settling_sar bench, took 25.4 minutes of wall time and 180.8 CPU minutes (180.0 user, 0.8 system), on the same machine and in the same way. The spec check took 21.9 minutes, the two circuit faults 113 s, and the core's configuration drc 19 s, lvs 10 s, pex 10 s, its spec check (core_headroom) 16 s and the layout fault 23 s. The run of ced329b before it, whose settling_sar deck held its phases for 50 us (a 260 us run), took 28.7 minutes and 202.0 CPU minutes, over the aim. Held for 20 us (110 us), the phases gave the same settled outputs within 0.1 uV and the same errors within 0.00001 mV at every corner, and every other row gave the same figure in both runs. The table gives, for each bench of the run of acde361, the number of runs, the mean time from the first file to the last of a run folder, and their sum, which is wall time on a loaded machine and not CPU time alone.
+
+============  ====  ============  ===========
+Bench         Runs  Mean run (s)  Total (min)
+============  ====  ============  ===========
+psrr          3     729           36.4
+cm            30    71            35.4
+dnl           10    167           27.8
+trim          30    55            27.6
+drift         10    55            9.2
+settling_sar  3     163           8.1
+wakeup        3     113           5.6
+model         3     100           5.0
+gain          3     87            4.3
+settling      3     80            4.0
+function      3     54            2.7
+stability     3     29            1.5
+noise         3     17            0.9
+span          1     29            0.5
+supply        1     26            0.4
+headroom      1     10            0.2
+startup       3     2             0.1
+Total                             169.7
+============  ====  ============  ===========
+
+The step bounds of the other benches were shown on the cells before the faster second stage (table above). On the new cells only function was rerun at a finer bound: at slow, 20 ns gave 498.586 mV, a step of 0.00604 mV and a common mode of 3.538 mV, the same as 200 ns within 0.001 mV. The other benches were not rerun at their finer bounds on the new cells.

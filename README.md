@@ -35,40 +35,43 @@ The SAR samples once in each chopper phase. A SAR that resets its sampling capac
 
 ## 2. Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of the commit that mended the trim DAC's wake-up and added the wakeup and model_agreement rows (a59864b), whose `make check` built the layout, ran the antenna check and ran `signoff run` on signoff/noaci.toml and signoff/noaci_core.toml. The drawn core (input chopper, pair and trim DAC) was simulated from its extraction, with the wiring capacitance of its layout, and every other cell from its schematic with estimated wire loads. The three model rows come from the model, whose parameters come from block runs on the same netlists, and are labelled so. Rows with samples ran a fixed-seed mismatch run. The worst figure and the corner or sample where it occurred are given first, then the range over all runs. The column Before gives the worst figure of the CI run of ae1117f, the DAC with 4 reference units, also on the extracted core.
+The figures below come from one run of `bash .ci/run` on a clean clone of the commit that made the second stage faster for the SAR's tracking window and added the settling_sar rows (acde361), whose `make check` built the layout, ran the antenna check and ran `signoff run` on signoff/noaci.toml and signoff/noaci_core.toml. The drawn core (input chopper, pair and trim DAC) was simulated from its extraction, with the wiring capacitance of its layout, and every other cell from its schematic with estimated wire loads. The three model rows come from the model, whose parameters come from block runs on the same netlists, and are labelled so. Rows with samples ran a fixed-seed mismatch run. The worst figure and the corner or sample where it occurred are given first, then the range over all runs. The column Before gives the worst figure of the CI run of 1ef1eeb, with 4 pF Miller capacitors and 70 uA in each second-stage half, also on the extracted core.
 
 | Row | Limit | Worst (where) | Range | Before: worst | Status |
 |---|---|---|---|---|---|
 | Gain from the bridge's open-circuit voltage | 39.5 to 40.5 dB | 39.87 dB (fast) | 39.87 to 39.97 dB | 39.87 dB (fast) | met |
-| Residual input offset after trim, 10 samples at each corner | -40 to 40 uV | -5.56 uV (fast, sample 2) | -5.56 to 2.28 uV | -4.64 uV (fast, sample 2) | met |
-| Output step between phases after trim, 10 samples | at most 8 mV | 5.75 mV (tt, sample 3) | 0.008 to 5.75 mV | 5.61 mV (tt, sample 1) | met |
-| Rejection of a 20 mV, 10 kHz supply tone, worst of five trimmed mismatch draws | at least 60 dB | 82.6 dB (fast) | worst draw 82.6 to 92.3 dB over the corners | 77.9 dB (slow, draw 1) | met |
+| Residual input offset after trim, 10 samples at each corner | -40 to 40 uV | -3.82 uV (fast, sample 2) | -3.82 to 2.80 uV | -5.56 uV (fast, sample 2) | met |
+| Output step between phases after trim, 10 samples | at most 8 mV | 5.76 mV (tt, sample 3) | 0.007 to 5.76 mV | 5.75 mV (tt, sample 3) | met |
+| Rejection of a 20 mV, 10 kHz supply tone, worst of five trimmed mismatch draws | at least 60 dB | 82.5 dB (fast) | worst draw 82.5 to 91.9 dB over the corners | 82.6 dB (fast) | met |
 | Input noise density at 50 kHz, estimated from .noise of the unchopped amplifier | at most 40 nV/rtHz | 27.8 nV/rtHz (slow) | 27.1 to 27.8 nV/rtHz | 27.8 nV/rtHz (slow) | met |
-| Settling error 8 us after a chopper edge, phase step of at least 100 mV | at most 0.8 mV | 0.045 mV (slow) | 0.000014 to 0.045 mV | 0.045 mV (slow) | met |
-| Supply current at typical | at most 450 uA | 297.3 uA (tt) | | 296.9 uA (tt) | met |
-| Offset drift, 0 C to 70 C (stretch), 10 samples | -0.3 to 0.3 uV/C | -0.011 uV/C (tt, sample 2) | -0.011 to 0.004 uV/C | -0.010 uV/C (tt, sample 2) | met |
+| Settling error 8 us after a chopper edge, phase step of at least 100 mV | at most 0.8 mV | 0.000094 mV (slow) | 0.0000086 to 0.000094 mV | 0.045 mV (slow) | met |
+| Supply current at typical | at most 450 uA | 415.6 uA (tt) | | 297.3 uA (tt) | met |
+| Offset drift, 0 C to 70 C (stretch), 10 samples | -0.3 to 0.3 uV/C | -0.0044 uV/C (tt, sample 2) | -0.0044 to 0.0037 uV/C | -0.011 uV/C (tt, sample 2) | met |
 | Least Vds - Vdsat of the pair and tail | at least 0 mV | 175.96 mV (slow) | | 175.96 mV (slow) | met |
-| Trim span at code -127 and +127 | at most -6 mV, at least 6 mV | -7.15 mV, 7.15 mV (tt) | | -7.16 mV, 7.16 mV (tt) | met |
-| Settled output for a 5 mV bridge after power-up | 472 to 529.7 mV | 492.6 mV (fast) | 492.6 to 498.5 mV (496.1 mV at tt) | 492.6 mV (fast) | met |
-| Phase margin, differential loop | at least 45 deg | 85.4 deg (fast) | 85.4 to 87.0 deg | 85.4 deg (fast) | met |
-| Phase margin, common-mode loop | at least 45 deg | 64.5 deg (slow) | 64.5 to 67.7 deg | 64.5 deg (slow) | met |
+| Trim span at code -127 and +127 | at most -6 mV, at least 6 mV | -7.15 mV, 7.15 mV (tt) | | -7.15 mV, 7.15 mV (tt) | met |
+| Settled output for a 5 mV bridge after power-up | 472 to 529.7 mV | 492.7 mV (fast) | 492.7 to 498.6 mV | 492.6 mV (fast) | met |
+| Phase margin, differential loop | at least 45 deg | 78.3 deg (fast) | 78.3 to 82.5 deg | 85.4 deg (fast) | met |
+| Phase margin, common-mode loop | at least 45 deg | 64.6 deg (fast) | 64.6 to 65.4 deg | 64.5 deg (slow) | met |
 | Bias settling after power-up, ramp and zero-current start | at most 50 us | 8.7 us (slow) | 0.33 to 8.7 us | 8.7 us (slow) | met |
 | Bias reference current | at least 1 uA | 3.64 uA (slow) | 3.64 to 7.09 uA | 3.64 uA (slow) | met |
 | Model against transistors, settled output for a 5 mV bridge (model) | at most 2% | 0.019% (fast) | 0.002 to 0.019% | 0.019% (fast) | met |
-| Output common mode against vcm, bridge at 0.55 and 0.65 V (project row output_cm), 10 samples at each corner | at most 50 mV | 12.7 mV (slow, sample 1) | 1.6 to 12.7 mV | 10.3 mV (slow, sample 10) | met |
-| DNL at the major carries and the sign change (project rows dac_dnl_max and dac_dnl_min), 10 samples at tt | -0.9 to 0.4 LSB | -0.141 LSB (sample 1), 0.351 LSB (sample 4) | -0.141 to 0.351 LSB | -0.168 LSB, 0.235 LSB | met |
-| Phase step of the settling stimulus (project row settling_step) | at least 100 mV | 132.9 mV (fast) | 132.9 to 142.5 mV | 133.6 mV (fast) | met |
-| Trimmed phase step at slow and fast (project row trim_step_extremes), 10 samples | at most 100 mV | 16.0 mV (fast, sample 2) | 0.06 to 16.0 mV | 21.3 mV (fast, sample 1) | met |
-| Closed-loop gain of the model (project row model_gain, model) | 39.5 to 40.5 dB | 39.87 dB (fast) | 39.87 to 39.97 dB | 39.87 dB (fast) | met |
-| Model against transistors at 0.2% (project row model_agreement, model) | at most 0.2% | 0.019% (fast) | 0.002 to 0.019% | no row | met |
-| Wake-up: trim current at codes +127 and -127 within half an LSB and output common mode within 5 mV of their operating-point values after a 10 us supply ramp (project row wakeup) | at most 100 us | 39.6 us (fast) | 38.5 us (tt), 39.5 us (slow), 39.6 us (fast) | no row; 126.1, 126.8 and 128.2 us | met |
+| Output common mode against vcm, bridge at 0.55 and 0.65 V (project row output_cm), 10 samples at each corner | at most 50 mV | 12.7 mV (slow, sample 1) | 1.6 to 12.7 mV | 12.7 mV (slow, sample 1) | met |
+| DNL at the major carries and the sign change (project rows dac_dnl_max and dac_dnl_min), 10 samples at tt | -0.9 to 0.4 LSB | -0.141 LSB (sample 1), 0.351 LSB (sample 4) | -0.141 to 0.351 LSB | -0.141 LSB, 0.351 LSB | met |
+| Phase step of the settling stimulus (project row settling_step) | at least 100 mV | 133.0 mV (fast) | 133.0 to 142.5 mV | 132.9 mV (fast) | met |
+| Error at the SAR's sample instant, capacitor reset outside a 2 us tracking window (project row settling_sar) | at most 0.8 mV | 0.037 mV (slow) | 0.00006 to 0.037 mV | no row; 0.64 mV (slow) | met |
+| The same with a 1 us tracking window (project row settling_sar_1us) | at most 0.8 mV | 0.642 mV (slow) | 0.039 to 0.642 mV | no row; 1.77 mV (slow) | met |
+| Output common mode against vcm at the SAR's sample instant (project row settling_sar_cm) | at most 50 mV | 4.15 mV (slow) | 0.92 to 4.15 mV | no row | met |
+| Trimmed phase step at slow and fast (project row trim_step_extremes), 10 samples | at most 100 mV | 16.0 mV (fast, sample 2) | 0.06 to 16.0 mV | 16.0 mV (fast, sample 2) | met |
+| Closed-loop gain of the model (project row model_gain, model) | 39.5 to 40.5 dB | 39.87 dB (fast) | 39.87 to 39.98 dB | 39.87 dB (fast) | met |
+| Model against transistors at 0.2% (project row model_agreement, model) | at most 0.2% | 0.019% (fast) | 0.002 to 0.019% | 0.019% (fast) | met |
+| Wake-up: trim current at codes +127 and -127 within half an LSB and output common mode within 5 mV of their operating-point values after a 10 us supply ramp (project row wakeup) | at most 100 us | 39.3 us (fast) | 38.1 to 39.3 us | 39.6 us (fast) | met |
 | Least Vds - Vdsat of the core's pair and tail, signoff/noaci_core.toml (core_headroom) | at least 0 mV | 175.96 mV (slow) | | 175.96 mV (slow) | met |
 
-The mismatch rows (offset, ripple, psrr, drift, output_cm, dac_dnl, trim_step_extremes) moved more than the others because the core now has more devices (639 extracted MOS against 598), so the fixed-seed draws fall differently on them: every sample is a new part, not the same part moved. The wake-up figures under Before come from `signoff sim signoff/noaci.toml wakeup --corner C` on the DAC with 4 reference units (commit d9494b0, extracted core), one run at each corner, outside CI. doc/notes/dac_powerup.rst gives the cause and the fix, and the runs with the kick removed.
+The second stage has 1.5 pF Miller capacitors in place of 4 pF and 120 uA in each half in place of 70 uA, so that the SAR's capacitor, reset between samples, is recharged within a 1 us tracking window (doc/notes/sar_tracking.rst). That moved the supply, both phase margins and the settling row, and the mismatch rows moved a little (the worst offset from -5.56 to -3.82 uV). The settling_sar figures under Before come from `signoff sim signoff/noaci.toml settling_sar --corner C` on the cells of ba37c89 (extracted core, 50 us phases, step bound 100 ns, which read within 0.004 mV of 20 ns on those cells), outside CI. A SAR that tracks for 1 us meets 0.8 mV at every corner; `make sar-window` gives the shortest window at each corner, 0.75, 1 and 0.75 us at tt, slow and fast against 1.5, 2 and 1 us before (datasheet section 3).
 
-The verdict was SIGNOFF PASS on both configurations; drc, lvs and pex passed on the core, and `make antenna` reported the core clean. The planted faults were caught: the swapped output-chopper phases failed the gain row, the open Rf segment failed the model_gain row, and the missing tie strip on the chopper's side of the pair failed drc (LU.b). The model's figures at tt, slow and fast were a gain of 39.933, 39.974 and 39.872 dB, a settled output of 496.17, 498.51 and 492.70 mV against 496.15, 498.50 and 492.61 mV of the transistors (model_agreement 0.0051, 0.0020 and 0.019%), and a 0.1 to 10 Hz noise of 88.0, 90.3 and 88.8 nV chopped against 7694, 7823 and 7859 nV unchopped over a 10 s record of sample pairs (model, input-referred). A model without its amplifier term would predict the gain 0.64, 0.60 and 0.84% higher (the model bench's gain_error_pct), outside the 0.2% of model_agreement and inside the 2% of the model row. The stability bench also gave differential crossovers of 210, 151 and 287 kHz and common-mode crossovers of 1.42, 1.09 and 1.81 MHz at tt, slow and fast, with the CMFB error amplifier's pole at 24.3, 21.4 and 27.5 MHz. The trim bench prints each sample's output common-mode error beside its offset; the largest was 12.7 mV. Trimmed codes ran from -10 to 24.
+The verdict was SIGNOFF PASS on both configurations; drc, lvs and pex passed on the core, and `make antenna` reported the core clean. The planted faults were caught: the swapped output-chopper phases failed the gain row, the open Rf segment failed the model_gain row, and the missing tie strip on the chopper's side of the pair failed drc (LU.b). The stability bench gave differential crossovers of 537, 388 and 728 kHz and common-mode crossovers of 3.26, 2.50 and 4.14 MHz at tt, slow and fast, against 210, 151 and 287 kHz and 1.42, 1.09 and 1.81 MHz before, with the CMFB error amplifier's pole at 24.3, 21.4 and 27.5 MHz. The faster loop lets more of the amplifier's noise reach each SAR sample, 3.00 mV rms against 1.89 mV at the largest crossover, so the trim procedure averages 40 pairs a code in place of 16 for the same error on a step (datasheet section 6). The wake-up row gave 38.1, 38.7 and 39.3 us at tt, slow and fast.
 
-That run took 50.5 minutes of wall time and 326.7 CPU minutes on 8 cores, against the project's aim of 30 minutes and 200 CPU minutes. The CI run of 8c80458 (`bash .ci/run` on a clean clone, empty HOME, 8 cores, one ngspice thread a run, /usr/bin/time) met the aim on the same machine: 26.2 minutes of wall time and 182.7 CPU minutes (181.9 user, 0.8 system), SIGNOFF PASS on both configurations, with the same worst figure and range as above on every row. Two changes made it, neither of which runs any row at fewer corners, samples or draws. First, the trim, psrr and drift runs of one mismatch part found the same code from the same reads deck at typical, each in its own ngspice process, up to five times a part; under `make signoff` the first run of a part now keeps its held reads under a hash of the reads deck's content (build/trim_reads), and the runs after it repeat the same search on those reads, as a tester trims a part once and measures it at every corner. 10 of the 55 trim searches now simulate. Second, the psrr tone run takes its 10 kHz terms over 2 tone periods after 60 us instead of 4 periods after 100 us, 260 us instead of 500 us; over the 15 draws of the a59864b run, whose 500 us waveforms held both windows, the two gave the same continuous and pair terms within 0.02 dB. The spec check took 22.7 minutes, psrr ran from minute 4.1 to 17.1, and the last bench ended at minute 22.5. The CI run of 1ef1eeb, which also turns ngspice's transient operating point off in the held reads of the dnl, span, wakeup and fbmatch decks, took 25.0 minutes and 177.1 CPU minutes (176.3 user, 0.8 system) on the same machine, SIGNOFF PASS on both configurations, with the same worst figure and range on every row. doc/design_review.rst gives the CPU time of each bench. doc/crossings.rst gives the block benches at the crossings of the ranges on the schematic, which CI does not run.
+That run took 25.4 minutes of wall time and 180.8 CPU minutes (180.0 user, 0.8 system) on 8 cores (`bash .ci/run` on a clean clone, empty HOME, one ngspice thread a run, /usr/bin/time), within the project's aim of 30 minutes and 200 CPU minutes. The spec check took 21.9 minutes and the two circuit faults 113 s. The three settling_sar runs, with 20 us phases, took 8.1 minutes from the first to the last file of their folders; the first CI run of these cells, with 50 us phases (ced329b), took 28.7 minutes and 202.0 CPU minutes, over the aim, and gave every row the same figure. doc/design_review.rst gives the time of each bench. doc/crossings.rst gives the block benches at the crossings of the ranges on the schematic, which CI does not run; they were not rerun on the faster second stage.
 
 ## 3. Layout
 
