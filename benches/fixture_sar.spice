@@ -5,4 +5,4 @@
 .include fixture_common.spice
 .include sar_sampler.spice
 
-xsar outp outn ref track reset vdd 0 sar_sampler
+xsar outp outn resetp resetn track reset vdd 0 sar_sampler

@@ -8,10 +8,10 @@
 * Beta multiplier
 * ----------------------------------------------------------------------------
 xmp1   vbn   vbp   vdd   vdd   sg13_lv_pmos w=8u l=1u ng=1          $ vbp unit mirrored into the vbn diode
-xmp2   vbp   vbp   vdd   vdd   sg13_lv_pmos w=8u l=1u ng=1          $ vbp reference unit, 5 uA
-xmn1   vbn   vbn   vss   vss   sg13_lv_nmos w=4u l=1u ng=1          $ vbn reference unit, 5 uA
-xmn2   vbp   vbn   rtop  vss   sg13_lv_nmos w=4u l=1u ng=1 m=4      $ four units, K = 4 sets n*Vt*ln(K) across R
-xr1    rtop  vss   vss         rppd w=1u l=57u                      $ 15 kohm for 5 uA at tt
+xmp2   vbp   vbp   vdd   vdd   sg13_lv_pmos w=8u l=1u ng=1          $ vbp reference unit, 4.9 uA at tt
+xmn1   vbn   vbn   vss   vss   sg13_lv_nmos w=4u l=1u ng=1          $ vbn reference unit, 5.1 uA at tt
+xmn2   vbp   vbn   rtop  vss   sg13_lv_nmos w=4u l=1u ng=1 m=16     $ K = 16, twice the voltage across R of K = 4, so mismatch spreads the current half as much
+xr1    rtop  vss   vss         rppd w=1u l=91.7u                    $ about 24 kohm for 5.1 uA at tt, 3.9 uA at slow, 6.9 uA at fast
 
 * ----------------------------------------------------------------------------
 * Start-up leg
