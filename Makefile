@@ -40,13 +40,8 @@ demo: setup layout
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# The trim, psrr and drift runs of one part share its trim reads through
-# build/trim_reads, emptied before each sign-off run.
-TRIM_READS := $(CURDIR)/build/trim_reads
-
 signoff: setup layout
-	@rm -rf $(TRIM_READS)
-	@for config in $(CONFIGS); do NOACI_TRIM_READS=$(TRIM_READS) $(SIGNOFF) run $$config || exit 1; done
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 check: test layout antenna signoff
 
