@@ -96,15 +96,17 @@ The sign-off command does not run the antenna rules, so `make antenna` runs the 
 
 ## 4. Use
 
-Two commands do all set-up on a fresh machine.
+`make setup` makes a virtual environment in build/venv with the system's python3 and installs the pinned packages of requirements.txt into it from PyPI. Every target that runs Python runs it first, and the sign-off calls put build/venv/bin first in PATH, so the benches that signoff starts as python3 run there too. On a fresh machine `make demo` does all set-up and one short run.
 
 | Command | What it does |
 |---|---|
 | `make demo` | simulates the amplifier at the typical corner with a 5 mV bridge and prints the settled output |
+| `make setup` | checks for the tools below and makes build/venv |
+| `make test` | runs the unit tests |
 | `make check` | runs the unit tests, draws the core, checks its antenna rules, then runs `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the core into build/layout/noaci_core.gds and doc/noaci_core_layout.png |
 | `make antenna` | runs the kit's antenna deck on every GDS under build/layout/ and prints one line for each |
-| `make datasheet` | after `make check`, rebuilds the tables and plots of doc/datasheet.rst from the last sign-off run, the model and short ngspice runs (installs matplotlib from PyPI) |
+| `make datasheet` | after `make check`, rebuilds the tables and plots of doc/datasheet.rst from the last sign-off run, the model and short ngspice runs (installs matplotlib into build/venv) |
 | `make cells` | types out the regular cells noaci_fb and noaci_trimdac from cells/typeout.py |
 | `make crossings` | runs the block benches once at the crossings of the specification's ranges (sweeps/crossings.toml), outside CI; doc/crossings.rst holds the figures |
 | `make sar-window` | sweeps the SAR's tracking window from 0.5 to 4 us at tt, slow and fast with the settling_sar deck, outside CI, and writes doc/datasheet/sar_window.png and sar_window.rst |
@@ -116,7 +118,7 @@ The project needs these tools, which the `chip` machine provides:
 - ngspice 45 with the OSDI models of the kit.
 - KLayout 0.30 with the kit's PCell library, which the Makefile finds through KLAYOUT_PATH.
 - The IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk).
-- Python 3.11 with numpy and pytest, which `make` installs from PyPI where they are missing.
+- Python 3.11 or later with its venv module, which Debian and Ubuntu ship as python3-venv and .ci/run installs where it is missing. The system's python3 may be marked externally managed, since nothing is installed into it.
 
 ## 5. Contents
 
