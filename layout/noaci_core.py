@@ -390,9 +390,8 @@ def draw_dac_periph(layout, cell):
     # kick source xkup, gate above, reached from the vbp riser
     y_kick = 12.8
     device("pmos", "0.3u", "20u", xm, y_kick)
-    box("gatpoly", xm + 9.9, y_kick + 0.48, xm + 10.4, y_kick + 1.0)
-    box("cont", xm + 10.07, y_kick + 0.66, xm + 10.23, y_kick + 0.82)
-    box("metal1", xm + 8.35, y_kick + 0.59, xm + 10.3, y_kick + 0.89)
+    gate_top(xm, y_kick, 0.3, 20.0)
+    box("metal1", xm + 8.35, y_kick + 0.59, xm + 10.34, y_kick + 0.89)
     via(cell, "via1", xm + 8.5, y_kick + 0.74)
     box("metal1", xm + 0.07, y_kick + 0.3, xm + 0.23, 14.0)
     box("metal1", xm + 20.38, y_kick - 0.03, xm + 20.68, y_kick + 0.33)
