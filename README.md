@@ -96,7 +96,7 @@ The sign-off command does not run the antenna rules, so `make antenna` runs the 
 
 ## 4. Use
 
-`make setup` makes a virtual environment in build/venv with the system's python3 and installs the pinned packages of requirements.txt into it from PyPI. Every target that runs Python runs it first, and the sign-off calls put build/venv/bin first in PATH, so the benches that signoff starts as python3 run there too. On a fresh machine `make demo` does all set-up and one short run.
+`make setup` makes a virtual environment in build/venv with the python3 first in PATH (or HOST_PYTHON) and installs the pinned packages of requirements.txt into it from PyPI. Every target that runs Python runs it first, and the sign-off calls put build/venv/bin first in PATH, so the benches that signoff starts as python3 run there too. On a fresh machine `make demo` does all set-up and one short run. On a clean clone of 87bd759, with an empty HOME and only the system's directories in PATH, where python3 is 3.13 and marked externally managed, `make demo`, `make test` and `make antenna` passed, and the model bench started by `signoff sim` ran on build/venv. `bash .ci/run` was not run there, and its install of python3-venv was not needed on this machine.
 
 | Command | What it does |
 |---|---|
