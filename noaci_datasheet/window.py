@@ -9,8 +9,14 @@ from noaci_datasheet.common import DatasheetError, banner, list_table, number, p
 CORNERS  = ("tt", "slow", "fast")
 LIMIT_MV = 0.8
 BENCH    = "sar_window"
-EDGES    = ("error1_mv", "error2_mv", "error3_mv", "error4_mv")
-WINDOWS  = ("window_a_us", "window_b_us")
+WINDOWS  = ("window_a_us", "window_b_us", "window_c_us")
+
+# edges of each plate reset level in the settling_sar deck
+LEVELS = {
+    "vcm":   ("error1_mv", "error2_mv", "error3_mv", "error4_mv"),
+    "rails": ("error5_mv", "error6_mv"),
+}
+LEVEL_NAMES = {"vcm": "plates at vcm", "rails": "plates at the rails"}
 
 
 # ----------------------------------------------------------------------------
@@ -25,29 +31,33 @@ def corner_of(folder):
 
 
 def read_sweep(runs, windows=None, bench=BENCH):
-    """{corner: {window in us: worst error over the four edges in mV}}, every window at every corner."""
+    """{level: {corner: {window in us: worst error over the level's edges in mV}}}, every window at every corner."""
     folders = sorted(path.parent for path in (Path(runs) / "spec" / bench).glob("*/run.log"))
     if not folders:
         raise DatasheetError(f"{runs}: no run of {bench}")
 
-    sweep = {}
+    edges = [edge for level in LEVELS.values() for edge in level]
+    sweep = {level: {} for level in LEVELS}
     for folder in folders:
-        figures = printed(folder / "run.log", [*WINDOWS, *EDGES])
-        window_a, window_b = (figures[name] for name in WINDOWS)
-        if abs(window_a - window_b) > 1e-9:
-            raise DatasheetError(f"{folder}: windows {window_a:g} and {window_b:g} us differ, "
-                                 "so the run is not one of the window sweep")
-        points = sweep.setdefault(corner_of(folder), {})
-        window = round(window_a, 6)
-        if window in points:
-            raise DatasheetError(f"{folder}: a second run at {window:g} us")
-        points[window] = max(figures[name] for name in EDGES)
+        figures = printed(folder / "run.log", [*WINDOWS, *edges])
+        window = figures[WINDOWS[0]]
+        if any(abs(figures[name] - window) > 1e-9 for name in WINDOWS[1:]):
+            raise DatasheetError(f"{folder}: windows of "
+                                 + ", ".join(f"{figures[name]:g}" for name in WINDOWS)
+                                 + " us differ, so the run is not one of the window sweep")
+        corner = corner_of(folder)
+        window = round(window, 6)
+        for level, names in LEVELS.items():
+            points = sweep[level].setdefault(corner, {})
+            if window in points:
+                raise DatasheetError(f"{folder}: a second run at {window:g} us")
+            points[window] = max(figures[name] for name in names)
 
-    missing = [corner for corner in CORNERS if corner not in sweep]
+    missing = [corner for corner in CORNERS if corner not in sweep["vcm"]]
     if missing:
         raise DatasheetError(f"{runs}: no sweep at {', '.join(missing)}")
     for corner in CORNERS if windows else ():
-        if lost := sorted(set(round(window, 6) for window in windows) - set(sweep[corner])):
+        if lost := sorted(set(round(window, 6) for window in windows) - set(sweep["vcm"][corner])):
             raise DatasheetError(f"{runs}: no run at {', '.join(f'{window:g}' for window in lost)} us at {corner}")
     return sweep
 
@@ -77,11 +87,13 @@ def shortest_window(points, limit=LIMIT_MV):
 def plot(sweep, path, netlist):
     from noaci_datasheet.plots import figure, save
     fig, (axis,) = figure()
-    for corner in CORNERS:
-        windows = sorted(sweep[corner])
-        axis.semilogy(windows, [sweep[corner][window] for window in windows], marker="o", ms=3,
-                      lw=0.8, label=corner)
-    axis.axhline(LIMIT_MV, color="k", lw=0.8, ls="--", label=f"{LIMIT_MV:g} mV")
+    for level, style in (("vcm", "-"), ("rails", "--")):
+        for index, corner in enumerate(CORNERS):
+            points = sweep[level][corner]
+            windows = sorted(points)
+            axis.semilogy(windows, [points[window] for window in windows], marker="o", ms=3, lw=0.8,
+                          ls=style, color=f"C{index}", label=f"{corner}, {LEVEL_NAMES[level]}")
+    axis.axhline(LIMIT_MV, color="k", lw=0.8, ls=":", label=f"{LIMIT_MV:g} mV")
     axis.set_xlabel("tracking window (us)")
     axis.set_ylabel("error at the sample (mV)")
     save(fig, path, f"Error at the sample instant against the SAR's tracking window, {netlist}")
@@ -90,13 +102,20 @@ def plot(sweep, path, netlist):
 def table(sweep, runs):
     rows = []
     for corner in CORNERS:
-        points = sweep[corner]
-        shortest = shortest_window(points)
-        rows.append([corner, "none swept" if shortest is None else f"{shortest:g}",
-                     *(number(points[window], 3) if window in points else "not run" for window in (1.0, 2.0))])
+        row = [corner]
+        for level in LEVELS:
+            shortest = shortest_window(sweep[level][corner])
+            row.append("none swept" if shortest is None else f"{shortest:g}")
+        for window in (1.0, 2.0):
+            for level in LEVELS:
+                points = sweep[level][corner]
+                row.append(number(points[window], 3) if window in points else "not run")
+        rows.append(row)
     lines = banner("sar_window.rst", "noaci_datasheet/window.py (make sar-window)")
     lines += [f"The figures come from the window sweep in {relative(runs)}.", ""]
-    lines += list_table(["Corner", "Shortest window for 0.8 mV (us)", "Error at 1 us (mV)", "Error at 2 us (mV)"], rows)
+    lines += list_table(["Corner", "Shortest window, plates at vcm (us)", "Shortest window, plates at the rails (us)",
+                         "At 1 us, plates at vcm (mV)", "At 1 us, plates at the rails (mV)",
+                         "At 2 us, plates at vcm (mV)", "At 2 us, plates at the rails (mV)"], rows)
     return "\n".join(lines) + "\n"
 
 
