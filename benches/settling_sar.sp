@@ -17,7 +17,7 @@ NOACI settling into the SAR's switched sampling capacitor
 .param window=0
 .param window_a={window > 0 ? window : 2u}
 .param window_b={window > 0 ? window : 1u}
-.param window_c={window > 0 ? window : 2u}
+.param window_c={window > 0 ? window : 1.5u}
 
 vdd vdd 0 {vdd}
 

@@ -84,15 +84,30 @@ The drawn core noaci_core (cells/noaci_core.spice, layout/noaci_core.py) holds t
 3. SAR interface
 ----------------
 
-The SAR samples once in each chopper phase, with its sample clock in step with ph1 and ph2, and the benches place the sample instant 9.5 us after each chopper edge. A charge-redistribution SAR resets its sampling capacitor during each conversion and joins it to outp and outn only for a tracking window that ends at the sample instant, so the amplifier recharges 2 pF from zero to the whole output within that window. The SAR must track for at least the window in the following table, which is the shortest swept window from which every longer one holds the error at the sample instant within 0.8 mV of the settled output.
+The SAR samples once in each chopper phase, with its sample clock in step with ph1 and ph2, and the benches place the sample instant 9.5 us after each chopper edge. A charge-redistribution SAR resets its sampling capacitor during each conversion and joins it to outp and outn only for a tracking window that ends at the sample instant, so the amplifier recharges 2 pF from the reset level to the whole output within that window. The window that the SAR must give depends on where it leaves its plates, as the following table states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plates at the start of the window
+     - Kind of SAR
+     - Tracking window
+   * - Both at vcm
+     - top-plate sampling, plates reset to the common-mode reference
+     - at least 1 us
+   * - Anywhere between the rails
+     - bottom-plate sampling, plates left at the references after a conversion; the first sample after power-up of any SAR
+     - at least 1.5 us
+
+The next table gives, for each reset level, the shortest swept window from which every longer one holds the error at the sample instant within 0.8 mV of the settled output, and the error at 1 and 2 us.
 
 .. include:: datasheet/sar_window.rst
 
-The figures come from `make sar-window` on commit a227d84, which runs benches/settling_sar.sp at tt, slow and fast with windows from 0.5 to 4 us on the extracted core and the other cells from the schematic. The bench drives a 2 pF cap_cmim through kit transmission gates (NMOS 10 um, PMOS 20 um, both 0.13 um long), resets both plates to the reference outside the window, and reads the plates at the sample instant for a 5 mV bridge at code 12, two edges of each direction. The charge that the track switches inject as they open is left out, since a SAR that samples on its bottom plates keeps it independent of the signal. The error falls with the closed loop's time constant, about 0.4 us at slow, after a dip that recovers within 0.1 us. At the connection the output common mode moves by up to 43.4 mV (slow) and is back within 4.2 mV of vcm by the sample. A window of 1 us meets 0.8 mV at every corner, with 0.642 mV at slow, and 2 us holds the error under 0.04 mV. Before the second stage was made faster (doc/notes/sar_tracking.rst), the same sweep on the cells of ba37c89 gave 1.5, 2 and 1 us at tt, slow and fast (at a step bound of 100 ns, which read within 0.004 mV of 20 ns on those cells). The sign-off rows settling_sar and settling_sar_1us hold the error at the 2 us and 1 us windows at every corner.
+The figures come from `make sar-window` on commit d1ffeeb, which runs benches/settling_sar.sp at tt, slow and fast with windows from 0.5 to 4 us on the extracted core and the other cells from the schematic. The bench drives a 2 pF cap_cmim through kit transmission gates (NMOS 10 um, PMOS 20 um, both 0.13 um long) and reads the plates at the sample instant for a 5 mV bridge at code 12, on edges of both directions. Four edges start from plates reset to vcm and two from plates reset to the rails opposite to the output (platep at vss, platen at vdd), the largest differential step that a reset can leave. At slow with a 1.5 us window that case gave 0.390 mV, against 0.130 mV with both plates at vss, 0.132 mV with both at vdd and 0.165 mV with the rails in the direction of the output (the sweep's deck run by hand with those levels). The charge that the track switches inject as they open is left out, since a SAR that samples on its bottom plates keeps it independent of the signal. The error falls with the closed loop's time constant, about 0.4 us at slow, after a dip that recovers within 0.1 us. At the connection the output common mode moves by up to 46 mV from vcm with plates at vcm and 335 mV with plates at the rails (slow), and is back within 4.4 mV of vcm by the sample. The sign-off rows settling_sar and settling_sar_1us hold the error at 2 us and 1 us with plates at vcm, and settling_sar_rails at 1.5 us with plates at the rails, at every corner. Before the change that made the second stage faster (doc/notes/sar_tracking.rst), plates at vcm needed 1.5, 2 and 1 us at tt, slow and fast.
 
 .. figure:: datasheet/sar_window.png
 
-   Error at the sample instant against the SAR's tracking window, extracted core (make sar-window).
+   Error at the sample instant against the SAR's tracking window for plates reset to vcm (solid) and to the rails (dashed), extracted core (make sar-window).
 
 4. Electrical characteristics
 -----------------------------

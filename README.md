@@ -31,7 +31,12 @@ The macro (`noaci_amp`, cells/noaci_amp.spice) has the following ports.
 | ph1, ph2 | input | non-overlapping 50 kHz chopper clock, CMOS levels |
 | trim7 to trim0 | input | static trim code, sign (trim7 high is negative) and 7-bit magnitude |
 
-The SAR samples once in each chopper phase. A SAR that resets its sampling capacitor between samples must track outp and outn for at least 1 us before each sample instant, which holds the error at the sample within 0.8 mV at every corner (datasheet section 3, `make sar-window`).
+The SAR samples once in each chopper phase. A SAR that resets its sampling capacitor between samples must track outp and outn before each sample instant for at least the window below, which holds the error at the sample within 0.8 mV at every corner (datasheet section 3, `make sar-window`).
+
+| Plates at the start of the window | Kind of SAR | Tracking window |
+|---|---|---|
+| Both at vcm | top-plate sampling, plates reset to the common-mode reference | at least 1 us |
+| Anywhere between the rails | bottom-plate sampling, plates left at the references; the first sample after power-up of any SAR | at least 1.5 us |
 
 ## 2. Results
 
