@@ -238,8 +238,48 @@ A review of the benches against the SAR that the amplifier drives gave two findi
    * - 38
      - Settling was signed off into a 2 pF that sits across the outputs for good, while the SAR resets its capacitor during each conversion and joins it only for a tracking window that ends at the sample instant. With 4 pF Miller capacitors the error at the sample was 0.64 mV at slow with a 2 us window and 1.77 mV with 1 us, and nothing told an integrator which window the amplifier needs.
      - serious
-     - benches/sar_sampler.spice holds the SAR's sampling network (kit transmission gates, a 2 pF cap_cmim, reset to the reference outside the window, clocks through kit inverters), and benches/settling_sar.sp reads the plates at the sample instant for two edges with a 2 us window and two with 1 us. Project rows settling_sar, settling_sar_1us and settling_sar_cm. After three attempts the second stage has 1.5 pF Miller capacitors and 120 uA a half, which met the 1 us window at every corner. `make sar-window` sweeps the window for the datasheet.
+     - benches/sar_sampler.spice holds the SAR's sampling network (kit transmission gates, a 2 pF cap_cmim, reset to the reference outside the window, clocks through kit inverters), and benches/settling_sar.sp reads the plates at the sample instant for two edges with a 2 us window and two with 1 us. Project rows settling_sar, settling_sar_1us and settling_sar_cm. After three attempts the second stage has 1.5 pF Miller capacitors and, as its cell then stated, 120 uA a half (143 uA in an operating point, finding 39), which met the 1 us window at every corner. `make sar-window` sweeps the window for the datasheet.
      - settling_sar rows at every corner in CI; the shortest window at each corner before and after the change in the datasheet's section 3 and doc/notes/sar_tracking.rst.
+
+Findings of the review of the SAR tracking change
+-------------------------------------------------
+
+The review of the faster second stage, the settling_sar bench and the shared trim reads gave six findings. The figures come from `signoff sim` runs on the extracted core and the other cells from the schematic, named in each row, and from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 39
+     - The supply bench at tt over CI's ten mismatch samples gave 387.2 to 464.1 uA (sigma 23 uA, nominal 415.6 uA), so sample 6 missed 450 uA and about one part in fifteen would. The second stage drew 143 uA a half with the outputs at vcm where its cell stated 120 uA, because its 24:1 mirror of weak-inversion 8u/2u units gains 17% from the diode's drain voltage to vcm. The reference diodes' mismatch moves the beta multiplier and every mirror the same way.
+     - serious
+     - The beta multiplier has K = 16 in place of 4 with a 24 kohm resistor, which halves the reference's spread (3.79% to 2.00% sigma over 20 seeds). The second-stage loads are 8u/4u units, 24 a half, and the cell states the current of an operating point: 134.5, 102.9 and 182.1 uA a half at tt, slow and fast with the outputs at vcm. doc/notes/supply_spread.rst.
+     - project row supply_samples (supply bench at tt on the ten samples, at most 450 uA); before CI, 386.5 to 431.3 uA over the samples and 399.4 uA nominal (`signoff sim ... supply --samples 10` on 9a77b43). settling_sar at slow on samples 1 to 3 outside CI: 0.588, 0.655 and 0.621 mV with a 1 us window (0.598 mV nominal).
+   * - 40
+     - The 1 us tracking window held only for plates that start at vcm, which no document stated. With the plates at the rails opposite to the output, as a bottom-plate SAR leaves them, the error at slow was 2.00 mV with 1 us.
+     - moderate
+     - benches/settling_sar.sp adds two edges of opposite direction whose plates are reset to the rails opposite to the output, in the same transient, now 150 us. The sampler takes a reset level for each plate. Datasheet section 3 and README section 1 state 1 us for plates at vcm (top-plate SAR) and 1.5 us for plates anywhere between the rails (bottom-plate SAR, and the first sample of any SAR after power-up).
+     - project row settling_sar_rails at 1.5 us at every corner. `make sar-window` on d1ffeeb gave shortest windows of 1, 1.5 and 0.75 us at tt, slow and fast with the plates at the rails, 0.75, 1 and 0.75 us at vcm. At slow and 1.5 us the rails opposite to the output gave 0.390 mV, both plates at vss 0.130 mV, both at vdd 0.132 mV and the rails in the output's direction 0.165 mV. The 20 ns step bound read within 0.002 mV of 10 ns on every edge at slow.
+   * - 42
+     - On the system's own python3, marked externally managed, `make demo` and `bash .ci/run` stopped at their first pip install.
+     - moderate
+     - `make setup` makes build/venv with the host's python3 and installs requirements.txt there. Every Python call of the Makefile uses it, and the sign-off calls put its bin first in PATH, so the command benches run on it. .ci/run installs python3-venv where venv cannot run.
+     - a clean clone with an empty HOME and only the system's directories in PATH: `make demo`, `make test` and `make antenna` pass (README section 4). tests/test_requirements.py holds every third-party import pinned.
+   * - 43
+     - The crossings of the ranges were not rerun on the faster second stage, and doc/crossings.rst gave the old cells' figures.
+     - moderate
+     - The block benches ran again at the crossings on the cells with K = 16 and the 8u/4u loads.
+     - doc/crossings.rst.
+   * - 44
+     - The plan's loop figures were stale (a GBW near 15 MHz, a range-1 crossover near 150 kHz).
+     - minor
+     - The plan's loop sections give the landed figures, a GBW near 60 MHz and differential crossovers of 537 to 728 kHz, and the range-2 crossover of a scratch bench with a kit switch, 4.4 to 5.9 MHz.
+     - stability rows in CI; the crossovers in the README.
 
 Measured CPU time
 -----------------
