@@ -2,14 +2,13 @@
 # runs.py    Readings, environment, trim and measurement runs
 # ============================================================================
 
-import contextlib
 import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from noaci.trim import find_code, TrimError
-from noaci_bench import ngspice, shared_reads
+from noaci_bench import ngspice
 from noaci_bench.deck import (GAIN, MIN_IDD, PARENTS, READ_CM, TYPICAL_VDD, Timing, deck, measurement_cm,
                               read_commands, rewrite_header, running_control)
 from noaci_bench.ngspice import SimulationError
@@ -101,62 +100,31 @@ def write_header(setup, name, text):
     return path
 
 
-SHARED_RECORD = "reads_shared.txt"
-
-
-def search_reads(setup, reads_deck, known):
-    """find_code on held reads, simulating in one ngspice process each code not in known.
-
-    known maps code -> (phase 1, phase 2, folder of the run that simulated it)
-    and gains every read simulated here.
-    """
+def search_reads(setup, reads_deck):
+    """find_code on held reads, simulated in one ngspice process."""
     log = []
-    with contextlib.ExitStack() as stack:
-        session = None
+    with ngspice.Session(reads_deck, "reads", setup.folder) as session:
 
         def read(code):
-            nonlocal session
-            if code not in known:
-                # The kit's models load once, on the first code that no run has read.
-                if session is None:
-                    session = stack.enter_context(ngspice.Session(reads_deck, "reads", setup.folder))
-                reading = held_reading(session.command(read_commands(code, TYPICAL_VDD)),
-                                       f"read at code {code}")
-                known[code] = (*reading, str(setup.folder))
-            log.append((code, *known[code]))
-            return known[code][:2]
+            reading = held_reading(session.command(read_commands(code, TYPICAL_VDD)),
+                                   f"read at code {code}")
+            log.append((code, *reading))
+            return reading
 
         try:
-            result = find_code(read)
+            return find_code(read)
         except TrimError:
-            for code, phase1, phase2, _ in log:
+            for code, phase1, phase2 in log:
                 print(f"read code {code:4d}: phase 1 {phase1 * 1e3:9.3f} mV, "
                       f"phase 2 {phase2 * 1e3:9.3f} mV", file=sys.stderr)
             raise
-        finally:
-            shared = [entry for entry in log if entry[3] != str(setup.folder)]
-            if shared:
-                (setup.folder / SHARED_RECORD).write_text("".join(
-                    f"code {code:4d}: phase 1 {phase1!r} V, phase 2 {phase2!r} V, "
-                    f"simulated in {source}\n" for code, phase1, phase2, source in shared))
-    return result
 
 
 def trim_at_typical(setup):
     typical = write_header(setup, "typical_header.spice", rewrite_header(setup.header))
     reads_deck = deck("noaci trim reads", typical, setup.netlist, setup.root, 0, READ_CM, [],
                       held=True)
-    folder = shared_reads.folder_from_environment()
-    if folder is None:
-        return search_reads(setup, reads_deck, {})
-    key = shared_reads.deck_key(reads_deck, read_commands(0, TYPICAL_VDD))
-    with shared_reads.SharedReads(folder, key) as store:
-        known = dict(store.reads)
-        try:
-            return search_reads(setup, reads_deck, known)
-        finally:
-            if known != store.reads:
-                store.store(known)
+    return search_reads(setup, reads_deck)
 
 
 def measure(setup, header_path, vdd, code, name):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from noaci_bench import bench, deck, drift_bench, ngspice, runs, shared_reads
+from noaci_bench import bench, deck, drift_bench, ngspice, runs
 from noaci_bench.deck import HeaderError
 from noaci_bench.ngspice import SimulationError
 
@@ -429,7 +429,6 @@ def _project(tmp_path, corner_header, part):
 
 def _run(monkeypatch, capsys, project, environment, command):
     monkeypatch.chdir(project)
-    monkeypatch.delenv(shared_reads.FOLDER_VARIABLE, raising=False)
     for key, value in environment.items():
         monkeypatch.setenv(key, value)
     status = bench.main([command])
@@ -546,109 +545,27 @@ def test_bench_fails_without_environment(tmp_path, monkeypatch, capsys):
 
 
 # ----------------------------------------------------------------------------
-# Trim reads shared by the runs of one part
+# Runs that share nothing
 # ----------------------------------------------------------------------------
 
-def _shared_run(tmp_path, name, header, part, store, monkeypatch, capsys):
-    project, environment = _project(tmp_path / name, header, part)
-    environment[shared_reads.FOLDER_VARIABLE] = str(store)
-    status, figures, err = _run(monkeypatch, capsys, project, environment, "trim")
-    return status, figures, err, Path(environment["SIGNOFF_DIR"])
-
-
-def test_second_run_of_a_part_takes_the_first_runs_reads(tmp_path, monkeypatch, capsys):
+def test_each_run_of_a_part_simulates_its_own_reads(tmp_path, monkeypatch, capsys):
     # the slow and fast runs of one sample trim at the same typical deck
-    store = tmp_path / "store"
     part = _part(4.3e-3, drift=2e-6)
-    status, first, err, first_run = _shared_run(tmp_path, "slow", SLOW_HEADER, part, store,
-                                                monkeypatch, capsys)
-    assert status == 0, err
-    assert (first_run / "reads.log").is_file()
-    assert not (first_run / runs.SHARED_RECORD).exists()
+    codes = []
+    for name, header in (("slow", SLOW_HEADER), ("fast", FAST_HEADER)):
+        project, environment = _project(tmp_path / name, header, part)
+        status, figures, err = _run(monkeypatch, capsys, project, environment, "trim")
+        assert status == 0, err
+        run = Path(environment["SIGNOFF_DIR"])
+        printed = re.findall(r"^read_phase1 = ", (run / "reads.log").read_text(), re.MULTILINE)
+        assert figures["reads"] == len(printed) > 0
+        codes.append(figures["code"])
+    assert codes == [-85, -85]
 
-    fast = FAST_HEADER.replace("* slow sample 3", "* fast sample 3")
-    status, second, err, second_run = _shared_run(tmp_path, "fast", fast, part, store,
-                                                  monkeypatch, capsys)
-    assert status == 0, err
-    assert not (second_run / "reads.log").exists()
-    record = (second_run / runs.SHARED_RECORD).read_text().splitlines()
-    assert len(record) == second["reads"] == first["reads"]
-    assert all(line.endswith(f"simulated in {first_run}") for line in record)
-    for name in ("code", "read_step_mv", "slope_ratio", "rejected"):
-        assert second[name] == first[name]
-    # each run measures at its own corner
-    assert second["phase1_mv"] != first["phase1_mv"]
-
-
-def test_another_part_simulates_its_own_reads(tmp_path, monkeypatch, capsys):
-    store = tmp_path / "store"
-    status, first, err, _ = _shared_run(tmp_path, "a", TT_HEADER, _part(4.3e-3), store,
-                                        monkeypatch, capsys)
-    assert status == 0, err
-    status, second, err, run = _shared_run(tmp_path, "b", TT_HEADER, _part(-2.1e-3), store,
-                                           monkeypatch, capsys)
-    assert status == 0, err
-    assert (run / "reads.log").is_file()
-    assert not (run / runs.SHARED_RECORD).exists()
-    assert (first["code"], second["code"]) == (-85, 42)
-    assert len(list(store.glob("*.json"))) == 2
-
-
-@pytest.mark.parametrize("text", [
-    "not json",
-    '{"reads": [[0, 0.1, 0.2]]}',
-    '{"reads": [[0, 0.1, "nan", "/run"]]}',
-    '{"reads": [[0.5, 0.1, 0.2, "/run"]]}',
-    '{"reads": [[0, 0.1, 0.2, "/run"], [0, 0.1, 0.2, "/run"]]}',
-    '{"read": []}',
-])
-def test_garbled_shared_reads_fail(tmp_path, monkeypatch, capsys, text):
-    store = tmp_path / "store"
-    status, _, err, _ = _shared_run(tmp_path, "a", TT_HEADER, _part(4.3e-3), store,
-                                    monkeypatch, capsys)
-    assert status == 0, err
-    (stored,) = store.glob("*.json")
-    stored.write_text(text)
-    status, figures, err, _ = _shared_run(tmp_path, "b", TT_HEADER, _part(4.3e-3), store,
-                                          monkeypatch, capsys)
-    assert status == 1
-    assert "not a list of shared reads" in err
-    assert "code" not in figures
-
-
-def test_deck_key_reads_content_not_comments(tmp_path):
-    included = tmp_path / "cells.spice"
-    included.write_text("* The cells of bench trim\nr1 a b 1k\n")
-    deck_text = f"* reads\n.include {included}\nv1 a 0 1\n"
-    key = shared_reads.deck_key(deck_text, ["op"])
-
-    included.write_text("* The cells of bench psrr\n\nr1 a b 1k\n")
-    assert shared_reads.deck_key(deck_text.replace("* reads", "* other"), ["op"]) == key
-
-    included.write_text("r1 a b 2k\n")
-    assert shared_reads.deck_key(deck_text, ["op"]) != key
-    included.write_text("r1 a b 1k\n")
-    assert shared_reads.deck_key(deck_text, ["op", "print v(a)"]) != key
-    assert shared_reads.deck_key(deck_text.replace("v1 a 0 1", "v1 a 0 2"), ["op"]) != key
-
-    included.unlink()
-    with pytest.raises(SimulationError, match="missing file"):
-        shared_reads.deck_key(deck_text, ["op"])
-
-
-def test_second_search_of_a_part_waits_for_the_first(tmp_path):
-    import threading
-    entered = threading.Event()
-
-    def second():
-        with shared_reads.SharedReads(tmp_path, "key") as store:
-            entered.set()
-            assert store.reads == {0: (0.1, 0.2, "/first")}
-
-    with shared_reads.SharedReads(tmp_path, "key") as store:
-        waiting = threading.Thread(target=second)
-        waiting.start()
-        assert not entered.wait(0.5)
-        store.store({0: (0.1, 0.2, "/first")})
-    waiting.join(10)
-    assert entered.is_set() and not waiting.is_alive()
+    # nothing is written beside the run folders
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["fast", "slow"]
+    for name in ("fast", "slow"):
+        assert sorted(path.name for path in (tmp_path / name).iterdir()) == ["project", "run"]
+        written = sorted(str(path.relative_to(tmp_path / name / "project"))
+                         for path in (tmp_path / name / "project").rglob("*"))
+        assert written == ["cells", "cells/noaci_amp.spice", "cells/noaci_ota.spice"]

@@ -101,7 +101,7 @@ Two commands do all set-up on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make demo` | simulates the amplifier at the typical corner with a 5 mV bridge and prints the settled output |
-| `make check` | runs the unit tests, draws the core, checks its antenna rules, then runs `signoff run` on every configuration in signoff/; the trim, psrr and drift runs of one mismatch part share that part's trim reads through build/trim_reads, emptied first |
+| `make check` | runs the unit tests, draws the core, checks its antenna rules, then runs `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the core into build/layout/noaci_core.gds and doc/noaci_core_layout.png |
 | `make antenna` | runs the kit's antenna deck on every GDS under build/layout/ and prints one line for each |
 | `make datasheet` | after `make check`, rebuilds the tables and plots of doc/datasheet.rst from the last sign-off run, the model and short ngspice runs (installs matplotlib from PyPI) |
