@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from noaci.trim import FULL_SCALE
+from noaci_bench.held import sweep_source
 
 # ----------------------------------------------------------------------------
 # Bench conditions
@@ -206,7 +207,7 @@ def clock_sources(held):
 
 
 def deck(title, header, netlist, root, code, bridge_cm, control, held, vin=0.0,
-         supply="{vdd}"):
+         supply="{vdd}", sweep=False):
     levels = trim_levels(code)
     cells = Path(root) / "cells"
     lines = [
@@ -246,6 +247,8 @@ def deck(title, header, netlist, root, code, bridge_cm, control, held, vin=0.0,
         level = "{vdd}" if levels[bit] else "0"
         lines.append(f"v{bit} {bit}s 0 dc {level}")
         lines.append(f"r{bit} {bit}s {bit} 1k")
+    if sweep:
+        lines += ["", "* held operating points, one sweep point each", *sweep_source()]
     lines += ["", ".control", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -272,10 +275,12 @@ def held_control(vdd):
     ]
 
 
-def read_commands(code, vdd):
-    # trim code and phase 1, then both held phases
-    levels = [f"alter v{bit} dc={vdd if level else 0:g}" for bit, level in trim_levels(code).items()]
-    return [*levels, f"alter vph1 dc={vdd:g}", "alter vph2 dc=0", *held_control(vdd)]
+def held_levels(code, vdd, phase1=True, phase2=False):
+    # volts of the trim and clock sources that deck() names, choppers held
+    levels = {f"v{bit}": vdd if level else 0.0 for bit, level in trim_levels(code).items()}
+    levels["vph1"] = vdd if phase1 else 0.0
+    levels["vph2"] = vdd if phase2 else 0.0
+    return levels
 
 
 def cm_control(start, stop):

@@ -55,7 +55,8 @@ def held_read(setup, header, vdd, code):
         name, setup.folder,
     )
     levels = ngspice.parse_figures(text, ["read_out_cm", "read_sum_cm"])
-    return held_reading(text, name), levels["read_out_cm"], levels["read_sum_cm"]
+    reading = held_reading(text, 1, name), held_reading(text, 2, name)
+    return reading, levels["read_out_cm"], levels["read_sum_cm"]
 
 
 def held_reads(setup, header, vdd):

@@ -18,7 +18,7 @@ FAILURE_PATTERNS = [
     re.compile(r"^\s*error\b", re.IGNORECASE),
     re.compile(r"fatal", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
-    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"simulation(\(s\))? aborted", re.IGNORECASE),
     re.compile(r"no such vector", re.IGNORECASE),
     re.compile(r"is not available", re.IGNORECASE),
     re.compile(r"^\s*meas\b.*\bfailed", re.IGNORECASE),

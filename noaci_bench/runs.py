@@ -9,22 +9,21 @@ from pathlib import Path
 
 from noaci.trim import find_code, TrimError
 from noaci_bench import ngspice
-from noaci_bench.deck import (GAIN, MIN_IDD, PARENTS, READ_CM, TYPICAL_VDD, Timing, deck, measurement_cm,
-                              read_commands, rewrite_header, running_control)
+from noaci_bench.deck import (GAIN, MIN_IDD, PARENTS, READ_CM, TYPICAL_VDD, Timing, deck, held_levels,
+                              measurement_cm, rewrite_header, running_control)
+from noaci_bench.held import HeldSweep
 from noaci_bench.ngspice import SimulationError
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
-def held_reading(text, name="read"):
-    values = ngspice.parse_figures(text, ["read_phase1", "read_phase2", "read_idd1", "read_idd2"])
-    for key in ("read_idd1", "read_idd2"):
-        if values[key] < MIN_IDD:
-            raise SimulationError(
-                f"{name}: supply current {values[key] * 1e6:.3g} uA, the bias did not start"
-            )
-    return values["read_phase1"], values["read_phase2"]
+def held_reading(text, phase, name="read"):
+    values = ngspice.parse_figures(text, [f"read_phase{phase}", f"read_idd{phase}"])
+    supply = values[f"read_idd{phase}"]
+    if supply < MIN_IDD:
+        raise SimulationError(f"{name}: supply current {supply * 1e6:.3g} uA, the bias did not start")
+    return values[f"read_phase{phase}"]
 
 
 def cm_figures(text):
@@ -100,14 +99,58 @@ def write_header(setup, name, text):
     return path
 
 
+# ----------------------------------------------------------------------------
+# Held reads
+# ----------------------------------------------------------------------------
+
+HELD_SAVES = ["outp", "outn", "vsupply#branch"]
+
+
+def phase_probe(phase):
+    return [
+        f"let read_phase{phase} = v(outp)[last] - v(outn)[last]",
+        f"let read_idd{phase} = -vsupply#branch[last]",
+        f"print read_phase{phase}",
+        f"print read_idd{phase}",
+    ]
+
+
+class HeldReads:
+    """Both held phases of each code, each point stepped from the one before."""
+
+    def __init__(self, sweep, vdd):
+        self.sweep = sweep
+        self.vdd = vdd
+        self.phase = 1 if sweep.levels["vph1"] and not sweep.levels["vph2"] else 2
+
+    def __call__(self, code):
+        # A code is read first in the phase that the last read left, so each
+        # read moves the trim sources once and the clocks once.
+        first = self.phase
+        second = 2 if first == 1 else 1
+        self.sweep.move(held_levels(code, self.vdd, first == 1, first == 2))
+        phases = {first: self.read(first, code)}
+
+        # Both clocks are high between the phases, which keeps the loop closed
+        # at every point. Swapping them together failed at half the supply.
+        self.sweep.move(held_levels(code, self.vdd, True, True))
+        self.sweep.move(held_levels(code, self.vdd, second == 1, second == 2))
+        phases[second] = self.read(second, code)
+        self.phase = second
+        return phases[1], phases[2]
+
+    def read(self, phase, code):
+        return held_reading(self.sweep.read(phase_probe(phase)), phase, f"read at code {code}")
+
+
 def search_reads(setup, reads_deck):
     """find_code on held reads, simulated in one ngspice process."""
     log = []
     with ngspice.Session(reads_deck, "reads", setup.folder) as session:
+        reads = HeldReads(HeldSweep(session, held_levels(0, TYPICAL_VDD), HELD_SAVES), TYPICAL_VDD)
 
         def read(code):
-            reading = held_reading(session.command(read_commands(code, TYPICAL_VDD)),
-                                   f"read at code {code}")
+            reading = reads(code)
             log.append((code, *reading))
             return reading
 
@@ -123,7 +166,7 @@ def search_reads(setup, reads_deck):
 def trim_at_typical(setup):
     typical = write_header(setup, "typical_header.spice", rewrite_header(setup.header))
     reads_deck = deck("noaci trim reads", typical, setup.netlist, setup.root, 0, READ_CM, [],
-                      held=True)
+                      held=True, sweep=True)
     return search_reads(setup, reads_deck)
 
 

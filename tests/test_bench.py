@@ -188,6 +188,13 @@ def test_deck_text():
     assert lines.index(".control") < lines.index("op") < lines.index(".endc")
     assert lines[-1] == ".end"
     assert "m=" not in text
+    assert "vsweep sweep 0 dc 0" not in lines
+
+
+def test_held_deck_carries_the_sweep_source():
+    lines = deck.deck("title", "/h/header.spice", "/h/cells.spice", "/project", 0, 0.55,
+                      [], held=True, sweep=True).splitlines()
+    assert lines.index("vsweep sweep 0 dc 0") < lines.index(".control")
 
 
 # ----------------------------------------------------------------------------
@@ -204,7 +211,8 @@ read_idd2 = 3.024008e-04
 
 
 def test_held_reading():
-    assert runs.held_reading(HELD_LOG) == (0.125, -0.085)
+    assert runs.held_reading(HELD_LOG, 1) == 0.125
+    assert runs.held_reading(HELD_LOG, 2) == -0.085
 
 
 @pytest.mark.parametrize("broken", [
@@ -217,7 +225,8 @@ def test_held_reading():
 ])
 def test_held_reading_fails(broken):
     with pytest.raises(SimulationError):
-        runs.held_reading(broken)
+        runs.held_reading(broken, 1)
+        runs.held_reading(broken, 2)
 
 
 RUN_LOG = """\
@@ -266,17 +275,60 @@ def test_measurement_follows_one_settled_period_at_a_bounded_step():
     assert "meas tran period_phase2 find out at=3.95275e-05" in lines
 
 
-def test_read_commands_set_the_code_and_both_held_phases():
-    lines = deck.read_commands(-37, 1.14)
-    levels = {line.split()[1]: line.split("=")[1] for line in lines[:8]}
-    assert levels == {"vtrim7": "1.14", "vtrim6": "0", "vtrim5": "1.14", "vtrim4": "0",
-                      "vtrim3": "0", "vtrim2": "1.14", "vtrim1": "0", "vtrim0": "1.14"}
-    assert lines[8:10] == ["alter vph1 dc=1.14", "alter vph2 dc=0"]
-    operating_points = [index for index, line in enumerate(lines) if line == "op"]
-    assert len(operating_points) == 2
-    assert all(lines[index - 1] == "destroy all" for index in operating_points)
-    phase2 = lines.index("alter vph2 dc=1.14")
-    assert lines.index("print read_phase1") < phase2 < lines.index("print read_phase2")
+def test_held_levels_set_the_code_and_the_clocks():
+    levels = deck.held_levels(-37, 1.14)
+    assert {name: levels[name] for name in levels if name.startswith("vtrim")} == {
+        "vtrim7": 1.14, "vtrim6": 0.0, "vtrim5": 1.14, "vtrim4": 0.0,
+        "vtrim3": 0.0, "vtrim2": 1.14, "vtrim1": 0.0, "vtrim0": 1.14}
+    assert (levels["vph1"], levels["vph2"]) == (1.14, 0.0)
+    levels = deck.held_levels(5, 1.2, phase1=False, phase2=True)
+    assert (levels["vph1"], levels["vph2"], levels["vtrim0"], levels["vtrim7"]) == (0.0, 1.2, 1.2, 0.0)
+
+
+class RecordingSweep:
+    """Stands in for HeldSweep: records each move and reads a chopped part."""
+
+    def __init__(self, levels):
+        self.levels = dict(levels)
+        self.moves = []
+
+    def move(self, levels):
+        self.levels.update(levels)
+        self.moves.append((self.code(), self.levels["vph1"] > 0, self.levels["vph2"] > 0))
+
+    def code(self):
+        magnitude = sum(2 ** bit for bit in range(7) if self.levels[f"vtrim{bit}"] > 0)
+        return -magnitude if self.levels["vtrim7"] > 0 else magnitude
+
+    def read(self, lines):
+        phase = 1 if self.levels["vph1"] > 0 else 2
+        assert not (self.levels["vph1"] > 0 and self.levels["vph2"] > 0)
+        assert lines == runs.phase_probe(phase)
+        step = 1e-3 * (self.code() - 10)
+        value = step / 2 if phase == 1 else -step / 2
+        return f"read_phase{phase} = {value!r}\nread_idd{phase} = 3e-4\n"
+
+
+def test_held_reads_alternate_the_phase_order():
+    sweep = RecordingSweep(deck.held_levels(0, 1.2))
+    reads = runs.HeldReads(sweep, 1.2)
+    assert reads(-37) == pytest.approx((-23.5e-3, 23.5e-3))
+    assert reads(5) == pytest.approx((-2.5e-3, 2.5e-3))
+    assert reads(5) == pytest.approx((-2.5e-3, 2.5e-3))
+
+    # each code is read first in the phase that the last read left, and the
+    # clocks pass through both high, never both low
+    assert sweep.moves == [
+        (-37, True, False), (-37, True, True), (-37, False, True),
+        (5, False, True), (5, True, True), (5, True, False),
+        (5, True, False), (5, True, True), (5, False, True),
+    ]
+
+
+def test_held_reads_start_in_the_phase_of_the_sweep():
+    sweep = RecordingSweep(deck.held_levels(0, 1.2, phase1=False, phase2=True))
+    assert runs.HeldReads(sweep, 1.2)(12) == pytest.approx((1e-3, -1e-3))
+    assert sweep.moves[0] == (12, False, True)
 
 
 def test_running_figures_step_is_a_magnitude_in_both_orders():
@@ -322,6 +374,7 @@ def test_parse_figures_reads_exact_names():
     "Warning from checkvalid: vector nothere is not available or has zero length.",
     "doAnalyses: TRAN:  Timestep too small; time = 1e-05, timestep = 1e-21: trouble with node",
     "tran simulation(s) aborted",
+    "simulation aborted",
     "ERROR: unknown subckt: xdut vdd 0 noaci_amp",
     "Note: Transient op started",
 ])
