@@ -198,3 +198,10 @@ def test_a_point_the_sweep_did_not_take_fails(tmp_path):
         session.command(["step"])
         with pytest.raises(SimulationError, match="3 points where 2"):
             sweep.read(PROBE)
+
+
+def test_dnl_deck_steps_its_pins_as_the_command_benches_do():
+    control = _control(ROOT / "benches" / "dnl.sp")
+    (line,) = [line for line in control if line.strip().startswith("foreach fraction")]
+    assert tuple(float(value) for value in line.split()[2:]) == held.RAMP
+    assert "dc vsweep 0 100000 1" in [line.strip() for line in control]
