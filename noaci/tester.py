@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from noaci.trim import (DEFAULT_PAIRS, FULL_SCALE, NOISE_GAIN, NOMINAL_LSB, SAMPLE_NOISE, SAR_BITS,
-                        SAR_STEP, TrimError, check_pairs, find_code)
+                        SAR_STEP, AveragingReader, HeldReader, TrimError, check_pairs, find_code)
 
 PARTS        = 1000          # resolves rates near 1%
 SEED         = 1
@@ -54,7 +54,7 @@ def _noiseless(part, code):
 
 
 def sar_reader(part, noise, seed):
-    """Return read(code, pairs), the mean of pairs running sample pairs through the SAR.
+    """Return an AveragingReader, the mean of pairs running sample pairs through the SAR.
 
     part(code) gives the noiseless (phase1, phase2). Each sample gets noise
     volts rms of its own and is quantized to the SAR's 10 bits.
@@ -75,7 +75,7 @@ def sar_reader(part, noise, seed):
         phase1, phase2 = samples.mean(axis=0)
         return float(phase1), float(phase2)
 
-    return read
+    return AveragingReader(read)
 
 
 # ----------------------------------------------------------------------------
@@ -140,7 +140,7 @@ def compare_parts(parts, pairs=DEFAULT_PAIRS, noise=SAMPLE_NOISE, seed=SEED):
     good = code_misses = false_rejects = false_accepts = failures = 0
     for part, stream in zip(parts, np.random.SeedSequence(seed).spawn(len(parts))):
         try:
-            reference = find_code(part)
+            reference = find_code(HeldReader(part))
             accepted_before, code_before = not reference.rejected, reference.code
         except TrimError:
             accepted_before, code_before = False, None

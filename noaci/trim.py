@@ -2,7 +2,6 @@
 # trim.py    Production ripple trim search
 # ============================================================================
 
-import inspect
 import math
 import numbers
 from dataclasses import dataclass, field
@@ -113,33 +112,49 @@ def check_pairs(pairs):
     return int(pairs)
 
 
-def _takes_pairs(read):
-    try:
-        signature = inspect.signature(read)
-    except (TypeError, ValueError):
-        return True
-    try:
-        signature.bind(0, 1)
-    except TypeError:
-        return False
-    return True
-
-
 def _nearest_integer(value):
     return int(math.floor(value + 0.5))
+
+
+# ----------------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------------
+
+class HeldReader:
+    """Reads a code as it stands: read(code) -> (phase1, phase2)."""
+
+    def __init__(self, read):
+        if not callable(read):
+            raise TypeError(f"reader {read!r} is not callable")
+        self.read = read
+
+    def __call__(self, code):
+        return self.read(code)
+
+
+class AveragingReader:
+    """Averages running sample pairs: read(code, pairs) -> (phase1, phase2)."""
+
+    def __init__(self, read):
+        if not callable(read):
+            raise TypeError(f"reader {read!r} is not callable")
+        self.read = read
+
+    def __call__(self, code, pairs):
+        return self.read(code, pairs)
 
 
 # ----------------------------------------------------------------------------
 # Search
 # ----------------------------------------------------------------------------
 
-def find_code(read, expected_sign=+1, reject_step=REJECT_STEP, pairs=None):
-    """Return the TrimResult for a part read through read(code, pairs) -> (phase1, phase2).
+def find_code(reader, expected_sign=+1, reject_step=REJECT_STEP, pairs=None):
+    """Return the TrimResult for a part read through reader.
 
-    The reader returns the mean of pairs running sample pairs at the code,
-    DEFAULT_PAIRS unless given. A reader that takes only the code is read
-    as it stands, as the sign-off bench's held reads are, and the result then
-    states no count.
+    An AveragingReader returns the mean of pairs running sample pairs at the
+    code, DEFAULT_PAIRS unless given. A HeldReader reads the code as it
+    stands, as the sign-off bench's held operating points do, takes no count
+    and the result states none.
 
     expected_sign is the sign of d(step)/d(code). The default is the circuit's:
     code +N sinks at dp, a positive input-referred offset in phase 1.
@@ -147,14 +162,15 @@ def find_code(read, expected_sign=+1, reject_step=REJECT_STEP, pairs=None):
     if expected_sign not in (+1, -1):
         raise ValueError("expected_sign must be +1 or -1")
 
-    # A count that the reader cannot take would be dropped silently.
-    if _takes_pairs(read):
+    if isinstance(reader, AveragingReader):
         pairs = check_pairs(DEFAULT_PAIRS if pairs is None else pairs)
-        measure = lambda code: read(code, pairs)
-    elif pairs is None:
-        measure = read
+        measure = lambda code: reader(code, pairs)
+    elif isinstance(reader, HeldReader):
+        if pairs is not None:
+            raise ValueError(f"pairs = {pairs!r} given to a reader that takes only the code")
+        measure = reader
     else:
-        raise ValueError(f"pairs = {pairs!r} given to a reader that takes only the code")
+        raise TypeError(f"reader {reader!r} is neither a HeldReader nor an AveragingReader")
 
     reads = []
     by_code = {}

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from noaci.trim import find_code, TrimError
+from noaci.trim import HeldReader, TrimError, find_code
 from noaci_bench import ngspice
 from noaci_bench.deck import (GAIN, MIN_IDD, PARENTS, READ_CM, TYPICAL_VDD, Timing, deck, held_levels,
                               measurement_cm, rewrite_header, running_control)
@@ -155,7 +155,7 @@ def search_reads(setup, reads_deck):
             return reading
 
         try:
-            return find_code(read)
+            return find_code(HeldReader(read))
         except TrimError:
             for code, phase1, phase2 in log:
                 print(f"read code {code:4d}: phase 1 {phase1 * 1e3:9.3f} mV, "

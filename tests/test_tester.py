@@ -10,7 +10,7 @@ import pytest
 from noaci.tester import (PARTS, SEED, Part, compare_parts, draw_parts, sar_reader,
                           trim_statistics)
 from noaci.trim import (DEFAULT_PAIRS, NOISE_GAIN, NOMINAL_LSB, SAMPLE_NOISE, SAR_STEP,
-                        STEP_ERROR, find_code)
+                        STEP_ERROR, HeldReader, find_code)
 
 PHASES    = (0.1234, -0.0567)
 IDEAL     = tuple(2.0 ** bit for bit in range(7))
@@ -122,7 +122,7 @@ def test_part_known_answer():
 @pytest.mark.parametrize("offset_mv", [1.3, -2.9, 5.2])
 def test_noisy_search_finds_the_noiseless_code(offset_mv):
     part = Part(offset_mv * 1e-3, NOMINAL_LSB, IDEAL)
-    reference = find_code(part)
+    reference = find_code(HeldReader(part))
     found = find_code(sar_reader(part, SAMPLE_NOISE, 11))
     assert found.code == reference.code == round(-offset_mv * 1e-3 / NOMINAL_LSB)
     assert found.pairs == DEFAULT_PAIRS

@@ -7,7 +7,8 @@ import math
 import pytest
 
 from noaci.trim import (CODE_LIMIT, DEFAULT_PAIRS, LARGEST_GOOD_STEP, NOMINAL_LSB, REJECT_STEP,
-                        SAMPLE_NOISE, SAR_STEP, STEP_ERROR, TrimError, find_code)
+                        SAMPLE_NOISE, SAR_STEP, STEP_ERROR, AveragingReader, HeldReader, TrimError,
+                        find_code)
 
 NOISE_GAIN  = 101
 LSB         = 50.3e-6
@@ -39,14 +40,14 @@ def chopped_part(offset, lsb=LSB, residual=RESIDUAL, weights=None, polarity=+1, 
             log.append(code)
         core = offset + polarity * dac_voltage(code, lsb, weights)
         return _clip(gain * core + residual), _clip(-gain * core + residual)
-    return read
+    return HeldReader(read)
 
 
 def table_part(steps, residual=RESIDUAL):
     def read(code):
         step = steps(code)
         return residual + step / 2, residual - step / 2
-    return read
+    return HeldReader(read)
 
 
 def best_code(read):
@@ -313,7 +314,7 @@ GARBLED = [
 @pytest.mark.parametrize("reading", GARBLED)
 def test_garbled_first_read_fails(reading):
     with pytest.raises(TrimError):
-        find_code(lambda code: reading)
+        find_code(HeldReader(lambda code: reading))
 
 
 @pytest.mark.parametrize("reading", GARBLED)
@@ -324,7 +325,7 @@ def test_garbled_later_read_fails(reading):
         return reading if code == -32 else good(code)
 
     with pytest.raises(TrimError):
-        find_code(read)
+        find_code(HeldReader(read))
 
 
 # ----------------------------------------------------------------------------
@@ -337,7 +338,7 @@ def averaging_part(offset, log):
     def read(code, pairs):
         log.append(pairs)
         return part(code)
-    return read
+    return AveragingReader(read)
 
 
 def test_default_pairs_reach_the_reader():
@@ -366,6 +367,37 @@ def test_code_only_reader_states_no_pairs():
 def test_pairs_for_a_code_only_reader_fail():
     with pytest.raises(ValueError, match="only the code"):
         find_code(chopped_part(1.3e-3), pairs=4)
+
+
+# ----------------------------------------------------------------------------
+# Readers called the wrong way
+# ----------------------------------------------------------------------------
+
+def test_a_bare_function_is_no_reader():
+    part = chopped_part(1.3e-3)
+    with pytest.raises(TypeError, match="neither"):
+        find_code(lambda code: part(code))
+    with pytest.raises(TypeError, match="neither"):
+        find_code(lambda code, pairs: part(code), pairs=4)
+
+
+def test_a_held_reader_that_needs_pairs_fails():
+    log = []
+    held = HeldReader(averaging_part(1.3e-3, log).read)
+    with pytest.raises(TypeError):
+        find_code(held)
+    assert log == []
+
+
+def test_an_averaging_reader_that_takes_only_the_code_fails():
+    with pytest.raises(TypeError):
+        find_code(AveragingReader(chopped_part(1.3e-3).read))
+
+
+@pytest.mark.parametrize("kind", [HeldReader, AveragingReader])
+def test_a_reader_must_be_callable(kind):
+    with pytest.raises(TypeError, match="not callable"):
+        kind((0.1, 0.2))
 
 
 @pytest.mark.parametrize("pairs", [0, -16, 2.5, 16.0, "16", True])
