@@ -253,28 +253,6 @@ def deck(title, header, netlist, root, code, bridge_cm, control, held, vin=0.0,
     return "\n".join(lines)
 
 
-def held_control(vdd):
-    # Each operating point starts with no plots, so one that fails leaves no
-    # v(outp) behind and cannot be read as the last one's.
-    return [
-        "save outp outn vsupply#branch",
-        "destroy all",
-        "op",
-        "let read_phase1 = v(outp) - v(outn)",
-        "let read_idd1 = -i(vsupply)",
-        "print read_phase1",
-        "print read_idd1",
-        "alter vph1 dc=0",
-        f"alter vph2 dc={vdd:g}",
-        "destroy all",
-        "op",
-        "let read_phase2 = v(outp) - v(outn)",
-        "let read_idd2 = -i(vsupply)",
-        "print read_phase2",
-        "print read_idd2",
-    ]
-
-
 def held_levels(code, vdd, phase1=True, phase2=False):
     # volts of the trim and clock sources that deck() names, choppers held
     levels = {f"v{bit}": vdd if level else 0.0 for bit, level in trim_levels(code).items()}

@@ -8,9 +8,10 @@ import os
 from noaci import model
 from noaci.model import CHOP_FREQUENCY, PAIR_RATE, Parameters
 from noaci_bench import ngspice
-from noaci_bench.deck import MEASURE_STEP, deck, header_vdd, held_control, sample_instants
+from noaci_bench.deck import MEASURE_STEP, deck, header_vdd, held_levels, sample_instants
+from noaci_bench.held import HeldSweep
 from noaci_bench.ngspice import SimulationError
-from noaci_bench.runs import held_reading, print_figures, write_header
+from noaci_bench.runs import HELD_SAVES, HeldReads, print_figures, write_header
 
 # ----------------------------------------------------------------------------
 # Bench conditions
@@ -36,33 +37,25 @@ SOURCES = ("bridgep", "bridgen", "outp", "outn")
 # Held reads at two codes
 # ----------------------------------------------------------------------------
 
-def read_control(vdd):
-    return [
-        "save xdut.sump xdut.sumn",
-        *held_control(vdd),
-        "let read_out_cm = (v(outp) + v(outn)) / 2",
-        "let read_sum_cm = (v(xdut.sump) + v(xdut.sumn)) / 2",
-        "print read_out_cm",
-        "print read_sum_cm",
-    ]
-
-
-def held_read(setup, header, vdd, code):
-    name = f"model_read_{code:03d}"
-    text = ngspice.run(
-        deck(f"noaci model read, code {code}", header, setup.netlist, setup.root,
-             code, BRIDGE_CM, read_control(vdd), held=True),
-        name, setup.folder,
-    )
-    levels = ngspice.parse_figures(text, ["read_out_cm", "read_sum_cm"])
-    reading = held_reading(text, 1, name), held_reading(text, 2, name)
-    return reading, levels["read_out_cm"], levels["read_sum_cm"]
+COMMON_MODE_PROBE = [
+    "let read_out_cm = (v(outp)[last] + v(outn)[last]) / 2",
+    "let read_sum_cm = (v(xdut.sump)[last] + v(xdut.sumn)[last]) / 2",
+    "print read_out_cm",
+    "print read_sum_cm",
+]
 
 
 def held_reads(setup, header, vdd):
-    first, out_cm, sum_cm = held_read(setup, header, vdd, 0)
-    second = held_read(setup, header, vdd, SECOND_CODE)[0]
-    return {0: first, SECOND_CODE: second}, out_cm, sum_cm
+    reads_deck = deck("noaci model reads", header, setup.netlist, setup.root, 0, BRIDGE_CM, [],
+                      held=True, sweep=True)
+    with ngspice.Session(reads_deck, "model_reads", setup.folder) as session:
+        sweep = HeldSweep(session, held_levels(0, vdd), [*HELD_SAVES, "xdut.sump", "xdut.sumn"])
+        reads = HeldReads(sweep, vdd)
+        first = reads(0)
+        # code 0 is read in phase 1 and then in phase 2, where the common modes are read
+        levels = ngspice.parse_figures(sweep.read(COMMON_MODE_PROBE), ["read_out_cm", "read_sum_cm"])
+        second = reads(SECOND_CODE)
+    return {0: first, SECOND_CODE: second}, levels["read_out_cm"], levels["read_sum_cm"]
 
 
 # ----------------------------------------------------------------------------

@@ -273,7 +273,7 @@ def test_bench_fails_on_ngspice_error(tmp_path, monkeypatch):
     netlist.write_text("* no leaf cells\n")
     setup = Setup(project, tmp_path, ".temp 27\n.param vdd=1.2\n", netlist)
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    with pytest.raises(SimulationError, match="model_read_000"):
+    with pytest.raises(SimulationError, match="model_reads"):
         model_bench.run_model(setup)
     monkeypatch.delenv("SIGNOFF_CORNER")
     with pytest.raises(SimulationError, match="SIGNOFF_CORNER"):
