@@ -508,3 +508,55 @@ Total                             169.7
 ============  ====  ============  ===========
 
 The step bounds of the other benches were shown on the cells before the faster second stage (table above). On the new cells only function was rerun at a finer bound: at slow, 20 ns gave 498.586 mV, a step of 0.00604 mV and a common mode of 3.538 mV, the same as 200 ns within 0.001 mV. The other benches were not rerun at their finer bounds on the new cells.
+
+Runs that share nothing and stepped held points
+-----------------------------------------------
+
+The trim, psrr and drift runs of one mismatch part no longer share trim reads. Each run finds its parts' codes from its own held reads and writes nothing that another run reads, so CI simulates all 55 trim searches where the run of acde361 simulated 10. noaci_bench/shared_reads.py and build/trim_reads are gone. The held operating points were made cheaper instead. ngspice sets the circuit up anew for every analysis command, so every op started from nothing and took about 880 Newton iterations through dynamic gmin stepping, even at a point that it had just found.
+
+The trim reads, the model's reads and the dnl deck now take their held points within one DC sweep of vsweep, a source that drives nothing, paused after each point (`stop after 2`, then `step`). The first point is found from nothing, as op finds it. The trim and clock sources then move in the fractions of noaci_bench/held.py, one sweep point each, and Newton starts every point from the one before, in 9 to 13 iterations. The earlier dc sweep of the trim code (above) stepped a whole code at a time. The fractions step by 1 to 2% of the supply near its half, where the switch inverters turn, and steps of 3 to 5% there sent some points of tt, sample 1 back to gmin stepping from nothing. The last level is taken twice, because the first pass there stops within reltol but up to 0.66 uV of output from the point that op finds (dnl, tt, sample 1), and the second pass closes that to 0.06 uV. Between the phases of a code both clocks are high, which keeps the loop closed; swapping them together in steps of 5% failed as they crossed. Each code is read first in the phase that the last read left, so a read moves the trim sources once and the clocks twice.
+
+A point whose Newton fails still falls back to gmin and source stepping from nothing, with the transient method off (`optran 1 1 1 0 0 0`). A point that fails altogether prints an error and ends the sweep. The command benches then fail on the error or on a count of sweep points other than the points taken, and the dnl deck keeps its marks and prints no figure. tests/test_held_reads.py checks a divider and a diode against op, the steps, a point with no operating point and a point that the reader did not take. Over the ten parts at tt, eight trim searches took every point after the first by Newton; samples 5 and 8 fell back to gmin stepping at five and three points, each near half the supply on a clock or on the sign and bit 5 together. No point of the dnl runs fell back.
+
+The first table gives the user CPU seconds of one run of each changed bench at tt on this machine (load average about 7 on 8 cores from other work), before (2dca883) and after (84c4cd1). Each run was made by hand with /usr/bin/time from the header and netlist of a `signoff sim` run folder, trim, drift and dnl on sample 1, psrr and model on the nominal header as CI runs them. CI has not been run on these changes.
+
+=====================  ===========  ==========  =========
+Bench                  Runs in CI   Before (s)  After (s)
+=====================  ===========  ==========  =========
+trim, sample 1         30           57.0        42.0
+drift, sample 1        10           78.8        52.0
+psrr, five draws       3            768.2       626.9
+model                  3 and 3      69.5        63.9
+dnl, sample 1          10           100.7       16.9
+=====================  ===========  ==========  =========
+
+The model runs three more times under the model fault. The second table gives the runs at the old setting (ops from nothing, 2dca883) and the new (stepped points, 84c4cd1) on the same extracted netlist, corner and sample. trim, dnl and model are `signoff sim` runs, drift and psrr the runs of the first table. The trim measurement, and so its offset, step and common mode, is the same transient at the same code in both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 44 14
+
+   * - Bench
+     - Corner, sample
+     - Figures, old / new
+     - CPU s, old / new
+   * - trim
+     - tt, 1 to 10
+     - codes 0, 24, 10, 2, -6, 3, -10, 14, 9 and -5 and read counts at both; read step within 0.00001 mV in every sample (0.338493 / 0.33849 mV in sample 1); offset, step and common mode unchanged
+     - 57.0 / 42.0 (sample 1)
+   * - drift
+     - tt, 1
+     - code 0 at both; offset at 0 C -1.2885 uV and at 70 C -1.59033 uV, drift -0.00431186 uV/C at both
+     - 78.8 / 52.0
+   * - psrr
+     - tt, draws 1 to 5
+     - codes 0, 24, 10, 2 and -6 at both; read step within 0.00001 mV; rejection 100.144, 91.9347, 102.302, 98.5426 and 94.447 dB at both, worst draw 2
+     - 768.2 / 626.9
+   * - model
+     - tt, slow, fast
+     - error 0.00483638 / 0.00483652, 0.00178068 / 0.00178042 and 0.0186307 / 0.0186306 %; gain 39.9347, 39.9756 and 39.8743 dB at both; offset within 0.00002 uV and step within 0.00001 mV
+     - 69.5 / 63.9 (tt)
+   * - dnl
+     - tt, 1 to 10
+     - DNL within 0.000015 LSB in every sample, largest 0.3505002 / 0.3504993 LSB (sample 4) and smallest -0.1410453 / -0.1410323 LSB (sample 1); LSB within 0.000001 mV and common mode within 0.0001 mV
+     - 100.7 / 16.9 (sample 1)

@@ -10,11 +10,12 @@ from noaci_bench.ngspice import SimulationError
 # ----------------------------------------------------------------------------
 
 # Each source move is taken in these fractions, one sweep point each. The
-# switch inverters turn near half the supply, where a step of 5% of it left
-# Newton short after its 50 iterations at tt, sample 1, and the point fell
-# back to gmin stepping from nothing. The last level is taken twice: the
-# first pass there stops within reltol but up to 0.7 uV of output from the
-# point that op finds, and the second closes that to under 0.06 uV.
+# switch inverters turn near half the supply, where steps of 3 to 5% of it
+# left Newton short after its 50 iterations at tt, sample 1, and the point
+# fell back to gmin stepping from nothing. The last level is taken twice:
+# the first pass there stops within reltol but up to 0.66 uV of output from
+# the point that op finds (dnl, tt, sample 1), and the second closes that
+# to 0.06 uV.
 RAMP = (0.3, 0.4, 0.44, 0.47, 0.49, 0.5, 0.51, 0.53, 0.56, 0.6, 0.7, 0.85, 1.0, 1.0)
 
 SWEEP_SOURCE   = "vsweep"

@@ -132,7 +132,7 @@ class HeldReads:
         phases = {first: self.read(first, code)}
 
         # Both clocks are high between the phases, which keeps the loop closed
-        # at every point. Swapping them together failed at half the supply.
+        # at every point. Swapping them together failed as they crossed.
         self.sweep.move(held_levels(code, self.vdd, True, True))
         self.sweep.move(held_levels(code, self.vdd, second == 1, second == 2))
         phases[second] = self.read(second, code)
