@@ -514,7 +514,7 @@ Runs that share nothing and stepped held points
 
 The trim, psrr and drift runs of one mismatch part no longer share trim reads. Each run finds its parts' codes from its own held reads and writes nothing that another run reads, so CI simulates all 55 trim searches where the run of acde361 simulated 10. noaci_bench/shared_reads.py and build/trim_reads are gone. The held operating points were made cheaper instead. ngspice sets the circuit up anew for every analysis command, so every op started from nothing and took about 880 Newton iterations through dynamic gmin stepping, even at a point that it had just found.
 
-The trim reads, the model's reads and the dnl deck now take their held points within one DC sweep of vsweep, a source that drives nothing, paused after each point (`stop after 2`, then `step`). The first point is found from nothing, as op finds it. The trim and clock sources then move in the fractions of noaci_bench/held.py, one sweep point each, and Newton starts every point from the one before, in 9 to 13 iterations. The earlier dc sweep of the trim code (above) stepped a whole code at a time. The fractions step by 1 to 2% of the supply near its half, where the switch inverters turn, and steps of 3 to 5% there sent some points of tt, sample 1 back to gmin stepping from nothing. The last level is taken twice, because the first pass there stops within reltol but up to 0.66 uV of output from the point that op finds (dnl, tt, sample 1), and the second pass closes that to 0.06 uV. Between the phases of a code both clocks are high, which keeps the loop closed; swapping them together in steps of 5% failed as they crossed. Each code is read first in the phase that the last read left, so a read moves the trim sources once and the clocks twice.
+The trim reads, the model's reads and the dnl deck now take their held points within one DC sweep of vsweep, a source that drives nothing, paused after each point (`stop after 2`, then `step`). The first point is found from nothing, as op finds it. The trim and clock sources then move in the fractions of noaci_bench/held.py, one sweep point each, and Newton starts every point from the one before, in 9 to 13 iterations. The earlier dc sweep of the trim code (above) stepped a whole code at a time. The fractions step by 1 to 2% of the supply near its half, where the switch inverters turn, and steps of 3 to 5% there sent some points of tt, sample 1 back to gmin stepping from nothing. The last level is taken twice, because the first pass there stops within reltol but up to 0.66 uV of output from the point that op finds (dnl, tt, sample 1), and the second pass closes that to 0.06 uV. Between the phases of a code both clocks are high, which keeps the loop closed; swapping them together in steps of 5% failed as they crossed. Each code is read first in the phase that the last read left, so a read moves the trim sources once and each clock once.
 
 A point whose Newton fails still falls back to gmin and source stepping from nothing, with the transient method off (`optran 1 1 1 0 0 0`). A point that fails altogether prints an error and ends the sweep. The command benches then fail on the error or on a count of sweep points other than the points taken, and the dnl deck keeps its marks and prints no figure. tests/test_held_reads.py checks a divider and a diode against op, the steps, a point with no operating point and a point that the reader did not take. Over the ten parts at tt, eight trim searches took every point after the first by Newton; samples 5 and 8 fell back to gmin stepping at five and three points, each near half the supply on a clock or on the sign and bit 5 together. No point of the dnl runs fell back.
 

@@ -125,7 +125,7 @@ class HeldReads:
 
     def __call__(self, code):
         # A code is read first in the phase that the last read left, so each
-        # read moves the trim sources once and the clocks once.
+        # read moves the trim sources once and each clock once.
         first = self.phase
         second = 2 if first == 1 else 1
         self.sweep.move(held_levels(code, self.vdd, first == 1, first == 2))

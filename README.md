@@ -126,7 +126,7 @@ The project needs these tools, which the `chip` machine provides:
 | layout/ | noaci_core.py, the KLayout script that draws the core, and antenna.py, which runs the kit's antenna deck |
 | benches/ | plain ngspice decks, one a figure, around benches/fixture.spice, which holds the 2 pF across the outputs, or benches/fixture_sar.spice, which reaches it through the SAR's track and reset switches (sar_sampler.spice) |
 | noaci/ | the product, which a tester or a system model imports: the production trim procedure (trim.py), the Python model (model.py) and a seeded model of the tester's noisy 10-bit reads with trim statistics over seeded parts (tester.py) |
-| noaci_bench/ | the command line of the command benches (bench.py, run as `python3 -m noaci_bench trim`), the shared deck, header and ngspice code (deck.py, runs.py, tones.py, ngspice.py) and one file for each command bench |
+| noaci_bench/ | the command line of the command benches (bench.py, run as `python3 -m noaci_bench trim`), the shared deck, header and ngspice code (deck.py, runs.py, tones.py, ngspice.py, and held.py, which steps held operating points within one DC sweep) and one file for each command bench |
 | noaci_datasheet/ | the generator of the datasheet's tables (datasheet.py) and plots (plots.py), run by `make datasheet` |
 | signoff/ | the sign-off configurations of the amplifier (noaci.toml) and of the core alone (noaci_core.toml), the locked limits and the list of open items |
 | sweeps/ | corners outside sign-off: the crossings of the specification's ranges |
