@@ -516,7 +516,7 @@ The trim, psrr and drift runs of one mismatch part no longer share trim reads. E
 
 The trim reads, the model's reads and the dnl deck now take their held points within one DC sweep of vsweep, a source that drives nothing, paused after each point (`stop after 2`, then `step`). The first point is found from nothing, as op finds it. The trim and clock sources then move in the fractions of noaci_bench/held.py, one sweep point each, and Newton starts every point from the one before, in 9 to 13 iterations. The earlier dc sweep of the trim code (above) stepped a whole code at a time. The fractions step by 1 to 2% of the supply near its half, where the switch inverters turn, and steps of 3 to 5% there sent some points of tt, sample 1 back to gmin stepping from nothing. The last level is taken twice, because the first pass there stops within reltol but up to 0.66 uV of output from the point that op finds (dnl, tt, sample 1), and the second pass closes that to 0.06 uV. Between the phases of a code both clocks are high, which keeps the loop closed; swapping them together in steps of 5% failed as they crossed. Each code is read first in the phase that the last read left, so a read moves the trim sources once and each clock once.
 
-A point whose Newton fails still falls back to gmin and source stepping from nothing, with the transient method off (`optran 1 1 1 0 0 0`). A point that fails altogether prints an error and ends the sweep. The command benches then fail on the error or on a count of sweep points other than the points taken, and the dnl deck keeps its marks and prints no figure. tests/test_held_reads.py checks a divider and a diode against op, the steps, a point with no operating point and a point that the reader did not take. Over the ten parts at tt, eight trim searches took every point after the first by Newton; samples 5 and 8 fell back to gmin stepping at five and three points, each near half the supply on a clock or on the sign and bit 5 together. No point of the dnl runs fell back.
+A point whose Newton fails still falls back to gmin and source stepping from nothing, with the transient method off (`optran 1 1 1 0 0 0`). A point that fails altogether prints an error and ends the sweep. The command benches then fail on the error or on a count of sweep points other than the points taken, and the dnl deck keeps its marks and prints no figure. tests/test_held_reads.py checks a divider and a diode against op, the steps, a point with no operating point and a point that the reader did not take, and a copy of the dnl run of tt, sample 1 with one sweep point more than the deck counted printed no figure. Over the ten parts at tt, eight trim searches took every point after the first by Newton; samples 5 and 8 fell back to gmin stepping at five and three points, each near half the supply on a clock or on the sign and bit 5 together. No point of the dnl runs fell back.
 
 The first table gives the user CPU seconds of one run of each changed bench at tt on this machine (load average about 7 on 8 cores from other work), before (2dca883) and after (84c4cd1). Each run was made by hand with /usr/bin/time from the header and netlist of a `signoff sim` run folder, trim, drift and dnl on sample 1, psrr and model on the nominal header as CI runs them. CI has not been run on these changes.
 
