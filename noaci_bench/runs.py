@@ -2,30 +2,28 @@
 # runs.py    Readings, environment, trim and measurement runs
 # ============================================================================
 
-import contextlib
 import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from noaci.trim import find_code, TrimError
-from noaci_bench import ngspice, shared_reads
-from noaci_bench.deck import (GAIN, MIN_IDD, PARENTS, READ_CM, TYPICAL_VDD, Timing, deck, measurement_cm,
-                              read_commands, rewrite_header, running_control)
+from noaci.trim import HeldReader, TrimError, find_code
+from noaci_bench import ngspice
+from noaci_bench.deck import (GAIN, MIN_IDD, PARENTS, READ_CM, TYPICAL_VDD, Timing, deck, held_levels,
+                              measurement_cm, rewrite_header, running_control)
+from noaci_bench.held import HeldSweep
 from noaci_bench.ngspice import SimulationError
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
-def held_reading(text, name="read"):
-    values = ngspice.parse_figures(text, ["read_phase1", "read_phase2", "read_idd1", "read_idd2"])
-    for key in ("read_idd1", "read_idd2"):
-        if values[key] < MIN_IDD:
-            raise SimulationError(
-                f"{name}: supply current {values[key] * 1e6:.3g} uA, the bias did not start"
-            )
-    return values["read_phase1"], values["read_phase2"]
+def held_reading(text, phase, name="read"):
+    values = ngspice.parse_figures(text, [f"read_phase{phase}", f"read_idd{phase}"])
+    supply = values[f"read_idd{phase}"]
+    if supply < MIN_IDD:
+        raise SimulationError(f"{name}: supply current {supply * 1e6:.3g} uA, the bias did not start")
+    return values[f"read_phase{phase}"]
 
 
 def cm_figures(text):
@@ -101,62 +99,75 @@ def write_header(setup, name, text):
     return path
 
 
-SHARED_RECORD = "reads_shared.txt"
+# ----------------------------------------------------------------------------
+# Held reads
+# ----------------------------------------------------------------------------
+
+HELD_SAVES = ["outp", "outn", "vsupply#branch"]
 
 
-def search_reads(setup, reads_deck, known):
-    """find_code on held reads, simulating in one ngspice process each code not in known.
+def phase_probe(phase):
+    return [
+        f"let read_phase{phase} = v(outp)[last] - v(outn)[last]",
+        f"let read_idd{phase} = -vsupply#branch[last]",
+        f"print read_phase{phase}",
+        f"print read_idd{phase}",
+    ]
 
-    known maps code -> (phase 1, phase 2, folder of the run that simulated it)
-    and gains every read simulated here.
-    """
+
+class HeldReads:
+    """Both held phases of each code, each point stepped from the one before."""
+
+    def __init__(self, sweep, vdd):
+        self.sweep = sweep
+        self.vdd = vdd
+        self.phase = 1 if sweep.levels["vph1"] and not sweep.levels["vph2"] else 2
+
+    def __call__(self, code):
+        # A code is read first in the phase that the last read left, so each
+        # read moves the trim sources once and each clock once.
+        first = self.phase
+        second = 2 if first == 1 else 1
+        self.sweep.move(held_levels(code, self.vdd, first == 1, first == 2))
+        phases = {first: self.read(first, code)}
+
+        # Both clocks are high between the phases, which keeps the loop closed
+        # at every point. Swapping them together failed as they crossed.
+        self.sweep.move(held_levels(code, self.vdd, True, True))
+        self.sweep.move(held_levels(code, self.vdd, second == 1, second == 2))
+        phases[second] = self.read(second, code)
+        self.phase = second
+        return phases[1], phases[2]
+
+    def read(self, phase, code):
+        return held_reading(self.sweep.read(phase_probe(phase)), phase, f"read at code {code}")
+
+
+def search_reads(setup, reads_deck):
+    """find_code on held reads, simulated in one ngspice process."""
     log = []
-    with contextlib.ExitStack() as stack:
-        session = None
+    with ngspice.Session(reads_deck, "reads", setup.folder) as session:
+        reads = HeldReads(HeldSweep(session, held_levels(0, TYPICAL_VDD), HELD_SAVES), TYPICAL_VDD)
 
         def read(code):
-            nonlocal session
-            if code not in known:
-                # The kit's models load once, on the first code that no run has read.
-                if session is None:
-                    session = stack.enter_context(ngspice.Session(reads_deck, "reads", setup.folder))
-                reading = held_reading(session.command(read_commands(code, TYPICAL_VDD)),
-                                       f"read at code {code}")
-                known[code] = (*reading, str(setup.folder))
-            log.append((code, *known[code]))
-            return known[code][:2]
+            reading = reads(code)
+            log.append((code, *reading))
+            return reading
 
         try:
-            result = find_code(read)
+            return find_code(HeldReader(read))
         except TrimError:
-            for code, phase1, phase2, _ in log:
+            for code, phase1, phase2 in log:
                 print(f"read code {code:4d}: phase 1 {phase1 * 1e3:9.3f} mV, "
                       f"phase 2 {phase2 * 1e3:9.3f} mV", file=sys.stderr)
             raise
-        finally:
-            shared = [entry for entry in log if entry[3] != str(setup.folder)]
-            if shared:
-                (setup.folder / SHARED_RECORD).write_text("".join(
-                    f"code {code:4d}: phase 1 {phase1!r} V, phase 2 {phase2!r} V, "
-                    f"simulated in {source}\n" for code, phase1, phase2, source in shared))
-    return result
 
 
 def trim_at_typical(setup):
     typical = write_header(setup, "typical_header.spice", rewrite_header(setup.header))
     reads_deck = deck("noaci trim reads", typical, setup.netlist, setup.root, 0, READ_CM, [],
-                      held=True)
-    folder = shared_reads.folder_from_environment()
-    if folder is None:
-        return search_reads(setup, reads_deck, {})
-    key = shared_reads.deck_key(reads_deck, read_commands(0, TYPICAL_VDD))
-    with shared_reads.SharedReads(folder, key) as store:
-        known = dict(store.reads)
-        try:
-            return search_reads(setup, reads_deck, known)
-        finally:
-            if known != store.reads:
-                store.store(known)
+                      held=True, sweep=True)
+    return search_reads(setup, reads_deck)
 
 
 def measure(setup, header_path, vdd, code, name):

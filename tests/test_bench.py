@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from noaci_bench import bench, deck, drift_bench, ngspice, runs, shared_reads
+from noaci_bench import bench, deck, drift_bench, ngspice, runs
 from noaci_bench.deck import HeaderError
 from noaci_bench.ngspice import SimulationError
 
@@ -188,6 +188,13 @@ def test_deck_text():
     assert lines.index(".control") < lines.index("op") < lines.index(".endc")
     assert lines[-1] == ".end"
     assert "m=" not in text
+    assert "vsweep sweep 0 dc 0" not in lines
+
+
+def test_held_deck_carries_the_sweep_source():
+    lines = deck.deck("title", "/h/header.spice", "/h/cells.spice", "/project", 0, 0.55,
+                      [], held=True, sweep=True).splitlines()
+    assert lines.index("vsweep sweep 0 dc 0") < lines.index(".control")
 
 
 # ----------------------------------------------------------------------------
@@ -204,7 +211,8 @@ read_idd2 = 3.024008e-04
 
 
 def test_held_reading():
-    assert runs.held_reading(HELD_LOG) == (0.125, -0.085)
+    assert runs.held_reading(HELD_LOG, 1) == 0.125
+    assert runs.held_reading(HELD_LOG, 2) == -0.085
 
 
 @pytest.mark.parametrize("broken", [
@@ -217,7 +225,8 @@ def test_held_reading():
 ])
 def test_held_reading_fails(broken):
     with pytest.raises(SimulationError):
-        runs.held_reading(broken)
+        runs.held_reading(broken, 1)
+        runs.held_reading(broken, 2)
 
 
 RUN_LOG = """\
@@ -266,17 +275,60 @@ def test_measurement_follows_one_settled_period_at_a_bounded_step():
     assert "meas tran period_phase2 find out at=3.95275e-05" in lines
 
 
-def test_read_commands_set_the_code_and_both_held_phases():
-    lines = deck.read_commands(-37, 1.14)
-    levels = {line.split()[1]: line.split("=")[1] for line in lines[:8]}
-    assert levels == {"vtrim7": "1.14", "vtrim6": "0", "vtrim5": "1.14", "vtrim4": "0",
-                      "vtrim3": "0", "vtrim2": "1.14", "vtrim1": "0", "vtrim0": "1.14"}
-    assert lines[8:10] == ["alter vph1 dc=1.14", "alter vph2 dc=0"]
-    operating_points = [index for index, line in enumerate(lines) if line == "op"]
-    assert len(operating_points) == 2
-    assert all(lines[index - 1] == "destroy all" for index in operating_points)
-    phase2 = lines.index("alter vph2 dc=1.14")
-    assert lines.index("print read_phase1") < phase2 < lines.index("print read_phase2")
+def test_held_levels_set_the_code_and_the_clocks():
+    levels = deck.held_levels(-37, 1.14)
+    assert {name: levels[name] for name in levels if name.startswith("vtrim")} == {
+        "vtrim7": 1.14, "vtrim6": 0.0, "vtrim5": 1.14, "vtrim4": 0.0,
+        "vtrim3": 0.0, "vtrim2": 1.14, "vtrim1": 0.0, "vtrim0": 1.14}
+    assert (levels["vph1"], levels["vph2"]) == (1.14, 0.0)
+    levels = deck.held_levels(5, 1.2, phase1=False, phase2=True)
+    assert (levels["vph1"], levels["vph2"], levels["vtrim0"], levels["vtrim7"]) == (0.0, 1.2, 1.2, 0.0)
+
+
+class RecordingSweep:
+    """Stands in for HeldSweep: records each move and reads a chopped part."""
+
+    def __init__(self, levels):
+        self.levels = dict(levels)
+        self.moves = []
+
+    def move(self, levels):
+        self.levels.update(levels)
+        self.moves.append((self.code(), self.levels["vph1"] > 0, self.levels["vph2"] > 0))
+
+    def code(self):
+        magnitude = sum(2 ** bit for bit in range(7) if self.levels[f"vtrim{bit}"] > 0)
+        return -magnitude if self.levels["vtrim7"] > 0 else magnitude
+
+    def read(self, lines):
+        phase = 1 if self.levels["vph1"] > 0 else 2
+        assert not (self.levels["vph1"] > 0 and self.levels["vph2"] > 0)
+        assert lines == runs.phase_probe(phase)
+        step = 1e-3 * (self.code() - 10)
+        value = step / 2 if phase == 1 else -step / 2
+        return f"read_phase{phase} = {value!r}\nread_idd{phase} = 3e-4\n"
+
+
+def test_held_reads_alternate_the_phase_order():
+    sweep = RecordingSweep(deck.held_levels(0, 1.2))
+    reads = runs.HeldReads(sweep, 1.2)
+    assert reads(-37) == pytest.approx((-23.5e-3, 23.5e-3))
+    assert reads(5) == pytest.approx((-2.5e-3, 2.5e-3))
+    assert reads(5) == pytest.approx((-2.5e-3, 2.5e-3))
+
+    # each code is read first in the phase that the last read left, and the
+    # clocks pass through both high, never both low
+    assert sweep.moves == [
+        (-37, True, False), (-37, True, True), (-37, False, True),
+        (5, False, True), (5, True, True), (5, True, False),
+        (5, True, False), (5, True, True), (5, False, True),
+    ]
+
+
+def test_held_reads_start_in_the_phase_of_the_sweep():
+    sweep = RecordingSweep(deck.held_levels(0, 1.2, phase1=False, phase2=True))
+    assert runs.HeldReads(sweep, 1.2)(12) == pytest.approx((1e-3, -1e-3))
+    assert sweep.moves[0] == (12, False, True)
 
 
 def test_running_figures_step_is_a_magnitude_in_both_orders():
@@ -322,6 +374,7 @@ def test_parse_figures_reads_exact_names():
     "Warning from checkvalid: vector nothere is not available or has zero length.",
     "doAnalyses: TRAN:  Timestep too small; time = 1e-05, timestep = 1e-21: trouble with node",
     "tran simulation(s) aborted",
+    "simulation aborted",
     "ERROR: unknown subckt: xdut vdd 0 noaci_amp",
     "Note: Transient op started",
 ])
@@ -429,7 +482,6 @@ def _project(tmp_path, corner_header, part):
 
 def _run(monkeypatch, capsys, project, environment, command):
     monkeypatch.chdir(project)
-    monkeypatch.delenv(shared_reads.FOLDER_VARIABLE, raising=False)
     for key, value in environment.items():
         monkeypatch.setenv(key, value)
     status = bench.main([command])
@@ -546,109 +598,27 @@ def test_bench_fails_without_environment(tmp_path, monkeypatch, capsys):
 
 
 # ----------------------------------------------------------------------------
-# Trim reads shared by the runs of one part
+# Runs that share nothing
 # ----------------------------------------------------------------------------
 
-def _shared_run(tmp_path, name, header, part, store, monkeypatch, capsys):
-    project, environment = _project(tmp_path / name, header, part)
-    environment[shared_reads.FOLDER_VARIABLE] = str(store)
-    status, figures, err = _run(monkeypatch, capsys, project, environment, "trim")
-    return status, figures, err, Path(environment["SIGNOFF_DIR"])
-
-
-def test_second_run_of_a_part_takes_the_first_runs_reads(tmp_path, monkeypatch, capsys):
+def test_each_run_of_a_part_simulates_its_own_reads(tmp_path, monkeypatch, capsys):
     # the slow and fast runs of one sample trim at the same typical deck
-    store = tmp_path / "store"
     part = _part(4.3e-3, drift=2e-6)
-    status, first, err, first_run = _shared_run(tmp_path, "slow", SLOW_HEADER, part, store,
-                                                monkeypatch, capsys)
-    assert status == 0, err
-    assert (first_run / "reads.log").is_file()
-    assert not (first_run / runs.SHARED_RECORD).exists()
+    codes = []
+    for name, header in (("slow", SLOW_HEADER), ("fast", FAST_HEADER)):
+        project, environment = _project(tmp_path / name, header, part)
+        status, figures, err = _run(monkeypatch, capsys, project, environment, "trim")
+        assert status == 0, err
+        run = Path(environment["SIGNOFF_DIR"])
+        printed = re.findall(r"^read_phase1 = ", (run / "reads.log").read_text(), re.MULTILINE)
+        assert figures["reads"] == len(printed) > 0
+        codes.append(figures["code"])
+    assert codes == [-85, -85]
 
-    fast = FAST_HEADER.replace("* slow sample 3", "* fast sample 3")
-    status, second, err, second_run = _shared_run(tmp_path, "fast", fast, part, store,
-                                                  monkeypatch, capsys)
-    assert status == 0, err
-    assert not (second_run / "reads.log").exists()
-    record = (second_run / runs.SHARED_RECORD).read_text().splitlines()
-    assert len(record) == second["reads"] == first["reads"]
-    assert all(line.endswith(f"simulated in {first_run}") for line in record)
-    for name in ("code", "read_step_mv", "slope_ratio", "rejected"):
-        assert second[name] == first[name]
-    # each run measures at its own corner
-    assert second["phase1_mv"] != first["phase1_mv"]
-
-
-def test_another_part_simulates_its_own_reads(tmp_path, monkeypatch, capsys):
-    store = tmp_path / "store"
-    status, first, err, _ = _shared_run(tmp_path, "a", TT_HEADER, _part(4.3e-3), store,
-                                        monkeypatch, capsys)
-    assert status == 0, err
-    status, second, err, run = _shared_run(tmp_path, "b", TT_HEADER, _part(-2.1e-3), store,
-                                           monkeypatch, capsys)
-    assert status == 0, err
-    assert (run / "reads.log").is_file()
-    assert not (run / runs.SHARED_RECORD).exists()
-    assert (first["code"], second["code"]) == (-85, 42)
-    assert len(list(store.glob("*.json"))) == 2
-
-
-@pytest.mark.parametrize("text", [
-    "not json",
-    '{"reads": [[0, 0.1, 0.2]]}',
-    '{"reads": [[0, 0.1, "nan", "/run"]]}',
-    '{"reads": [[0.5, 0.1, 0.2, "/run"]]}',
-    '{"reads": [[0, 0.1, 0.2, "/run"], [0, 0.1, 0.2, "/run"]]}',
-    '{"read": []}',
-])
-def test_garbled_shared_reads_fail(tmp_path, monkeypatch, capsys, text):
-    store = tmp_path / "store"
-    status, _, err, _ = _shared_run(tmp_path, "a", TT_HEADER, _part(4.3e-3), store,
-                                    monkeypatch, capsys)
-    assert status == 0, err
-    (stored,) = store.glob("*.json")
-    stored.write_text(text)
-    status, figures, err, _ = _shared_run(tmp_path, "b", TT_HEADER, _part(4.3e-3), store,
-                                          monkeypatch, capsys)
-    assert status == 1
-    assert "not a list of shared reads" in err
-    assert "code" not in figures
-
-
-def test_deck_key_reads_content_not_comments(tmp_path):
-    included = tmp_path / "cells.spice"
-    included.write_text("* The cells of bench trim\nr1 a b 1k\n")
-    deck_text = f"* reads\n.include {included}\nv1 a 0 1\n"
-    key = shared_reads.deck_key(deck_text, ["op"])
-
-    included.write_text("* The cells of bench psrr\n\nr1 a b 1k\n")
-    assert shared_reads.deck_key(deck_text.replace("* reads", "* other"), ["op"]) == key
-
-    included.write_text("r1 a b 2k\n")
-    assert shared_reads.deck_key(deck_text, ["op"]) != key
-    included.write_text("r1 a b 1k\n")
-    assert shared_reads.deck_key(deck_text, ["op", "print v(a)"]) != key
-    assert shared_reads.deck_key(deck_text.replace("v1 a 0 1", "v1 a 0 2"), ["op"]) != key
-
-    included.unlink()
-    with pytest.raises(SimulationError, match="missing file"):
-        shared_reads.deck_key(deck_text, ["op"])
-
-
-def test_second_search_of_a_part_waits_for_the_first(tmp_path):
-    import threading
-    entered = threading.Event()
-
-    def second():
-        with shared_reads.SharedReads(tmp_path, "key") as store:
-            entered.set()
-            assert store.reads == {0: (0.1, 0.2, "/first")}
-
-    with shared_reads.SharedReads(tmp_path, "key") as store:
-        waiting = threading.Thread(target=second)
-        waiting.start()
-        assert not entered.wait(0.5)
-        store.store({0: (0.1, 0.2, "/first")})
-    waiting.join(10)
-    assert entered.is_set() and not waiting.is_alive()
+    # nothing is written beside the run folders
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["fast", "slow"]
+    for name in ("fast", "slow"):
+        assert sorted(path.name for path in (tmp_path / name).iterdir()) == ["project", "run"]
+        written = sorted(str(path.relative_to(tmp_path / name / "project"))
+                         for path in (tmp_path / name / "project").rglob("*"))
+        assert written == ["cells", "cells/noaci_amp.spice", "cells/noaci_ota.spice"]
