@@ -265,6 +265,11 @@ The review of the faster second stage, the settling_sar bench and the shared tri
      - moderate
      - benches/settling_sar.sp adds two edges of opposite direction whose plates are reset to the rails opposite to the output, in the same transient, now 150 us. The sampler takes a reset level for each plate. Datasheet section 3 and README section 1 state 1 us for plates at vcm (top-plate SAR) and 1.5 us for plates anywhere between the rails (bottom-plate SAR, and the first sample of any SAR after power-up).
      - project row settling_sar_rails at 1.5 us at every corner. `make sar-window` on d1ffeeb gave shortest windows of 1, 1.5 and 0.75 us at tt, slow and fast with the plates at the rails, 0.75, 1 and 0.75 us at vcm. At slow and 1.5 us the rails opposite to the output gave 0.390 mV, both plates at vss 0.130 mV, both at vdd 0.132 mV and the rails in the output's direction 0.165 mV. The 20 ns step bound read within 0.002 mV of 10 ns on every edge at slow.
+   * - 41
+     - Under `make signoff` the first run that trimmed a mismatch part stored its held reads in build/trim_reads, and the trim, psrr and drift runs of that part at every corner took its code from that file, so a corner's figures rested on a file that another run wrote.
+     - moderate
+     - The store, its key and NOACI_TRIM_READS are gone, and every run trims its own parts. The held reads of the trim searches, the model and the dnl deck take each point after the first within one paused DC sweep, Newton starting from the point before, in place of an op from nothing (below, "Runs that share nothing and stepped held points"). No corner, sample, draw or stimulus was dropped.
+     - a test runs one part at slow and at fast and finds nothing written outside the two run folders; CI wall and CPU time below; the old and new reads on the same netlists in the table below.
    * - 42
      - On the system's own python3, marked externally managed, `make demo` and `bash .ci/run` stopped at their first pip install.
      - moderate
@@ -280,6 +285,8 @@ The review of the faster second stage, the settling_sar bench and the shared tri
      - minor
      - The plan's loop sections give the landed figures, a GBW near 60 MHz and differential crossovers of 537 to 728 kHz, and the range-2 crossover of a scratch bench with a kit switch, 4.4 to 5.9 MHz.
      - stability rows in CI; the crossovers in the README.
+
+Two items of earlier reviews were mended with these findings. find_code takes a HeldReader or an AveragingReader, so the caller states whether its reader averages running pairs, where the procedure used to read the function's signature, and tests/test_trim.py holds a bare function and each kind of reader called the wrong way, which fail. The top gate pad of xkup in layout/noaci_core.py is drawn by gate_top like every other gate, 0.19 um to the right at the gate's middle; `signoff run signoff/noaci_core.toml` passed drc, lvs and pex, core_headroom stayed 175.96 mV, `make antenna` reported the core clean, and the wiring capacitance moved from 4432.34 to 4432.38 fF, all of it on vbp.
 
 Measured CPU time
 -----------------

@@ -86,10 +86,11 @@ def test_missing_corner(runs):
         read_sweep(runs)
 
 
-def test_missing_figure(runs):
-    path = runs / "spec" / "sar_window" / "tt_window_1u" / "run.log"
-    path.write_text(path.read_text().replace("error3_mv", "errorx_mv"))
-    with pytest.raises(DatasheetError, match="error3_mv is missing"):
+@pytest.mark.parametrize("folder, name", [("tt_window_1u", "error3_mv"), ("slow_window_2u", "error6_mv")])
+def test_missing_figure(runs, folder, name):
+    path = runs / "spec" / "sar_window" / folder / "run.log"
+    path.write_text(path.read_text().replace(name, "errorx_mv"))
+    with pytest.raises(DatasheetError, match=f"{name} is missing"):
         read_sweep(runs)
 
 
@@ -100,23 +101,11 @@ def test_garbled_figure(runs):
         read_sweep(runs)
 
 
-def test_run_with_two_windows_is_not_a_sweep(tmp_path):
-    write_run(tmp_path, "tt", 2.0, [0.1, 0.1, 0.5, 0.5], window_b=1.0)
+@pytest.mark.parametrize("other", [{"window_b": 1.0}, {"window_c": 1.0}])
+def test_run_with_two_windows_is_not_a_sweep(tmp_path, other):
+    write_run(tmp_path, "tt", 2.0, [0.1, 0.1, 0.5, 0.5], **other)
     with pytest.raises(DatasheetError, match="differ"):
         read_sweep(tmp_path)
-
-
-def test_run_with_another_rails_window_is_not_a_sweep(tmp_path):
-    write_run(tmp_path, "tt", 1.0, [0.1, 0.1, 0.5, 0.5], window_c=2.0)
-    with pytest.raises(DatasheetError, match="differ"):
-        read_sweep(tmp_path)
-
-
-def test_missing_rails_figure(runs):
-    path = runs / "spec" / "sar_window" / "slow_window_2u" / "run.log"
-    path.write_text(path.read_text().replace("error6_mv", "errorx_mv"))
-    with pytest.raises(DatasheetError, match="error6_mv is missing"):
-        read_sweep(runs)
 
 
 def test_unknown_corner(runs):
