@@ -118,7 +118,7 @@ Every figure in the table below comes from the last sign-off run of signoff/noac
 
 The noise row is estimated from .noise of the unchopped amplifier at 50 kHz, because ngspice's devices are silent in transient. The model row compares the model of section 8 with the whole-circuit run of the same corner, and the model_agreement row holds the same figure at 0.2%, which a model without its amplifier term (0.59 to 0.82% apart in the CI run of acde361) misses.
 
-Wake-up. After the supply rises from 0 V in 10 us, the trim current at codes +127 and -127 stays within half an LSB of its operating-point value, and the output common mode within 5 mV of its own, 38.1 us (tt), 38.7 us (slow) and 39.3 us (fast) after the start of the ramp (wakeup row, benches/wakeup.sp, extracted core, in the CI run of acde361 that the table comes from). The bench holds the choppers in phase 1 and reads the trim current at the output, with a bridge counter-voltage that keeps the output within full scale. A trimmed part is read after that time; every trimmed figure of the table is read from an operating point.
+Wake-up. After the supply rises from 0 V in 10 us, the trim current at codes +127 and -127 stays within half an LSB of its operating-point value, and the output common mode within 5 mV of its own, 38.1 us (tt), 38.2 us (slow) and 39.1 us (fast) after the start of the ramp (wakeup row, benches/wakeup.sp, extracted core, in the CI run of 3e6f37a that the table comes from). The bench holds the choppers in phase 1 and reads the trim current at the output, with a bridge counter-voltage that keeps the output within full scale. A trimmed part is read after that time; every trimmed figure of the table is read from an operating point.
 
 5. Typical curves
 -----------------
@@ -168,7 +168,7 @@ Figure 6 shows a 20 s record of the model, chopped and unchopped, at the meter's
 
 The ripple trim runs once on the tester, at 27 C and the typical supply, with the inputs shorted at the bridge common mode. noaci/trim.py holds the procedure behind a tester-shaped interface, a function that returns the two held-phase outputs for a code. It reads code 0, then a code 32 away on the side that shrinks the step (64 away when code 0 is clipped), and interpolates the code that nulls the step. A reading within 5% of full scale counts as clipped and is never interpolated. The interpolation repeats from the two in-range readings nearest the null until the code stops moving, three rounds at most, and the code is confirmed against its neighbours, clamped to plus or minus 127. The procedure fails on a code beyond plus or minus 127, a slope of the wrong sign or a garbled reading, and rejects a part whose best step exceeds 8 mV. The trim code is then written to the trim pins. The README gives the trim bench that runs the procedure in sign-off.
 
-A tester reads the outputs through the SAR, with the amplifier's noise on every sample and the SAR's 10-bit steps. The procedure therefore passes a count of sample pairs with each code, and the tester's reader returns the mean of that many running pairs of phase-1 and phase-2 samples. The count is a parameter of find_code (pairs), 40 unless given. It comes from the noise of one sample: the noise row's worst density, 27.83 nV/rtHz at slow, times the noise gain of 101 over the loop's noise bandwidth, pi/2 times the largest differential crossover of 727.5 kHz (fast, stability bench), is 3.00 mV rms, and with the SAR's step of 0.98 mV (0.28 mV rms of quantization) 3.02 mV rms a sample. The density comes from the CI run of ae1117f and the crossover from that of acde361, whose noise row gave the same 27.83 nV/rtHz. The faster loop that the SAR's tracking window needs (section 3) raised the crossover from 287 kHz, so the count rose from 16 pairs to keep the same error. A step read from 40 pairs then has 0.67 mV rms of error, and a good part's best step, at most half a code's slope or 5.6 mV, sits 3.6 times that under the 8 mV reject. The procedure is given the kind of its reader: a tester's is an AveragingReader, which takes the count with each code, and the trim bench of sign-off keeps held reads, which agree with running reads in simulation, through a HeldReader, which takes only the code.
+A tester reads the outputs through the SAR, with the amplifier's noise on every sample and the SAR's 10-bit steps. The procedure therefore passes a count of sample pairs with each code, and the tester's reader returns the mean of that many running pairs of phase-1 and phase-2 samples. The count is a parameter of find_code (pairs), 40 unless given. It comes from the noise of one sample: the noise row's worst density, 27.83 nV/rtHz at slow, times the noise gain of 101 over the loop's noise bandwidth, pi/2 times the largest differential crossover of 727.5 kHz (fast, stability bench), is 3.00 mV rms, and with the SAR's step of 0.98 mV (0.28 mV rms of quantization) 3.02 mV rms a sample. The density comes from the CI run of ae1117f and the crossover from that of acde361, whose noise row gave the same 27.83 nV/rtHz. The CI run of 3e6f37a, with the second stage's 8u/4u loads, gave 27.71 nV/rtHz and 731.6 kHz, which make the same 3.00 mV rms. The faster loop that the SAR's tracking window needs (section 3) raised the crossover from 287 kHz, so the count rose from 16 pairs to keep the same error. A step read from 40 pairs then has 0.67 mV rms of error, and a good part's best step, at most half a code's slope or 5.6 mV, sits 3.6 times that under the 8 mV reject. The procedure is given the kind of its reader: a tester's is an AveragingReader, which takes the count with each code, and the trim bench of sign-off keeps held reads, which agree with running reads in simulation, through a HeldReader, which takes only the code.
 
 tests/test_tester.py trims 1000 seeded parts (seed 1; core offset 1 mV rms, trim step spread 3% rms, unit spread 2% rms) once without noise and once through a seeded reader with 3.00 mV rms of noise a sample and 10-bit quantization, and counts the following (model parts, not transistor runs). No test requires a count of zero.
 

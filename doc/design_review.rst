@@ -259,12 +259,12 @@ The review of the faster second stage, the settling_sar bench and the shared tri
      - The supply bench at tt over CI's ten mismatch samples gave 387.2 to 464.1 uA (sigma 23 uA, nominal 415.6 uA), so sample 6 missed 450 uA and about one part in fifteen would. The second stage drew 143 uA a half with the outputs at vcm where its cell stated 120 uA, because its 24:1 mirror of weak-inversion 8u/2u units gains 17% from the diode's drain voltage to vcm. The reference diodes' mismatch moves the beta multiplier and every mirror the same way.
      - serious
      - The beta multiplier has K = 16 in place of 4 with a 24 kohm resistor, which halves the reference's spread (3.79% to 2.00% sigma over 20 seeds). The second-stage loads are 8u/4u units, 24 a half, and the cell states the current of an operating point: 134.5, 102.9 and 182.1 uA a half at tt, slow and fast with the outputs at vcm. doc/notes/supply_spread.rst.
-     - project row supply_samples (supply bench at tt on the ten samples, at most 450 uA); before CI, 386.5 to 431.3 uA over the samples and 399.4 uA nominal (`signoff sim ... supply --samples 10` on 9a77b43). settling_sar at slow on samples 1 to 3 outside CI: 0.588, 0.655 and 0.621 mV with a 1 us window (0.598 mV nominal).
+     - project row supply_samples (supply bench at tt on the ten samples, at most 450 uA); 386.5 to 431.3 uA over the samples and 399.4 uA nominal, the same in `signoff sim ... supply --samples 10` on 9a77b43 and in the CI run of 3e6f37a. settling_sar at slow on samples 1 to 3 outside CI: 0.588, 0.655 and 0.621 mV with a 1 us window (0.598 mV nominal).
    * - 40
      - The 1 us tracking window held only for plates that start at vcm, which no document stated. With the plates at the rails opposite to the output, as a bottom-plate SAR leaves them, the error at slow was 2.00 mV with 1 us.
      - moderate
      - benches/settling_sar.sp adds two edges of opposite direction whose plates are reset to the rails opposite to the output, in the same transient, now 150 us. The sampler takes a reset level for each plate. Datasheet section 3 and README section 1 state 1 us for plates at vcm (top-plate SAR) and 1.5 us for plates anywhere between the rails (bottom-plate SAR, and the first sample of any SAR after power-up).
-     - project row settling_sar_rails at 1.5 us at every corner. `make sar-window` on d1ffeeb gave shortest windows of 1, 1.5 and 0.75 us at tt, slow and fast with the plates at the rails, 0.75, 1 and 0.75 us at vcm. At slow and 1.5 us the rails opposite to the output gave 0.390 mV, both plates at vss 0.130 mV, both at vdd 0.132 mV and the rails in the output's direction 0.165 mV. The 20 ns step bound read within 0.002 mV of 10 ns on every edge at slow.
+     - project row settling_sar_rails at 1.5 us at every corner, 0.0038 to 0.390 mV (slow) in the CI run of 3e6f37a. `make sar-window` on d1ffeeb gave shortest windows of 1, 1.5 and 0.75 us at tt, slow and fast with the plates at the rails, 0.75, 1 and 0.75 us at vcm. At slow and 1.5 us the rails opposite to the output gave 0.390 mV, both plates at vss 0.130 mV, both at vdd 0.132 mV and the rails in the output's direction 0.165 mV. The 20 ns step bound read within 0.002 mV of 10 ns on every edge at slow.
    * - 41
      - Under `make signoff` the first run that trimmed a mismatch part stored its held reads in build/trim_reads, and the trim, psrr and drift runs of that part at every corner took its code from that file, so a corner's figures rested on a file that another run wrote.
      - moderate
@@ -607,3 +607,30 @@ The model runs three more times under the model fault. The second table gives th
      - tt, 1 to 10
      - DNL within 0.000015 LSB in every sample, largest 0.3505002 / 0.3504993 LSB (sample 4) and smallest -0.1410453 / -0.1410323 LSB (sample 1); LSB within 0.000001 mV and common mode within 0.0001 mV
      - 100.7 / 16.9 (sample 1)
+
+The CI run of 3e6f37a, with these reads, runs that share nothing, the 8u/4u second-stage loads, K = 16 and the two new rows, took 18.3 minutes of wall time and 125.7 CPU minutes (124.9 user, 0.8 system), on a clean clone with an empty HOME and only the system's directories in PATH, 8 cores, one ngspice thread a run, timed with /usr/bin/time. The spec check took 15.6 minutes, the two circuit faults 88 s, and the core's configuration drc 15 s, lvs 9 s, pex 9 s, its spec check (core_headroom) 16 s and the layout fault 19 s. Every row was met. The table gives, for each bench of that run, the number of runs, the mean time from the first file to the last of a run folder, and their sum, which is wall time on a loaded machine and not CPU time alone, beside the same figures of the run of acde361.
+
+============  ====  ============  ===========  ==================
+Bench         Runs  Mean run (s)  Total (min)  acde361 total (min)
+============  ====  ============  ===========  ==================
+psrr          3     642           32.1         36.4
+cm            30    46            22.9         35.4
+trim          30    43            21.5         27.6
+drift         10    67            11.1         9.2
+settling_sar  3     142           7.1          8.1
+wakeup        3     74            3.7          5.6
+supply        11    18            3.3          0.4
+model         3     59            2.9          5.0
+dnl           10    17            2.8          27.8
+settling      3     56            2.8          4.0
+gain          3     52            2.6          4.3
+function      3     38            1.9          2.7
+stability     3     21            1.0          1.5
+noise         3     10            0.5          0.9
+span          1     24            0.4          0.5
+headroom      1     7             0.1          0.2
+startup       3     1             0.1          0.1
+Total                             116.8        169.7
+============  ====  ============  ===========  ==================
+
+The benches whose decks did not change (cm, gain, settling, function) also ran faster per run than in the run of acde361, so these totals compare two whole runs on a shared machine and not the benches alone. The CPU seconds of single runs before and after the stepped reads are in the first table above. settling_sar runs 150 us in place of 110 us for its two edges from the rails, and supply runs eleven times for the supply_samples row.

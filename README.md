@@ -40,43 +40,45 @@ The SAR samples once in each chopper phase. A SAR that resets its sampling capac
 
 ## 2. Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of the commit that made the second stage faster for the SAR's tracking window and added the settling_sar rows (acde361), whose `make check` built the layout, ran the antenna check and ran `signoff run` on signoff/noaci.toml and signoff/noaci_core.toml. The drawn core (input chopper, pair and trim DAC) was simulated from its extraction, with the wiring capacitance of its layout, and every other cell from its schematic with estimated wire loads. The three model rows come from the model, whose parameters come from block runs on the same netlists, and are labelled so. Rows with samples ran a fixed-seed mismatch run. The worst figure and the corner or sample where it occurred are given first, then the range over all runs. The column Before gives the worst figure of the CI run of 1ef1eeb, with 4 pF Miller capacitors and 70 uA in each second-stage half, also on the extracted core.
+The figures below come from one run of `bash .ci/run` on a clean clone of the commit that set the second stage's current with 8u/4u load units, narrowed the bias spread with K = 16, added the supply_samples and settling_sar_rails rows and made every run trim its own parts (3e6f37a). Its `make check` built the layout, ran the antenna check and ran `signoff run` on signoff/noaci.toml and signoff/noaci_core.toml. The drawn core (input chopper, pair and trim DAC) was simulated from its extraction, with the wiring capacitance of its layout, and every other cell from its schematic with estimated wire loads. The three model rows come from the model, whose parameters come from block runs on the same netlists, and are labelled so. Rows with samples ran a fixed-seed mismatch run. The worst figure and the corner or sample where it occurred are given first, then the range over all runs. The column Before gives the worst figure of the CI run of acde361, with 8u/2u load units and K = 4, also on the extracted core.
 
 | Row | Limit | Worst (where) | Range | Before: worst | Status |
 |---|---|---|---|---|---|
-| Gain from the bridge's open-circuit voltage | 39.5 to 40.5 dB | 39.87 dB (fast) | 39.87 to 39.97 dB | 39.87 dB (fast) | met |
-| Residual input offset after trim, 10 samples at each corner | -40 to 40 uV | -3.82 uV (fast, sample 2) | -3.82 to 2.80 uV | -5.56 uV (fast, sample 2) | met |
-| Output step between phases after trim, 10 samples | at most 8 mV | 5.76 mV (tt, sample 3) | 0.007 to 5.76 mV | 5.75 mV (tt, sample 3) | met |
-| Rejection of a 20 mV, 10 kHz supply tone, worst of five trimmed mismatch draws | at least 60 dB | 82.5 dB (fast) | worst draw 82.5 to 91.9 dB over the corners | 82.6 dB (fast) | met |
-| Input noise density at 50 kHz, estimated from .noise of the unchopped amplifier | at most 40 nV/rtHz | 27.8 nV/rtHz (slow) | 27.1 to 27.8 nV/rtHz | 27.8 nV/rtHz (slow) | met |
-| Settling error 8 us after a chopper edge, phase step of at least 100 mV | at most 0.8 mV | 0.000094 mV (slow) | 0.0000086 to 0.000094 mV | 0.045 mV (slow) | met |
-| Supply current at typical | at most 450 uA | 415.6 uA (tt) | | 297.3 uA (tt) | met |
-| Offset drift, 0 C to 70 C (stretch), 10 samples | -0.3 to 0.3 uV/C | -0.0044 uV/C (tt, sample 2) | -0.0044 to 0.0037 uV/C | -0.011 uV/C (tt, sample 2) | met |
-| Least Vds - Vdsat of the pair and tail | at least 0 mV | 175.96 mV (slow) | | 175.96 mV (slow) | met |
-| Trim span at code -127 and +127 | at most -6 mV, at least 6 mV | -7.15 mV, 7.15 mV (tt) | | -7.15 mV, 7.15 mV (tt) | met |
-| Settled output for a 5 mV bridge after power-up | 472 to 529.7 mV | 492.7 mV (fast) | 492.7 to 498.6 mV | 492.6 mV (fast) | met |
-| Phase margin, differential loop | at least 45 deg | 78.3 deg (fast) | 78.3 to 82.5 deg | 85.4 deg (fast) | met |
-| Phase margin, common-mode loop | at least 45 deg | 64.6 deg (fast) | 64.6 to 65.4 deg | 64.5 deg (slow) | met |
-| Bias settling after power-up, ramp and zero-current start | at most 50 us | 8.7 us (slow) | 0.33 to 8.7 us | 8.7 us (slow) | met |
-| Bias reference current | at least 1 uA | 3.64 uA (slow) | 3.64 to 7.09 uA | 3.64 uA (slow) | met |
-| Model against transistors, settled output for a 5 mV bridge (model) | at most 2% | 0.019% (fast) | 0.002 to 0.019% | 0.019% (fast) | met |
-| Output common mode against vcm, bridge at 0.55 and 0.65 V (project row output_cm), 10 samples at each corner | at most 50 mV | 12.7 mV (slow, sample 1) | 1.6 to 12.7 mV | 12.7 mV (slow, sample 1) | met |
-| DNL at the major carries and the sign change (project rows dac_dnl_max and dac_dnl_min), 10 samples at tt | -0.9 to 0.4 LSB | -0.141 LSB (sample 1), 0.351 LSB (sample 4) | -0.141 to 0.351 LSB | -0.141 LSB, 0.351 LSB | met |
-| Phase step of the settling stimulus (project row settling_step) | at least 100 mV | 133.0 mV (fast) | 133.0 to 142.5 mV | 132.9 mV (fast) | met |
-| Error at the SAR's sample instant, capacitor reset outside a 2 us tracking window (project row settling_sar) | at most 0.8 mV | 0.037 mV (slow) | 0.00006 to 0.037 mV | no row; 0.64 mV (slow) | met |
-| The same with a 1 us tracking window (project row settling_sar_1us) | at most 0.8 mV | 0.642 mV (slow) | 0.039 to 0.642 mV | no row; 1.77 mV (slow) | met |
-| Output common mode against vcm at the SAR's sample instant (project row settling_sar_cm) | at most 50 mV | 4.15 mV (slow) | 0.92 to 4.15 mV | no row | met |
-| Trimmed phase step at slow and fast (project row trim_step_extremes), 10 samples | at most 100 mV | 16.0 mV (fast, sample 2) | 0.06 to 16.0 mV | 16.0 mV (fast, sample 2) | met |
-| Closed-loop gain of the model (project row model_gain, model) | 39.5 to 40.5 dB | 39.87 dB (fast) | 39.87 to 39.98 dB | 39.87 dB (fast) | met |
-| Model against transistors at 0.2% (project row model_agreement, model) | at most 0.2% | 0.019% (fast) | 0.002 to 0.019% | 0.019% (fast) | met |
-| Wake-up: trim current at codes +127 and -127 within half an LSB and output common mode within 5 mV of their operating-point values after a 10 us supply ramp (project row wakeup) | at most 100 us | 39.3 us (fast) | 38.1 to 39.3 us | 39.6 us (fast) | met |
-| Least Vds - Vdsat of the core's pair and tail, signoff/noaci_core.toml (core_headroom) | at least 0 mV | 175.96 mV (slow) | | 175.96 mV (slow) | met |
+| Gain from the bridge's open-circuit voltage | 39.5 to 40.5 dB | 39.89 dB (fast) | 39.89 to 39.99 dB | 39.87 dB (fast) | met |
+| Residual input offset after trim, 10 samples at each corner | -40 to 40 uV | -3.32 uV (fast, sample 2) | -3.32 to 2.57 uV | -3.82 uV (fast, sample 2) | met |
+| Output step between phases after trim, 10 samples | at most 8 mV | 5.04 mV (tt, sample 3) | 0.06 to 5.04 mV | 5.76 mV (tt, sample 3) | met |
+| Rejection of a 20 mV, 10 kHz supply tone, worst of five trimmed mismatch draws | at least 60 dB | 82.8 dB (fast) | worst draw 82.8 to 93.4 dB over the corners | 82.5 dB (fast) | met |
+| Input noise density at 50 kHz, estimated from .noise of the unchopped amplifier | at most 40 nV/rtHz | 27.7 nV/rtHz (slow) | 27.1 to 27.7 nV/rtHz | 27.8 nV/rtHz (slow) | met |
+| Settling error 8 us after a chopper edge, phase step of at least 100 mV | at most 0.8 mV | 0.000031 mV (slow) | 0.0000036 to 0.000031 mV | 0.000094 mV (slow) | met |
+| Supply current at typical | at most 450 uA | 399.4 uA (tt) | | 415.6 uA (tt) | met |
+| Supply current at typical on every mismatch sample (project row supply_samples), 10 samples | at most 450 uA | 431.3 uA (sample 6) | 386.5 to 431.3 uA | no row; 464.1 uA (sample 6) | met |
+| Offset drift, 0 C to 70 C (stretch), 10 samples | -0.3 to 0.3 uV/C | -0.0036 uV/C (tt, sample 1) | -0.0036 to 0.0029 uV/C | -0.0044 uV/C (tt, sample 2) | met |
+| Least Vds - Vdsat of the pair and tail | at least 0 mV | 174.42 mV (slow) | | 175.96 mV (slow) | met |
+| Trim span at code -127 and +127 | at most -6 mV, at least 6 mV | -7.14 mV, 7.14 mV (tt) | | -7.15 mV, 7.15 mV (tt) | met |
+| Settled output for a 5 mV bridge after power-up | 472 to 529.7 mV | 493.9 mV (fast) | 493.9 to 499.4 mV | 492.7 mV (fast) | met |
+| Phase margin, differential loop | at least 45 deg | 78.0 deg (fast) | 78.0 to 81.9 deg | 78.3 deg (fast) | met |
+| Phase margin, common-mode loop | at least 45 deg | 66.4 deg (fast) | 66.4 to 68.1 deg | 64.6 deg (fast) | met |
+| Bias settling after power-up, ramp and zero-current start | at most 50 us | 7.9 us (slow) | 0.25 to 7.9 us | 8.7 us (slow) | met |
+| Bias reference current | at least 1 uA | 3.76 uA (slow) | 3.76 to 6.92 uA | 3.64 uA (slow) | met |
+| Model against transistors, settled output for a 5 mV bridge (model) | at most 2% | 0.012% (fast) | 0.0003 to 0.012% | 0.019% (fast) | met |
+| Output common mode against vcm, bridge at 0.55 and 0.65 V (project row output_cm), 10 samples at each corner | at most 50 mV | 12.8 mV (slow, sample 1) | 1.7 to 12.8 mV | 12.7 mV (slow, sample 1) | met |
+| DNL at the major carries and the sign change (project rows dac_dnl_max and dac_dnl_min), 10 samples at tt | -0.9 to 0.4 LSB | -0.141 LSB (sample 1), 0.349 LSB (sample 4) | -0.141 to 0.349 LSB | -0.141 LSB, 0.351 LSB | met |
+| Phase step of the settling stimulus (project row settling_step) | at least 100 mV | 133.4 mV (fast) | 133.4 to 141.4 mV | 133.0 mV (fast) | met |
+| Error at the SAR's sample instant, plates reset to vcm outside a 2 us tracking window (project row settling_sar) | at most 0.8 mV | 0.029 mV (slow) | 0.00007 to 0.029 mV | 0.037 mV (slow) | met |
+| The same with a 1 us tracking window (project row settling_sar_1us) | at most 0.8 mV | 0.598 mV (slow) | 0.040 to 0.598 mV | 0.642 mV (slow) | met |
+| The same with the plates reset to the rails opposite to the output and a 1.5 us window (project row settling_sar_rails) | at most 0.8 mV | 0.390 mV (slow) | 0.0038 to 0.390 mV | no row | met |
+| Output common mode against vcm at the SAR's sample instant (project row settling_sar_cm) | at most 50 mV | 4.32 mV (slow) | 0.76 to 4.32 mV | 4.15 mV (slow) | met |
+| Trimmed phase step at slow and fast (project row trim_step_extremes), 10 samples | at most 100 mV | 15.7 mV (fast, sample 2) | 0.01 to 15.7 mV | 16.0 mV (fast, sample 2) | met |
+| Closed-loop gain of the model (project row model_gain, model) | 39.5 to 40.5 dB | 39.89 dB (fast) | 39.89 to 39.99 dB | 39.87 dB (fast) | met |
+| Model against transistors at 0.2% (project row model_agreement, model) | at most 0.2% | 0.012% (fast) | 0.0003 to 0.012% | 0.019% (fast) | met |
+| Wake-up: trim current at codes +127 and -127 within half an LSB and output common mode within 5 mV of their operating-point values after a 10 us supply ramp (project row wakeup) | at most 100 us | 39.1 us (fast) | 38.1 to 39.1 us | 39.3 us (fast) | met |
+| Least Vds - Vdsat of the core's pair and tail, signoff/noaci_core.toml (core_headroom) | at least 0 mV | 174.42 mV (slow) | | 175.96 mV (slow) | met |
 
-The second stage has 1.5 pF Miller capacitors in place of 4 pF and 120 uA in each half in place of 70 uA, so that the SAR's capacitor, reset between samples, is recharged within a 1 us tracking window (doc/notes/sar_tracking.rst). That moved the supply, both phase margins and the settling row, and the mismatch rows moved a little (the worst offset from -5.56 to -3.82 uV). The settling_sar figures under Before come from `signoff sim signoff/noaci.toml settling_sar --corner C` on the cells of ba37c89 (extracted core, 50 us phases, step bound 100 ns, which read within 0.004 mV of 20 ns on those cells), outside CI. A SAR that tracks for 1 us meets 0.8 mV at every corner; `make sar-window` gives the shortest window at each corner, 0.75, 1 and 0.75 us at tt, slow and fast against 1.5, 2 and 1 us before (datasheet section 3).
+The second stage's loads are 8u/4u units, 24 a half, in place of 8u/2u, and carry 134.5, 102.9 and 182.1 uA a half at tt, slow and fast with the outputs at vcm, where the 8u/2u units carried 143.1, 105.1 and 199.5 uA against the 120 uA that the cell then stated. The beta multiplier has K = 16 in place of 4, with a 24 kohm resistor, which halves the reference's spread. The supply of the ten samples at tt moved from 387.2 to 464.1 uA (sigma 23.0 uA) to 386.5 to 431.3 uA (sigma 13.4 uA), so nominal plus three sigma is 439.7 uA (doc/notes/supply_spread.rst). The second stage at slow kept nearly its current, so settling_sar_1us improved, and on mismatch samples 1 to 3 at slow it gave 0.588, 0.655 and 0.621 mV (`signoff sim signoff/noaci.toml settling_sar --corner slow --samples 3` on f353d05, outside CI). The settling_sar bench gained two edges whose plates start at the rails opposite to the output, as a bottom-plate SAR leaves them. `make sar-window` gave the shortest windows in section 1 (datasheet section 3).
 
-The verdict was SIGNOFF PASS on both configurations; drc, lvs and pex passed on the core, and `make antenna` reported the core clean. The planted faults were caught: the swapped output-chopper phases failed the gain row, the open Rf segment failed the model_gain row, and the missing tie strip on the chopper's side of the pair failed drc (LU.b). The stability bench gave differential crossovers of 537, 388 and 728 kHz and common-mode crossovers of 3.26, 2.50 and 4.14 MHz at tt, slow and fast, against 210, 151 and 287 kHz and 1.42, 1.09 and 1.81 MHz before, with the CMFB error amplifier's pole at 24.3, 21.4 and 27.5 MHz. The faster loop lets more of the amplifier's noise reach each SAR sample, 3.00 mV rms against 1.89 mV at the largest crossover, so the trim procedure averages 40 pairs a code in place of 16 for the same error on a step (datasheet section 6). The wake-up row gave 38.1, 38.7 and 39.3 us at tt, slow and fast.
+The verdict was SIGNOFF PASS on both configurations. drc, lvs (472 devices, 20 ports) and pex passed on the core, and `make antenna` reported the core clean. The planted faults were caught: the swapped output-chopper phases failed the gain row, the open Rf segment failed the model_gain row, and the missing tie strip on the chopper's side of the pair failed drc (LU.b). The stability bench gave differential crossovers of 550, 408 and 732 kHz and common-mode crossovers of 3.43, 2.66 and 4.33 MHz at tt, slow and fast, with the CMFB error amplifier's pole at 24.3, 21.8 and 27.1 MHz. The wake-up row gave 38.1, 38.2 and 39.1 us at tt, slow and fast.
 
-That run took 25.4 minutes of wall time and 180.8 CPU minutes (180.0 user, 0.8 system) on 8 cores (`bash .ci/run` on a clean clone, empty HOME, one ngspice thread a run, /usr/bin/time), within the project's aim of 30 minutes and 200 CPU minutes. The spec check took 21.9 minutes and the two circuit faults 113 s. The three settling_sar runs, with 20 us phases, took 8.1 minutes from the first to the last file of their folders; the first CI run of these cells, with 50 us phases (ced329b), took 28.7 minutes and 202.0 CPU minutes, over the aim, and gave every row the same figure. doc/design_review.rst gives the time of each bench. doc/crossings.rst gives the block benches at the crossings of the ranges on the schematic, which CI does not run; they were not rerun on the faster second stage.
+That run took 18.3 minutes of wall time and 125.7 CPU minutes (124.9 user, 0.8 system) on 8 cores (`bash .ci/run` on a clean clone, empty HOME, only the system's directories in PATH, one ngspice thread a run, /usr/bin/time), within the project's aim of 30 minutes and 200 CPU minutes. The run of acde361 took 25.4 minutes and 180.8 CPU minutes. Every run now trims its own parts, 55 searches where acde361 simulated 10 and read the rest from a store, and the held reads of the trim searches, the model and the dnl deck step each point from the one before within one paused DC sweep instead of finding it from nothing. The spec check took 15.6 minutes and the two circuit faults 88 s. doc/design_review.rst gives the time of each bench. doc/crossings.rst gives the block benches at the crossings of the ranges on the cells of f353d05, which CI does not run.
 
 ## 3. Layout
 
@@ -101,7 +103,7 @@ The sign-off command does not run the antenna rules, so `make antenna` runs the 
 
 ## 4. Use
 
-`make setup` makes a virtual environment in build/venv with the python3 first in PATH (or HOST_PYTHON) and installs the pinned packages of requirements.txt into it from PyPI. Every target that runs Python runs it first, and the sign-off calls put build/venv/bin first in PATH, so the benches that signoff starts as python3 run there too. On a fresh machine `make demo` does all set-up and one short run. On a clean clone of 87bd759, with an empty HOME and only the system's directories in PATH, where python3 is 3.13 and marked externally managed, `make demo`, `make test` and `make antenna` passed, and the model bench started by `signoff sim` ran on build/venv. `bash .ci/run` was not run there, and its install of python3-venv was not needed on this machine.
+`make setup` makes a virtual environment in build/venv with the python3 first in PATH (or HOST_PYTHON) and installs the pinned packages of requirements.txt into it from PyPI. Every target that runs Python runs it first, and the sign-off calls put build/venv/bin first in PATH, so the benches that signoff starts as python3 run there too. On a fresh machine `make demo` does all set-up and one short run. On a clean clone of 87bd759, with an empty HOME and only the system's directories in PATH, where python3 is 3.13 and marked externally managed, `make demo`, `make test` and `make antenna` passed, and the model bench started by `signoff sim` ran on build/venv. `bash .ci/run` passed in the same way on a clean clone of 3e6f37a (section 2). Its install of python3-venv was not needed on this machine, where the package is present, so that step has not been run.
 
 | Command | What it does |
 |---|---|
