@@ -120,25 +120,22 @@ def _nearest_integer(value):
 # Readers
 # ----------------------------------------------------------------------------
 
-class HeldReader:
-    """Reads a code as it stands: read(code) -> (phase1, phase2)."""
-
+class _Reader:
     def __init__(self, read):
         if not callable(read):
             raise TypeError(f"reader {read!r} is not callable")
         self.read = read
+
+
+class HeldReader(_Reader):
+    """Reads a code as it stands: read(code) -> (phase1, phase2)."""
 
     def __call__(self, code):
         return self.read(code)
 
 
-class AveragingReader:
+class AveragingReader(_Reader):
     """Averages running sample pairs: read(code, pairs) -> (phase1, phase2)."""
-
-    def __init__(self, read):
-        if not callable(read):
-            raise TypeError(f"reader {read!r} is not callable")
-        self.read = read
 
     def __call__(self, code, pairs):
         return self.read(code, pairs)
