@@ -22,7 +22,7 @@ vph2  ph2s  0  pulse(0 {vdd} 10.025u 5n 5n 9.945u 20u)
 rph1  ph1s  ph1  100
 rph2  ph2s  ph2  100
 
-xdrv  vddclk 0 ph1 ph2 c1 c1b c2 c2b  noaci_clkdrv
+xdrv  vddclk 0 ph1 ph2 vddclk c1 c1b c2 c2b  noaci_clkdrv
 
 * gate line wiring
 xwc1   c1   0  cparasitic c=20f

@@ -13,7 +13,8 @@ NOACI feedback-ratio mismatch, one Rin and Rf pair
 * Feedback network at its working point
 * ----------------------------------------------------------------------------
 
-xfb inp inn sump sumn outp outn 0 noaci_fb
+xfb inp inn sump sumn outp outn 0 0 vdd 0 noaci_fb
+vdd vdd 0 1.2
 
 vinp  inp  0 0.61
 vinn  inn  0 0.61

@@ -1,5 +1,5 @@
 * ============================================================================
-* fixture_common.spice    Bridge, reference, clock and trim pins around NOACI
+* fixture_common.spice    Bridge, reference, clock, trim and mode pins around NOACI
 * ============================================================================
 
 .include ../cells/noaci_ota.spice
@@ -16,7 +16,7 @@
 .param trim7={code < 0 ? 1 : 0}
 
 * amplifier
-xdut vdd 0 inp inn outp outn vcm ph1 ph2 t7 t6 t5 t4 t3 t2 t1 t0 noaci_amp
+xdut vdd 0 inp inn outp outn vcm ph1 ph2 t7 t6 t5 t4 t3 t2 t1 t0 rng en noaci_amp
 
 * test-strip bridge, 500 ohm a leg off chip
 rbp bp inp 500
@@ -51,3 +51,11 @@ rt3 t3s t3 1k
 rt2 t2s t2 1k
 rt1 t1s t1 1k
 rt0 t0s t0 1k
+
+* mode pins: range low (gain 100) and en high unless a bench sets rng0 and
+* en0; each changes once to rng1 or en1 at trng or ten, with a 5 ns edge
+.param rng0=0 rng1=0 trng=1 en0=1 en1=1 ten=1
+vrng rngs 0 pwl(0 {rng0*vdd} {trng} {rng0*vdd} {trng+5n} {rng1*vdd})
+ven ens 0 pwl(0 {en0*vdd} {ten} {en0*vdd} {ten+5n} {en1*vdd})
+rrng rngs rng 1k
+ren ens en 1k

@@ -12,9 +12,9 @@ NOACI differential and common-mode loop gain by injection
 vdd vdd 0 {vdd}
 
 * amplifier with both outputs broken, stage 2 on the a side
-xota sump sumn ap an vcmfb vbn ph1 ph2 0 0 0 0 0 0 0 0 vdd 0 noaci_ota
-xcmfb lp ln vcm vcmfb vbn vdd 0 noaci_cmfb
-xfb inp inn sump sumn lp ln 0 noaci_fb
+xota sump sumn ap an vcmfb vbn ph1 ph2 0 0 0 0 0 0 0 0 vdd vdd 0 noaci_ota
+xcmfb lp ln vcm vcmfb vbn vdd vdd 0 noaci_cmfb
+xfb inp inn sump sumn lp ln 0 vdd vdd 0 noaci_fb
 
 * injection at the outputs
 vzp lp ap dc 0 ac {kv}

@@ -9,7 +9,7 @@ NOACI bias start-up from a supply ramp and from the zero-current state
 * Supply and bias
 * ----------------------------------------------------------------------------
 vsupply  vdd  0  pwl(0 {held*vdd} 10u {vdd})
-xdut     vdd  0  vbn  vbp  noaci_bias
+xdut     vdd  0  vbn  vbp  vdd  enb  noaci_bias
 
 * ----------------------------------------------------------------------------
 * Consumers and gate load

@@ -2,16 +2,19 @@
 * noaci_clkdrv.spice    Chopper switch drivers, true and complement
 * ============================================================================
 
-.subckt noaci_clkdrv vdd vss ph1 ph2 c1 c1b c2 c2b
+.subckt noaci_clkdrv vdd vss ph1 ph2 en c1 c1b c2 c2b
 
 * The clock pins have 5 ns edges, so each phase is first squared by one
-* inverter. Both outputs then come from that sharp edge, one through a pass
+* NAND with en, which holds both phases open with en low while the SAR's
+* clock runs. Both outputs then come from that sharp edge, one through a pass
 * gate and one through an inverter, which keeps c1 and c1b within 0.1 ns at
 * every corner and lets the switch charges cancel.
 
-* phase 1 input
-xn1i  p1   ph1  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ small load on the 100 ohm clock line
-xp1i  p1   ph1  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1    $ twice the NMOS for a centred threshold
+* phase 1 input, NAND with en
+xn1i  p1   ph1  e1   vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ series pair of twice the inverter's 1u; small load on the 100 ohm clock line
+xn1e  e1   en   vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ same as xn1i
+xp1i  p1   ph1  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1    $ equal to the series pair for a centred threshold
+xp1e  p1   en   vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1    $ holds p1 high with en low, so c1 is low and c1b high
 
 * phase 1 true, c1
 xn1t  t1   vdd  p1   vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ always on, delay matched to xn1a and xp1a
@@ -20,14 +23,16 @@ xn1b  c1   t1   vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ 0.3 pF of switch g
 xp1b  c1   t1   vdd  vdd  sg13_lv_pmos w=4u l=0.13u ng=1    $ twice the NMOS for equal edges
 
 * phase 1 complement, c1b
-xn1a  m1   p1   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ same as xn1i
-xp1a  m1   p1   vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1    $ same as xp1i
+xn1a  m1   p1   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ inverter, delay matched to the pass gate
+xp1a  m1   p1   vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1    $ twice the NMOS for a centred threshold
 xn1c  c1b  m1   vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ same as xn1b
 xp1c  c1b  m1   vdd  vdd  sg13_lv_pmos w=4u l=0.13u ng=1    $ same as xp1b
 
-* phase 2 input
-xn2i  p2   ph2  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ same as xn1i
+* phase 2 input, NAND with en
+xn2i  p2   ph2  e2   vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ same as xn1i
+xn2e  e2   en   vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ same as xn1e
 xp2i  p2   ph2  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1    $ same as xp1i
+xp2e  p2   en   vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1    $ same as xp1e
 
 * phase 2 true, c2
 xn2t  t2   vdd  p2   vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ same as xn1t
@@ -36,8 +41,8 @@ xn2b  c2   t2   vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ same as xn1b
 xp2b  c2   t2   vdd  vdd  sg13_lv_pmos w=4u l=0.13u ng=1    $ same as xp1b
 
 * phase 2 complement, c2b
-xn2a  m2   p2   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ same as xn1i
-xp2a  m2   p2   vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1    $ same as xp1i
+xn2a  m2   p2   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ same as xn1a
+xp2a  m2   p2   vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1    $ same as xp1a
 xn2c  c2b  m2   vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ same as xn1b
 xp2c  c2b  m2   vdd  vdd  sg13_lv_pmos w=4u l=0.13u ng=1    $ same as xp1b
 

@@ -1,8 +1,8 @@
 * ============================================================================
-* noaci_fb.spice    Input and feedback rppd, typed out by typeout.py
+* noaci_fb.spice    Input and feedback rppd with the range switch, typed out by typeout.py
 * ============================================================================
 
-.subckt noaci_fb inp inn sump sumn outp outn vss
+.subckt noaci_fb inp inn sump sumn outp outn range en vdd vss
 
 * input resistors, 4 units a side
 xrinp1  inp    ip1    vss rppd w=2u   l=18.1u $ 2.374 kohm unit; 2 um wide for matching, 9.50 kohm in all
@@ -15,7 +15,8 @@ xrinn2  in1    in2    vss rppd w=2u   l=18.1u $ Rin unit
 xrinn3  in2    in3    vss rppd w=2u   l=18.1u $ Rin unit
 xrinn4  in3    sumn   vss rppd w=2u   l=18.1u $ Rin unit
 
-* feedback resistors, 107 units a side
+* feedback resistors, 107 units a side: Rf2 is units 1 to 96 from the summing node,
+* Rf1 units 97 to 107 at the output end
 xrfp1   sump   fp1    vss rppd w=0.5u l=18.1u $ 9.33 kohm unit; same l as Rin so the head share and ratio track, 0.998 Mohm in all
 xrfp2   fp1    fp2    vss rppd w=0.5u l=18.1u $ Rf unit
 xrfp3   fp2    fp3    vss rppd w=0.5u l=18.1u $ Rf unit
@@ -112,7 +113,7 @@ xrfp93  fp92   fp93   vss rppd w=0.5u l=18.1u $ Rf unit
 xrfp94  fp93   fp94   vss rppd w=0.5u l=18.1u $ Rf unit
 xrfp95  fp94   fp95   vss rppd w=0.5u l=18.1u $ Rf unit
 xrfp96  fp95   fp96   vss rppd w=0.5u l=18.1u $ Rf unit
-xrfp97  fp96   fp97   vss rppd w=0.5u l=18.1u $ Rf unit
+xrfp97  fp96   fp97   vss rppd w=0.5u l=18.1u $ first Rf1 unit; Rf1 is 11 units, 102.6 kohm, gain 10.3 in range 2
 xrfp98  fp97   fp98   vss rppd w=0.5u l=18.1u $ Rf unit
 xrfp99  fp98   fp99   vss rppd w=0.5u l=18.1u $ Rf unit
 xrfp100 fp99   fp100  vss rppd w=0.5u l=18.1u $ Rf unit
@@ -220,7 +221,7 @@ xrfn93  fn92   fn93   vss rppd w=0.5u l=18.1u $ Rf unit
 xrfn94  fn93   fn94   vss rppd w=0.5u l=18.1u $ Rf unit
 xrfn95  fn94   fn95   vss rppd w=0.5u l=18.1u $ Rf unit
 xrfn96  fn95   fn96   vss rppd w=0.5u l=18.1u $ Rf unit
-xrfn97  fn96   fn97   vss rppd w=0.5u l=18.1u $ Rf unit
+xrfn97  fn96   fn97   vss rppd w=0.5u l=18.1u $ first Rf1 unit; Rf1 is 11 units, 102.6 kohm, gain 10.3 in range 2
 xrfn98  fn97   fn98   vss rppd w=0.5u l=18.1u $ Rf unit
 xrfn99  fn98   fn99   vss rppd w=0.5u l=18.1u $ Rf unit
 xrfn100 fn99   fn100  vss rppd w=0.5u l=18.1u $ Rf unit
@@ -231,5 +232,20 @@ xrfn104 fn103  fn104  vss rppd w=0.5u l=18.1u $ Rf unit
 xrfn105 fn104  fn105  vss rppd w=0.5u l=18.1u $ Rf unit
 xrfn106 fn105  fn106  vss rppd w=0.5u l=18.1u $ Rf unit
 xrfn107 fn106  outp   vss rppd w=0.5u l=18.1u $ Rf unit
+
+* range switches across Rf2, both ends near the bridge common mode, so Ron
+* does not move with the output swing; Ron adds to Rf1
+xswpn   fp96   rsw    sump   vss    sg13_lv_nmos w=12u l=0.13u ng=2             $ Ron near 0.2 kohm at tt with the PMOS, 0.2% of Rf1; small to keep sump's capacitance low
+xswpp   fp96   rswb   sump   vdd    sg13_lv_pmos w=12u l=0.13u ng=2             $ equal to the NMOS; both see about 0.6 V of gate drive at the bridge common mode
+xswnn   fn96   rsw    sumn   vss    sg13_lv_nmos w=12u l=0.13u ng=2             $ same as xswpn
+xswnp   fn96   rswb   sumn   vdd    sg13_lv_pmos w=12u l=0.13u ng=2             $ same as xswpp
+
+* range 2 only while en is high, so power-down opens the switch
+xnap1   rswb   range  vdd    vdd    sg13_lv_pmos w=1u l=0.13u ng=1              $ static NAND of range and en
+xnap2   rswb   en     vdd    vdd    sg13_lv_pmos w=1u l=0.13u ng=1              $ same as xnap1
+xnan1   rswb   range  nand   vss    sg13_lv_nmos w=1u l=0.13u ng=1              $ series pair, twice the inverter's NMOS
+xnan2   nand   en     vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1              $ same as xnan1
+xinvp   rsw    rswb   vdd    vdd    sg13_lv_pmos w=1u l=0.13u ng=1              $ static
+xinvn   rsw    rswb   vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1            $ static
 
 .ends noaci_fb

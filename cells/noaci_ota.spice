@@ -2,11 +2,11 @@
 * noaci_ota.spice    Chopped two-stage OTA with its bias and clocks
 * ============================================================================
 
-.subckt noaci_ota sump sumn outp outn vcmfb vbn ph1 ph2 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
+.subckt noaci_ota sump sumn outp outn vcmfb vbn ph1 ph2 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 en vdd vss
 
 * bias and clocks
-xbias vdd vss vbn vbp noaci_bias
-xclkdrv vdd vss ph1 ph2 c1 c1b c2 c2b noaci_clkdrv
+xbias vdd vss vbn vbp en enb noaci_bias
+xclkdrv vdd vss ph1 ph2 en c1 c1b c2 c2b noaci_clkdrv
 
 * first stage
 xcore sump sumn fp fn c1 c1b c2 c2b trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbn vbp vdd vss noaci_core
@@ -14,7 +14,7 @@ xload1 fp fn dp dn vcmfb vbn vbp vdd vss noaci_load1
 
 * second stage
 xoutchop dp dn xp xn c1 c1b c2 c2b vdd vss noaci_outchop
-xstage2 xp xn outp outn vbp vdd vss noaci_stage2
+xstage2 xp xn outp outn vbp en enb vdd vss noaci_stage2
 
 * estimated wire loads
 xwsp sump vss cparasitic c=20f

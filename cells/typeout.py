@@ -19,31 +19,58 @@ def banner(name, text):
 
 RIN_UNITS = 4
 RF_UNITS  = 107
+RF1_UNITS = 11   # output end; 102.6 kohm over the 10 kohm of Rs and Rin gives gain 10.3 (20.2 dB) in range 2
+RF2_UNITS = RF_UNITS - RF1_UNITS  # summing-node end, shorted by the range switch in range 2
 UNIT_L    = "18.1u"
 
 
-def chain(prefix, node, first, last, count, width, first_note, same_note, unit_note):
+def chain(prefix, node, first, last, count, width, first_note, same_note, unit_note, notes=None):
     lines = []
     for k in range(1, count + 1):
         left = first if k == 1 else f"{node}{k - 1}"
         right = last if k == count else f"{node}{k}"
-        note = (first_note if same_note is None else same_note) if k == 1 else unit_note
+        note = (first_note if same_note is None else same_note) if k == 1 else (notes or {}).get(k, unit_note)
         name = f"{prefix}{k}"
         lines.append(f"{name:<7} {left:<6} {right:<6} vss rppd w={width:<4} l={UNIT_L} $ {note}")
     return lines
 
 
+def gate(name, nodes, model, size, note):
+    columns = "".join(f"{node:<7}" for node in nodes)
+    return f"{name:<7} {columns:<28}{model + ' ' + size:<44}$ {note}"
+
+
 def feedback():
     rin_first = "2.374 kohm unit; 2 um wide for matching, 9.50 kohm in all"
     rf_first = "9.33 kohm unit; same l as Rin so the head share and ratio track, 0.998 Mohm in all"
-    body = [banner("noaci_fb.spice", "Input and feedback rppd, typed out by typeout.py").rstrip("\n"), "",
-            ".subckt noaci_fb inp inn sump sumn outp outn vss", "",
+    split = {RF2_UNITS + 1: f"first Rf1 unit; Rf1 is {RF1_UNITS} units, 102.6 kohm, gain 10.3 in range 2"}
+    body = [banner("noaci_fb.spice", "Input and feedback rppd with the range switch, typed out by typeout.py").rstrip("\n"), "",
+            ".subckt noaci_fb inp inn sump sumn outp outn range en vdd vss", "",
             f"* input resistors, {RIN_UNITS} units a side"]
     body += chain("xrinp", "ip", "inp", "sump", RIN_UNITS, "2u", rin_first, None, "Rin unit") + [""]
     body += chain("xrinn", "in", "inn", "sumn", RIN_UNITS, "2u", rin_first, "same unit as xrinp1", "Rin unit") + [""]
-    body += [f"* feedback resistors, {RF_UNITS} units a side"]
-    body += chain("xrfp", "fp", "sump", "outn", RF_UNITS, "0.5u", rf_first, None, "Rf unit") + [""]
-    body += chain("xrfn", "fn", "sumn", "outp", RF_UNITS, "0.5u", rf_first, "same unit as xrfp1", "Rf unit") + [""]
+    body += [f"* feedback resistors, {RF_UNITS} units a side: Rf2 is units 1 to {RF2_UNITS} from the summing node,",
+             f"* Rf1 units {RF2_UNITS + 1} to {RF_UNITS} at the output end"]
+    body += chain("xrfp", "fp", "sump", "outn", RF_UNITS, "0.5u", rf_first, None, "Rf unit", split) + [""]
+    body += chain("xrfn", "fn", "sumn", "outp", RF_UNITS, "0.5u", rf_first, "same unit as xrfp1", "Rf unit", split) + [""]
+    jp, jn = f"fp{RF2_UNITS}", f"fn{RF2_UNITS}"
+    body += ["* range switches across Rf2, both ends near the bridge common mode, so Ron",
+             "* does not move with the output swing; Ron adds to Rf1",
+             gate("xswpn", [jp, "rsw", "sump", "vss"], "sg13_lv_nmos", "w=12u l=0.13u ng=2",
+                  "Ron near 0.2 kohm at tt with the PMOS, 0.2% of Rf1; small to keep sump's capacitance low"),
+             gate("xswpp", [jp, "rswb", "sump", "vdd"], "sg13_lv_pmos", "w=12u l=0.13u ng=2",
+                  "equal to the NMOS; both see about 0.6 V of gate drive at the bridge common mode"),
+             gate("xswnn", [jn, "rsw", "sumn", "vss"], "sg13_lv_nmos", "w=12u l=0.13u ng=2", "same as xswpn"),
+             gate("xswnp", [jn, "rswb", "sumn", "vdd"], "sg13_lv_pmos", "w=12u l=0.13u ng=2", "same as xswpp"),
+             "",
+             "* range 2 only while en is high, so power-down opens the switch",
+             gate("xnap1", ["rswb", "range", "vdd", "vdd"], "sg13_lv_pmos", "w=1u l=0.13u ng=1", "static NAND of range and en"),
+             gate("xnap2", ["rswb", "en", "vdd", "vdd"], "sg13_lv_pmos", "w=1u l=0.13u ng=1", "same as xnap1"),
+             gate("xnan1", ["rswb", "range", "nand", "vss"], "sg13_lv_nmos", "w=1u l=0.13u ng=1", "series pair, twice the inverter's NMOS"),
+             gate("xnan2", ["nand", "en", "vss", "vss"], "sg13_lv_nmos", "w=1u l=0.13u ng=1", "same as xnan1"),
+             gate("xinvp", ["rsw", "rswb", "vdd", "vdd"], "sg13_lv_pmos", "w=1u l=0.13u ng=1", "static"),
+             gate("xinvn", ["rsw", "rswb", "vss", "vss"], "sg13_lv_nmos", "w=0.5u l=0.13u ng=1", "static"),
+             ""]
     body += [".ends noaci_fb"]
     return "\n".join(body) + "\n"
 

@@ -207,7 +207,7 @@ def clock_sources(held):
 
 
 def deck(title, header, netlist, root, code, bridge_cm, control, held, vin=0.0,
-         supply="{vdd}", sweep=False):
+         supply="{vdd}", sweep=False, range_pin="0"):
     levels = trim_levels(code)
     cells = Path(root) / "cells"
     lines = [
@@ -218,7 +218,7 @@ def deck(title, header, netlist, root, code, bridge_cm, control, held, vin=0.0,
         ".options reltol=1e-4 method=gear",
         "",
         "* amplifier",
-        "xdut vdd 0 inp inn outp outn vcm ph1 ph2 " + " ".join(TRIM_BITS) + " noaci_amp",
+        "xdut vdd 0 inp inn outp outn vcm ph1 ph2 " + " ".join(TRIM_BITS) + " range en noaci_amp",
         f"vsupply vdd 0 {supply}",
         "",
         "* test-strip bridge, 500 ohm a leg off chip",
@@ -247,6 +247,9 @@ def deck(title, header, netlist, root, code, bridge_cm, control, held, vin=0.0,
         level = "{vdd}" if levels[bit] else "0"
         lines.append(f"v{bit} {bit}s 0 dc {level}")
         lines.append(f"r{bit} {bit}s {bit} 1k")
+    lines += ["", "* mode pins, amplifier on",
+              f"vrange ranges 0 {range_pin}", "rrange ranges range 1k",
+              "ven ens 0 dc {vdd}", "ren ens en 1k"]
     if sweep:
         lines += ["", "* held operating points, one sweep point each", *sweep_source()]
     lines += ["", ".control", *control, ".endc", ".end", ""]

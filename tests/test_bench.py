@@ -176,7 +176,10 @@ def test_deck_text():
                         "/project/cells/noaci_ota.spice",
                         "/project/cells/noaci_amp.spice"]
     assert ("xdut vdd 0 inp inn outp outn vcm ph1 ph2 trim7 trim6 trim5 trim4 trim3 trim2 "
-            "trim1 trim0 noaci_amp") in lines
+            "trim1 trim0 range en noaci_amp") in lines
+    # range low (gain 100) unless asked, en high
+    assert "vrange ranges 0 0" in lines
+    assert "ven ens 0 dc {vdd}" in lines
     assert "vbridgep bp 0 0.651" in lines
     assert "vbridgen bn 0 0.649" in lines
     assert "vtrim7 trim7s 0 dc {vdd}" in lines

@@ -239,7 +239,7 @@ def test_settled_output_must_be_positive():
 
 def _feedback_run(tmp_path, netlist_text):
     header = tmp_path / "header.spice"
-    header.write_text("* test header\n.option rshunt=1e12\n.temp 27\n")
+    header.write_text("* test header\n.option rshunt=1e12\n.temp 27\n.param vdd=1.2\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(netlist_text)
     deck = model_bench.resistor_deck(header, netlist, 0.5505, 0.6)
@@ -267,7 +267,7 @@ def test_bench_fails_on_ngspice_error(tmp_path, monkeypatch):
     (project / "cells").mkdir(parents=True)
     (project / "cells" / "noaci_ota.spice").write_text("* empty\n")
     (project / "cells" / "noaci_amp.spice").write_text(
-        ".subckt noaci_amp vdd vss inp inn outp outn vcm ph1 ph2 t7 t6 t5 t4 t3 t2 t1 t0\n"
+        ".subckt noaci_amp vdd vss inp inn outp outn vcm ph1 ph2 t7 t6 t5 t4 t3 t2 t1 t0 range en\n"
         "xload vdd vss nokit_load\n.ends noaci_amp\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* no leaf cells\n")

@@ -8,7 +8,7 @@
 * (V per V of supply change, chopped, at the input), part_supply_out (V per V
 * of supply change at the output, not chopped) and part_load.
 
-.subckt noaci_amp vdd vss inp inn outp outn vcm ph1 ph2 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
+.subckt noaci_amp vdd vss inp inn outp outn vcm ph1 ph2 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 range en
 
 * trim code from the pins
 bcode code vss v = (v(trim7) > 0.6 ? -1 : 1) * ((v(trim6) > 0.6) * 64 + (v(trim5) > 0.6) * 32
