@@ -4,18 +4,21 @@ NOACI is a chopper-stabilized instrumentation amplifier hard macro on IHP SG13G2
 
 The core is a fully differential two-stage Miller OTA in an inverting rppd feedback network. The first stage is an NMOS pair near weak inversion with folded-cascode loads, and the second stage is a pair of PMOS common-source stages. Transmission-gate choppers sit between the summing nodes and the pair and between the first-stage outputs and the second-stage gates, so both are inside the loop. The sign-magnitude trim DAC sinks current at the pair's drains, between the choppers. A continuous-time CMFB holds the outputs at vcm, and a constant-gm beta multiplier with a start-up leg supplies every current.
 
+Two pins set its mode. With range high a transmission gate shorts most of each feedback resistor (Rf2, 896 kohm of the 998) and the gain is 10 for a bridge of plus or minus 50 mV. With en low every block is off: the bias rails are held, both choppers are open, the second stage's gates are pulled to vdd and its loads opened, and the outputs are joined, so the SAR samples zero.
+
 The macro holds no synthesised logic. The chopper clock comes from the SAR, the trim bits are pins held static by the meter, and the trim procedure (noaci/trim.py) runs on the tester, so no logic bench, OpenROAD flow or logic fault applies.
 
 ```
-             Rs 500     Rin 9.5k              +--------- Rf 1M -----------+
- bridge p ---/\/\---+---/\/\/\---+ sump       |                           |
-                    |            |  +---------+-------+  +-----------+    |
+             Rs 500     Rin 9.5k              +-- Rf2 896k --+-- Rf1 103k --+
+ bridge p ---/\/\---+---/\/\/\---+ sump       +--- range sw ---+              |
+                    |            |  +---------+-------+  +-----------+          |
                     |          +-+--+ inchop  pair    +==+ folded    +=outchop=+ stage 2 +== outp/outn
                     |          +-+--+ trim DAC        |  | cascode   |         | Miller C|   to SAR 2 pF
  bridge n ---/\/\---+---/\/\/\---+ sumn +-------------+  +-----+-----+         +----+----+
              Rs 500     Rin 9.5k        drawn core (layout/)     |                  |
                                                                  +---- CMFB <-------+  vcm
-   ph1, ph2 --> clock driver --> both choppers            bias: beta multiplier + start-up
+   ph1, ph2 --> clock driver (gated by en) --> both choppers      bias: beta multiplier + start-up
+   range, en --> range switch (closed when both are high)          en low: every block off, outp joined to outn
 ```
 
 ## 1. Ports
@@ -30,6 +33,16 @@ The macro (`noaci_amp`, cells/noaci_amp.spice) has the following ports.
 | vcm | input | output common-mode reference from the SAR |
 | ph1, ph2 | input | non-overlapping 50 kHz chopper clock, CMOS levels |
 | trim7 to trim0 | input | static trim code, sign (trim7 high is negative) and 7-bit magnitude |
+| range | input | gain 100 (40 dB) when low, gain 10 (20 dB) when high, CMOS levels |
+| en | input | amplifier on when high; low powers every block down and joins outp to outn, CMOS levels |
+
+The two mode pins give the following states. The trim code found with range low serves both ranges, because the DAC cancels the OTA's own offset.
+
+| en | range | Gain | Bridge full scale | Outputs |
+|---|---|---|---|---|
+| high | low | 100 (40 dB) | plus or minus 5 mV | driven, common mode at vcm |
+| high | high | 10 (20 dB) | plus or minus 50 mV | driven, common mode at vcm |
+| low | either | none | | joined to each other, undriven; the range switch is open |
 
 The SAR samples once in each chopper phase. A SAR that resets its sampling capacitor between samples must track outp and outn before each sample instant for at least the window below, which holds the error at the sample within 0.8 mV at every corner (datasheet section 3, `make sar-window`).
 
