@@ -12,6 +12,7 @@ import numpy as np
 CHOP_FREQUENCY = 50e3        # Hz
 PAIR_RATE      = 50e3        # one SAR sample pair a chopper period
 CODE_LIMIT     = 127
+RANGES         = (1, 2)      # range pin low (gain 100) and high (gain 10)
 
 
 class ParameterError(ValueError):
@@ -25,22 +26,29 @@ class ParameterError(ValueError):
 @dataclass
 class Parameters:
     corner: str
-    a0: float                # OTA open-loop DC gain, V/V, choppers held
-    rf: float                # feedback resistance, ohm, mean of the halves
-    rs_rin: float            # source plus input resistance, ohm, mean of the halves
-    ratio_mismatch: float    # (k_p - k_n) / k of the two feedback halves
-    cm_difference: float     # bridge common mode minus the output common mode, V
-    residue: float           # chopped residue, input-referred, V
-    vos_core: float          # core offset seen by the trim, input-referred, V
-    lsb: float               # trim step per code, input-referred, V
-    white: float             # input-referred white density, V/rtHz
-    flicker_corner: float    # Hz
+    a0: float                     # OTA gain in the range-1 loop, V/V, choppers held
+    rf: float                     # feedback resistance, ohm, mean of the halves
+    rs_rin: float                 # source plus input resistance, ohm, mean of the halves
+    ratio_mismatch: float         # (k_p - k_n) / k of the two feedback halves
+    cm_difference: float          # bridge common mode minus the output common mode, V
+    residue: float                # chopped residue, input-referred, V
+    vos_core: float               # core offset seen by the trim, input-referred, V
+    lsb: float                    # trim step per code, input-referred, V
+    white: float                  # input-referred white density, V/rtHz
+    flicker_corner: float         # Hz
+
+    # range 2, range switch closed
+    a0_range2: float              # OTA gain in the range-2 loop, V/V
+    rf_range2: float              # Rf1 plus the switch across Rf2, ohm
+    ratio_mismatch_range2: float
+    cm_difference_range2: float   # V
+    residue_range2: float         # V, input-referred
 
     def __post_init__(self):
         check(self)
 
 
-POSITIVE = ("a0", "rf", "rs_rin")
+POSITIVE = ("a0", "rf", "rs_rin", "a0_range2", "rf_range2")
 NOT_NEGATIVE = ("white", "flicker_corner")
 
 
@@ -88,32 +96,41 @@ def read_parameters(path):
 # Gain and offset
 # ----------------------------------------------------------------------------
 
-def feedback_ratio(p):
-    return p.rf / p.rs_rin
+def term(p, name, gain_range):
+    # range 2 has its own loop gain, feedback resistance, mismatch and residue
+    if isinstance(gain_range, bool) or gain_range not in RANGES:
+        raise ValueError(f"gain range {gain_range!r} is not one of {RANGES}")
+    return getattr(p, name if gain_range == 1 else f"{name}_range2")
 
 
-def feedback_factor(p):
-    return p.rs_rin / (p.rs_rin + p.rf)
+def feedback_ratio(p, gain_range=1):
+    return term(p, "rf", gain_range) / p.rs_rin
 
 
-def closed_loop_gain(p):
-    return feedback_ratio(p) / (1 + 1 / (p.a0 * feedback_factor(p)))
+def feedback_factor(p, gain_range=1):
+    return p.rs_rin / (p.rs_rin + term(p, "rf", gain_range))
 
 
-def gain_error(p):
-    return 1 - closed_loop_gain(p) / feedback_ratio(p)
+def closed_loop_gain(p, gain_range=1):
+    loop = term(p, "a0", gain_range) * feedback_factor(p, gain_range)
+    return feedback_ratio(p, gain_range) / (1 + 1 / loop)
 
 
-def ratio_offset(p):
-    return p.ratio_mismatch * p.cm_difference / (1 + feedback_ratio(p))
+def gain_error(p, gain_range=1):
+    return 1 - closed_loop_gain(p, gain_range) / feedback_ratio(p, gain_range)
 
 
-def residual_offset(p):
-    return p.residue + ratio_offset(p)
+def ratio_offset(p, gain_range=1):
+    mismatch = term(p, "ratio_mismatch", gain_range)
+    return mismatch * term(p, "cm_difference", gain_range) / (1 + feedback_ratio(p, gain_range))
 
 
-def settled_output(p, vin):
-    return closed_loop_gain(p) * (vin + residual_offset(p))
+def residual_offset(p, gain_range=1):
+    return term(p, "residue", gain_range) + ratio_offset(p, gain_range)
+
+
+def settled_output(p, vin, gain_range=1):
+    return closed_loop_gain(p, gain_range) * (vin + residual_offset(p, gain_range))
 
 
 # ----------------------------------------------------------------------------

@@ -21,7 +21,8 @@ CASES = Path(__file__).parent / "cases"
 
 IDEAL = Parameters(corner="tt", a0=1e12, rf=1e6, rs_rin=1e4, ratio_mismatch=0.0,
                    cm_difference=0.0, residue=0.0, vos_core=1e-3, lsb=50e-6,
-                   white=20e-9, flicker_corner=0.0)
+                   white=20e-9, flicker_corner=0.0, a0_range2=1e12, rf_range2=1e5,
+                   ratio_mismatch_range2=0.0, cm_difference_range2=0.0, residue_range2=0.0)
 
 
 # ----------------------------------------------------------------------------
@@ -51,6 +52,42 @@ def test_ratio_offset_against_the_network_solved():
                 cm_difference=bridge - output)
     assert model.residual_offset(p) == pytest.approx(step / 100, rel=1e-3)
     assert model.residual_offset(p) == pytest.approx(0.02 * 0.08 / 101, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Range 2
+# ----------------------------------------------------------------------------
+
+def test_range2_gain_known_answer():
+    # ratio 10 and beta 1/11, so A0 = 1000 leaves 11/1011 of gain error
+    p = replace(IDEAL, a0_range2=1000)
+    assert model.feedback_ratio(p, 2) == pytest.approx(10)
+    assert model.feedback_factor(p, 2) == pytest.approx(1 / 11)
+    assert model.gain_error(p, 2) == pytest.approx(11 / 1011, rel=1e-9)
+    assert model.closed_loop_gain(p, 2) == pytest.approx(10 * 1000 / 1011, rel=1e-9)
+    assert model.closed_loop_gain(p) == pytest.approx(100, rel=1e-9)
+
+
+def test_each_range_takes_its_own_loop_gain():
+    p = replace(IDEAL, a0=1000, a0_range2=1e12)
+    assert model.gain_error(p) == pytest.approx(101 / 1101, rel=1e-9)
+    assert model.gain_error(p, 2) == pytest.approx(0, abs=1e-9)
+
+
+def test_range2_offset_known_answer():
+    p = replace(IDEAL, ratio_mismatch=-0.01, cm_difference=0.05, residue=3e-6,
+                ratio_mismatch_range2=0.02, cm_difference_range2=0.08, residue_range2=-7e-6)
+    assert model.ratio_offset(p, 2) == pytest.approx(0.02 * 0.08 / 11, rel=1e-9)
+    assert model.residual_offset(p, 2) == pytest.approx(-7e-6 + 0.02 * 0.08 / 11, rel=1e-9)
+    assert model.residual_offset(p) == pytest.approx(3e-6 - 0.01 * 0.05 / 101, rel=1e-9)
+    expected = 10 * (48e-3 - 7e-6 + 0.02 * 0.08 / 11)
+    assert model.settled_output(p, 48e-3, 2) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("gain_range", [0, 3, "2", None, 1.5, True])
+def test_unknown_range_fails(gain_range):
+    with pytest.raises(ValueError, match="gain range"):
+        model.closed_loop_gain(IDEAL, gain_range)
 
 
 def test_phase_step_sign_and_size_against_the_code():
@@ -156,6 +193,9 @@ def test_parameters_round_trip(tmp_path):
     lambda values: values.update(rf=-1e6),
     lambda values: values.update(a0=True),
     lambda values: values.update(gain=100),
+    lambda values: values.pop("rf_range2"),
+    lambda values: values.update(a0_range2=0.0),
+    lambda values: values.update(residue_range2="0"),
 ])
 def test_garbled_parameters_fail(tmp_path, change):
     values = json.loads(json.dumps(IDEAL.__dict__))
@@ -180,12 +220,15 @@ def test_missing_or_unreadable_parameters_fail(tmp_path, text):
 # ----------------------------------------------------------------------------
 
 HALVES = {"rs_rin_p": 1e4, "rs_rin_n": 1e4, "rf_p": 1.01e6, "rf_n": 0.99e6}
+HALVES2 = {"rs_rin_p": 1e4, "rs_rin_n": 1e4, "rf_p": 0.995e5, "rf_n": 1.005e5}
 READS = {0: (0.1 + 2e-3, -0.1 + 2e-3), 32: (-0.22 + 2e-3, 0.22 + 2e-3)}
+RANGES = {1: model_bench.RangeReads(READS[0], 0.6, 0.5505),
+          2: model_bench.RangeReads((0.01 - 3e-4, -0.01 - 3e-4), 0.58, 0.554)}
 
 
-def _parameters(halves=HALVES, reads=READS):
-    return model_bench.block_parameters("tt", 1e9, halves, reads, 0.6,
-                                        (1e-6, 30e-9))
+def _parameters(halves=HALVES, reads=READS, halves2=HALVES2, ranges=RANGES):
+    return model_bench.block_parameters("tt", {1: 1e9, 2: 2e9}, {1: halves, 2: halves2}, reads,
+                                        ranges, (1e-6, 30e-9))
 
 
 def test_block_parameters_known_answer():
@@ -201,6 +244,19 @@ def test_block_parameters_known_answer():
     assert p.residue == pytest.approx(2e-3 / gain + 0.02 * 0.05 / 101, rel=1e-6)
 
 
+def test_block_parameters_range2_known_answer():
+    p = _parameters()
+    gain2 = model.closed_loop_gain(p, 2)
+    assert (p.a0, p.a0_range2) == (1e9, 2e9)
+    assert p.rf_range2 == pytest.approx(1e5)
+    assert p.ratio_mismatch_range2 == pytest.approx(-0.01, rel=1e-9)
+    assert p.cm_difference_range2 == pytest.approx(-0.03)
+    assert model.residual_offset(p, 2) == pytest.approx(-3e-4 / gain2, rel=1e-9)
+    assert p.residue_range2 == pytest.approx(-3e-4 / gain2 - 0.01 * 0.03 / 11, rel=1e-6)
+    # range 2's reads leave the trim terms, which come from range 1, alone
+    assert p.vos_core == pytest.approx(0.1 / model.closed_loop_gain(p))
+
+
 def test_block_parameters_with_the_halves_swapped():
     swapped = {"rs_rin_p": 1e4, "rs_rin_n": 1e4, "rf_p": 0.99e6, "rf_n": 1.01e6}
     assert _parameters(swapped).ratio_mismatch == pytest.approx(-0.02, rel=1e-9)
@@ -210,16 +266,29 @@ def test_block_parameters_with_the_halves_swapped():
 @pytest.mark.parametrize("transistors, error", [(0.49, 100 * 0.01 / 0.49),
                                                 (0.51, 100 * 0.01 / 0.51)])
 def test_error_is_a_magnitude_either_way(transistors, error):
-    figures = model_bench.model_figures(replace(IDEAL, vos_core=0.0), transistors)
+    figures = model_bench.model_figures(replace(IDEAL, vos_core=0.0), transistors, 0.475)
     assert figures["model_mv"] == pytest.approx(500)
     assert figures["error_pct"] == pytest.approx(error, rel=1e-6)
     assert figures["gain_db"] == pytest.approx(40, abs=1e-9)
+
+
+@pytest.mark.parametrize("transistors2, error", [(0.465, 100 * 0.01 / 0.465),
+                                                 (0.485, 100 * 0.01 / 0.485)])
+def test_range2_error_is_a_magnitude_either_way(transistors2, error):
+    # 47.5 mV in range 2, a gain of exactly 10 here
+    figures = model_bench.model_figures(replace(IDEAL, vos_core=0.0), 0.5, transistors2)
+    assert figures["model2_mv"] == pytest.approx(475)
+    assert figures["error2_pct"] == pytest.approx(error, rel=1e-6)
+    assert figures["gain2_db"] == pytest.approx(20, abs=1e-9)
+    assert figures["error_pct"] == pytest.approx(0, abs=1e-6)
 
 
 @pytest.mark.parametrize("function, text", [
     (model_bench.open_loop_gain, "ota_gain = 1.5e4\n"),
     (model_bench.open_loop_gain, "ota_gain = -1.5e4\nota_phase = 0.1\n"),
     (model_bench.open_loop_gain, "ota_gain = 1.5e4\nota_phase = 179\n"),
+    (lambda text: model_bench.open_loop_gain(text, "2"), "ota_gain = 1.5e4\nota_phase = 0.1\n"),
+    (lambda text: model_bench.open_loop_gain(text, "2"), "ota_gain2 = 1.5e4x\nota_phase2 = 0.1\n"),
     (model_bench.settled_transistors, "run_phase1 = 0.5\nrun_phase2 = nan\n"),
     (model_bench.resistor_halves, "fb_low_bridgep = 1e-6\n"),
 ])
@@ -228,22 +297,62 @@ def test_garbled_logs_fail(function, text):
         function(text)
 
 
-def test_settled_output_must_be_positive():
+@pytest.mark.parametrize("transistors, transistors2", [(-0.5, 0.475), (0.5, -0.475), (0.5, 0.0)])
+def test_settled_output_must_be_positive(transistors, transistors2):
     with pytest.raises(SimulationError):
-        model_bench.model_figures(IDEAL, -0.5)
+        model_bench.model_figures(IDEAL, transistors, transistors2)
+
+
+def test_open_loop_gain_of_each_range():
+    text = "ota_gain = 2.2e4\nota_phase = -0.01\nota_gain2 = 1.9e4\nota_phase2 = -0.02\n"
+    assert model_bench.open_loop_gain(text) == 2.2e4
+    assert model_bench.open_loop_gain(text, "2") == 1.9e4
+
+
+def test_gain_control_raises_the_range_pin_before_the_second_pass():
+    lines = model_bench.gain_control(1.14)
+    first, second = [index for index, line in enumerate(lines) if line.startswith("ac ")]
+    assert lines[first - 1] == "alter vrange dc=0"
+    assert lines[second - 1] == "alter vrange dc=1.14"
+    assert "let ota_gain2 = real(forward)" in lines[second:]
 
 
 # ----------------------------------------------------------------------------
 # Feedback network and bench runs in ngspice
 # ----------------------------------------------------------------------------
 
-def _feedback_run(tmp_path, netlist_text):
+def _feedback_run(tmp_path, netlist_text, gain_range=1):
     header = tmp_path / "header.spice"
     header.write_text("* test header\n.option rshunt=1e12\n.temp 27\n.param vdd=1.2\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(netlist_text)
-    deck = model_bench.resistor_deck(header, netlist, 0.5505, 0.6)
+    deck = model_bench.resistor_deck(header, netlist, 0.5505, 0.6, gain_range)
     return model_bench.resistor_halves(run(deck, "model_feedback", tmp_path))
+
+
+def test_range2_feedback_halves_in_ngspice(tmp_path):
+    # Rf1 of 100 and 99 kohm plus 1 kohm across 900 kohm, only with range and en high
+    text = (CASES / "model_fb_range.spice").read_text()
+    halves = _feedback_run(tmp_path, text, 2)
+    switched = 1 / (1 / 1e3 + 1 / 900e3)
+    assert halves["rf_p"] == pytest.approx(100e3 + switched, rel=1e-5)
+    assert halves["rf_n"] == pytest.approx(99e3 + switched, rel=1e-5)
+    assert halves["rs_rin_p"] == pytest.approx(10e3, rel=1e-5)
+    halves = _feedback_run(tmp_path, text, 1)
+    assert halves["rf_p"] == pytest.approx(1e6, rel=1e-5)
+    assert halves["rf_n"] == pytest.approx(0.999e6, rel=1e-5)
+
+
+def test_range2_feedback_needs_en_as_well(tmp_path):
+    text = (CASES / "model_fb_range.spice").read_text().replace("v(en) > 0.6", "v(en) < 0.6")
+    halves = _feedback_run(tmp_path, text, 2)
+    assert halves["rf_p"] == pytest.approx(1e6, rel=1e-5)
+
+
+@pytest.mark.parametrize("gain_range", [0, 3])
+def test_feedback_deck_of_an_unknown_range_fails(tmp_path, gain_range):
+    with pytest.raises(ValueError, match="gain range"):
+        model_bench.resistor_deck(tmp_path / "h", tmp_path / "n", 0.55, 0.6, gain_range)
 
 
 def test_feedback_halves_in_ngspice(tmp_path):
@@ -285,3 +394,10 @@ def test_function_check_samples_the_fifth_period_at_a_bounded_step():
     assert "tran 20n 0.000100028 0 2e-07" in lines
     assert "meas tran settled_phase1 find out at=8.95275e-05" in lines
     assert "meas tran settled_phase2 find out at=9.95275e-05" in lines
+
+
+def test_range2_check_samples_the_second_period():
+    lines = model_bench.function_control(model_bench.RANGE2_PERIOD)
+    assert "tran 20n 4.00275e-05 0 2e-07" in lines
+    assert "meas tran settled_phase1 find out at=2.95275e-05" in lines
+    assert "meas tran settled_phase2 find out at=3.95275e-05" in lines
