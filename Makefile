@@ -91,12 +91,14 @@ datasheet: setup layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	@mkdir -p build/datasheet
 	code=$$($(PYTHON) -m noaci_datasheet code --signoff $(DATASHEET_SIGNOFF)); \
-	$(WITH_VENV) $(SIGNOFF) sim sweeps/datasheet.toml plot_powerup plot_loop plot_noise --corner tt -j 2 \
+	$(WITH_VENV) $(SIGNOFF) sim sweeps/datasheet.toml plot_powerup plot_wakeup plot_loop plot_noise --corner tt -j 2 \
 		--out build/datasheet/runs | tee build/datasheet/runs.log; \
 	$(WITH_VENV) $(SIGNOFF) sim sweeps/datasheet.toml plot_phase --corner tt --at trimmed=$$code -j 2 \
-		--out build/datasheet/phase | tee build/datasheet/phase.log
+		--out build/datasheet/phase | tee build/datasheet/phase.log; \
+	$(WITH_VENV) $(SIGNOFF) sim sweeps/datasheet.toml supply --corner tt --at rng0=1 --samples 0 \
+		--out build/datasheet/modes | tee build/datasheet/modes.log
 	$(PYTHON) -m noaci_datasheet build --signoff $(DATASHEET_SIGNOFF) --runs build/datasheet/runs \
-		--phase build/datasheet/phase --out doc/datasheet
+		--phase build/datasheet/phase --modes build/datasheet/modes --out doc/datasheet
 
 pending:
 	@cat signoff/pending

@@ -4,7 +4,7 @@ NOACI chopper-stabilized instrumentation amplifier
 1. Description
 --------------
 
-NOACI is a chopper-stabilized instrumentation amplifier hard macro on IHP SG13G2 for a portable glucose meter. It amplifies the output of a 1 kohm resistive test-strip bridge by 100 and drives the 2 pF differential sampling capacitor of a 10-bit, 100 kS/s SAR converter from a 1.2 V supply. The SAR samples once in each phase of the 50 kHz chopper clock and the meter averages the pair, so the core offset cancels. An 8-bit sign-magnitude trim nulls the step between the phases, so that little ripple reaches the SAR.
+NOACI is a chopper-stabilized instrumentation amplifier hard macro on IHP SG13G2 for a portable glucose meter. It amplifies the output of a 1 kohm resistive test-strip bridge by 100 and drives the 2 pF differential sampling capacitor of a 10-bit, 100 kS/s SAR converter from a 1.2 V supply. The SAR samples once in each phase of the 50 kHz chopper clock and the meter averages the pair, so the core offset cancels. An 8-bit sign-magnitude trim nulls the step between the phases, so that little ripple reaches the SAR. A second gain range of 10 serves bridges of up to about 48 mV, and the macro can be powered down between readings (section 5).
 
 The core is a fully differential two-stage Miller OTA in an inverting rppd feedback network (Rs 500 ohm a leg in the bridge, Rin 9.5 kohm, Rf 1 Mohm). The input chopper sits between the summing nodes and the NMOS pair, and the output chopper between the folded-cascode first stage and the PMOS second stage, so both are inside the loop. The trim DAC sinks current at the pair's drains, between the choppers. A continuous-time CMFB holds the outputs at vcm, and a constant-gm beta multiplier with a start-up leg supplies every current.
 
@@ -52,6 +52,12 @@ The macro noaci_amp (cells/noaci_amp.spice) has the following ports.
    * - trim7 to trim0
      - input
      - static trim code, sign (trim7 high is negative) and 7-bit magnitude
+   * - range
+     - input
+     - gain 100 (40 dB) when low, gain 10 (20 dB) when high, CMOS levels
+   * - en
+     - input
+     - amplifier on when high; low powers every block down and joins outp to outn, CMOS levels
 
 The drawn core noaci_core (cells/noaci_core.spice, layout/noaci_core.py) holds the input chopper, the pair with its tail and the trim DAC. Its ports are the following.
 
@@ -116,11 +122,28 @@ Every figure in the table below comes from the last sign-off run of signoff/noac
 
 .. include:: datasheet/characteristics.rst
 
-The noise row is estimated from .noise of the unchopped amplifier at 50 kHz, because ngspice's devices are silent in transient. The model row compares the model of section 8 with the whole-circuit run of the same corner, and the model_agreement row holds the same figure at 0.2%, which a model without its amplifier term (0.59 to 0.82% apart in the CI run of acde361) misses.
+The noise row is estimated from .noise of the unchopped amplifier at 50 kHz, because ngspice's devices are silent in transient. The model row compares the model of section 9 with the whole-circuit run of the same corner, and the model_agreement row holds the same figure at 0.2%, which a model without its amplifier term (0.59 to 0.82% apart in the CI run of acde361) misses. The model_agreement_range2 row compares the two in range 2 with a 47.5 mV bridge, whose output is near that of 5 mV in range 1 and within full scale at every corner. Its amplifier term is only about 0.06%, so that row cannot catch a model that drops it.
 
-Wake-up. After the supply rises from 0 V in 10 us, the trim current at codes +127 and -127 stays within half an LSB of its operating-point value, and the output common mode within 5 mV of its own, 38.1 us (tt), 38.2 us (slow) and 39.1 us (fast) after the start of the ramp (wakeup row, benches/wakeup.sp, extracted core, in the CI run of 3e6f37a that the table comes from). The bench holds the choppers in phase 1 and reads the trim current at the output, with a bridge counter-voltage that keeps the output within full scale. A trimmed part is read after that time; every trimmed figure of the table is read from an operating point.
+Wake-up. The wakeup row holds the time after which the trim current at codes +127 and -127 stays within half an LSB of its value at the en-high operating point, and the output common mode within 5 mV of its own. It is the worse of two cases, a supply ramp from 0 V in 10 us and en rising from the en-low operating point, each given at every corner in section 5. The bench holds the choppers in phase 1 and reads the trim current at the output, with a bridge counter-voltage that keeps the output within full scale. A trimmed part is read after that time; every trimmed figure of the table is read from an operating point.
 
-5. Typical curves
+5. Gain ranges and power-down
+-----------------------------
+
+The range pin selects the gain. Each feedback resistor is a chain of 107 rppd units, of which the 96 at the summing node (Rf2) can be shorted by a transmission gate (NMOS and PMOS 12 um by 0.13 um, two fingers each). With range high the gate closes and Rf1, the 11 units at the output end (about 102.6 kohm), sets a gain of about 10.3 with the gate's on-resistance in series. Both ends of the gate sit near the bridge common mode, so its on-resistance does not move with the output swing. Rin is the same in both ranges, so the bridge sees the same load. The full scale of the output stays 0.5 V differential, which range 2 reaches with a bridge of about 48 mV. The trim code found in range 1 also serves range 2, because the DAC cancels the OTA's own offset. A range change settles within the range_settling row's limit when it is made at a chopper edge.
+
+With en low every block is off. The bias holds vbp at vdd and vbn at vss, opens the beta multiplier's resistor leg and gates its start-up leg. The clock driver's input gates are NANDs with en, so both choppers open while the SAR clock runs. Stage 2 pulls its PMOS gates to vdd and joins outp to outn, so the SAR samples zero and no current flows from the bridge through the feedback network into vss. The CMFB opens its tail, and the range switch opens whatever the range pin. Rising en is a start from zero current, whose slowest part is the trim DAC's gate line.
+
+The following table gives the function of the two pins. The gain and supply figures are typical values at tt, and the power-down current and output figures are those of the en-low runs at tt.
+
+.. include:: datasheet/truth.rst
+
+The range-high supply current comes from the supply bench run with range high (`make datasheet`, build/datasheet/modes), and the other figures from the sign-off run of section 4. The next table gives the figures of both ranges and of power-down at each corner, from the same sign-off run. For a row with mismatch samples it gives the figure of largest magnitude and its sample.
+
+.. include:: datasheet/modes.rst
+
+The power-down current is the average supply current over one chopper period with the clock running, the worse of a run in which en falls after the amplifier has settled and a run that starts from the en-low operating point. The bridge currents are those of the same runs, into inp and inn. The wake-up after en rises starts from the en-low operating point with the supply up, and is read against the en-high operating point of the same corner. Figure 2 in section 6 shows it.
+
+6. Typical curves
 -----------------
 
 The curves below are made by `make datasheet`. The transistor curves come from short runs of the decks benches/plot_*.sp through sweeps/datasheet.toml at tt, on the same netlists as sign-off (extracted core, other cells from the schematic), into build/datasheet/runs and build/datasheet/phase. The model curves use the tt parameters that the model bench wrote in the last sign-off run. The figures printed by those runs are in the following table.
@@ -133,37 +156,43 @@ Figure 1 shows the power-up with a 5 mV bridge, the supply ramped from 0 V in 10
 
    Power-up with a 5 mV bridge at tt, extracted core (plot_powerup).
 
-Figure 2 shows the differential output of mismatch sample 2 with the inputs shorted, at code 0 and at the code that the trim bench of the sign-off run found for that sample. Both runs start from the operating point with phase 1 held, as the trim bench's measurement does. A part read after power-up reads the same once its trim current has settled, which the wake-up row below holds.
+Figure 2 shows the wake-up after en rises, with the supply up, range high, the inputs shorted, the choppers held in phase 1 and the trim at code +127. The run starts from the en-low operating point and en rises 10 us into it. The upper trace is the trim current as a share of its value at the en-high operating point, read at the output against the code-0 output, and the lower traces are the differential output and the output common mode against vcm. The dotted line marks the time after which the output stays within half an LSB of its en-high value and the common mode within 5 mV, as the wakeup row reads it.
+
+.. figure:: datasheet/wakeup.png
+
+   Wake-up after en rises, code +127 in range 2, tt, extracted core (plot_wakeup).
+
+Figure 3 shows the differential output of mismatch sample 2 with the inputs shorted, at code 0 and at the code that the trim bench of the sign-off run found for that sample. Both runs start from the operating point with phase 1 held, as the trim bench's measurement does. A part read after power-up reads the same once its trim current has settled, which the wakeup row holds (section 4).
 
 .. figure:: datasheet/phase_step.png
 
    Phase step before and after trim, sample 2 at tt, extracted core (plot_phase).
 
-Figure 3 shows the trim transfer. The line is the model's phase step at all 255 codes with the nominal tt parameters. The dots are twice the held phase-1 output of the dnl bench's ten mismatch samples at its codes, and the squares are the span bench's end points on the nominal part, placed at twice the code-0 output plus the gain times the offset added, all from the sign-off run's folders. The dashed lines mark twice the output's full scale of 0.5 V, so the points beyond them are the span bench's input-referred figures carried to the output, not outputs that the amplifier reaches.
+Figure 4 shows the trim transfer. The line is the model's phase step at all 255 codes with the nominal tt parameters. The dots are twice the held phase-1 output of the dnl bench's ten mismatch samples at its codes, and the squares are the span bench's end points on the nominal part, placed at twice the code-0 output plus the gain times the offset added, all from the sign-off run's folders. The dashed lines mark twice the output's full scale of 0.5 V, so the points beyond them are the span bench's input-referred figures carried to the output, not outputs that the amplifier reaches.
 
 .. figure:: datasheet/trim_transfer.png
 
    Trim transfer at tt, model and extracted core (dnl and span benches).
 
-Figure 4 shows the differential and common-mode loop gain, broken at the outputs by voltage and current injection with the choppers held in phase 1, as in benches/stability.sp.
+Figure 5 shows the differential and common-mode loop gain, broken at the outputs by voltage and current injection with the choppers held in phase 1, as in benches/stability.sp.
 
 .. figure:: datasheet/loop_gain.png
 
    Loop gain magnitude and phase at tt, extracted core (plot_loop).
 
-Figure 5 shows the input-referred noise density of the unchopped amplifier from 1 Hz to 1 MHz, with the bridge's resistors, against the model's white density with its flicker term. Chopping moves the flicker part above 50 kHz, so the chopped band sees the white floor.
+Figure 6 shows the input-referred noise density of the unchopped amplifier from 1 Hz to 1 MHz, with the bridge's resistors, against the model's white density with its flicker term. Chopping moves the flicker part above 50 kHz, so the chopped band sees the white floor.
 
 .. figure:: datasheet/noise_density.png
 
    Input noise density at tt, .noise of the extracted core and the model (plot_noise).
 
-Figure 6 shows a 20 s record of the model, chopped and unchopped, at the meter's rate of one averaged pair each 20 us. The plot shows the means of 10 ms blocks, and the legend gives the 0.1 to 10 Hz rms of the full record. ngspice cannot simulate such a record, so this curve comes from the model alone.
+Figure 7 shows a 20 s record of the model, chopped and unchopped, at the meter's rate of one averaged pair each 20 us. The plot shows the means of 10 ms blocks, and the legend gives the 0.1 to 10 Hz rms of the full record. ngspice cannot simulate such a record, so this curve comes from the model alone.
 
 .. figure:: datasheet/noise_record.png
 
    Low-frequency noise record at tt, model, seed 1.
 
-6. Trim procedure
+7. Trim procedure
 -----------------
 
 The ripple trim runs once on the tester, at 27 C and the typical supply, with the inputs shorted at the bridge common mode. noaci/trim.py holds the procedure behind a tester-shaped interface, a function that returns the two held-phase outputs for a code. It reads code 0, then a code 32 away on the side that shrinks the step (64 away when code 0 is clipped), and interpolates the code that nulls the step. A reading within 5% of full scale counts as clipped and is never interpolated. The interpolation repeats from the two in-range readings nearest the null until the code stops moving, three rounds at most, and the code is confirmed against its neighbours, clamped to plus or minus 127. The procedure fails on a code beyond plus or minus 127, a slope of the wrong sign or a garbled reading, and rejects a part whose best step exceeds 8 mV. The trim code is then written to the trim pins. The README gives the trim bench that runs the procedure in sign-off.
@@ -204,7 +233,7 @@ tests/test_tester.py trims 1000 seeded parts (seed 1; core offset 1 mV rms, trim
      - 0
      - 5
 
-7. Layout
+8. Layout
 ---------
 
 layout/noaci_core.py draws the core with the kit's PCells, and `make layout` writes build/layout/noaci_core.gds and the picture below. The core measures 210.66 um by 275.34 um. The trim DAC's 143 units (16 reference units, 127 bit units) and 4 spares form a common-centroid array of 3 rows by 49 columns inside a ring of dummies. The pair is split into four units a side in two rows, A B B A over B A A B, with the eight tail units under them on the same axis, and the four transmission gates of the input chopper are mirrored about that axis.
@@ -215,9 +244,9 @@ layout/noaci_core.py draws the core with the kit's PCells, and `make layout` wri
 
 The project writes no measurement of its own for the latch-up rule LU.b or the wide-line spacing rules. The kit's KLayout deck that sign-off runs on the core holds both, and the layout script keeps them by construction, with a substrate-tie ring around the core, tie strips in every block and wide-line spacing between wide wires. The antenna rules are not run by sign-off; `make antenna` runs the kit's antenna deck on the core, which is clean with a dantenna on each of trim0 to trim2 (doc/notes/antenna.rst).
 
-8. Model
+9. Model
 --------
 
-noaci/model.py computes the settled output as G (vin + Vos), with G = (Rf / (Rs + Rin)) / (1 + 1 / (A0 beta)) and beta = (Rs + Rin) / (Rs + Rin + Rf). The residual offset Vos is the chopped residue plus the feedback-ratio mismatch times the difference between the bridge and output common modes, divided by 1 + Rf / (Rs + Rin). The phase step is 2 G (Vos,core - code x LSB), and the noise is a white density with a flicker term. The model makes what CI cannot simulate, the phase step at all 255 codes and seeded noise records of many seconds. Its parameters come only from the block runs of the model bench at each corner, which the following table gives with the model's predictions.
+noaci/model.py computes the settled output as G (vin + Vos), with G = (Rf / (Rs + Rin)) / (1 + 1 / (A0 beta)) and beta = (Rs + Rin) / (Rs + Rin + Rf). The residual offset Vos is the chopped residue plus the feedback-ratio mismatch times the difference between the bridge and output common modes, divided by 1 + Rf / (Rs + Rin). The phase step is 2 G (Vos,core - code x LSB), and the noise is a white density with a flicker term. In range 2 the same equations hold with that range's own terms: Rf is Rf1 with the closed range switch across Rf2, measured on the feedback network alone with range and en at the corner's vdd, A0 is the OTA's gain in the range-2 loop, whose outputs Rf1 loads harder, and the residue and the feedback-ratio term come from held reads in range 2. The model makes what CI cannot simulate, the phase step at all 255 codes and seeded noise records of many seconds. Its parameters come only from the block runs of the model bench at each corner, which the following table gives with the model's predictions.
 
 .. include:: datasheet/model.rst

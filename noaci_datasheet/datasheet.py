@@ -11,7 +11,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from noaci_datasheet import plots, window
+from noaci_datasheet import modes, plots, window
 from noaci_datasheet.common import (ROOT, TRIM_SAMPLE, DatasheetError, banner, list_table, number,
                                     printed, read_values, relative)
 
@@ -190,9 +190,12 @@ def build(arguments):
     summaries = summarise(rows, read_values(spec_folder / "values.csv"), pending_rows(ROOT / PENDING))
     table = characteristics_table(summaries, run_name(signoff))
 
-    # curves and model
+    # modes, curves and model
+    tables = modes.modes_tables(spec_folder, Path(arguments.modes), run_name(signoff))
     code = trimmed_code(spec_folder)
     plots.build_all(spec_folder, Path(arguments.runs), Path(arguments.phase), code, out)
+    for name, text in tables.items():
+        (out / name).write_text(text)
     (out / "characteristics.rst").write_text(table)
 
 
@@ -203,6 +206,7 @@ def main(argv=None):
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--runs", default="build/datasheet/runs")
     parser.add_argument("--phase", default="build/datasheet/phase")
+    parser.add_argument("--modes", default="build/datasheet/modes")
     parser.add_argument("--out", default="doc/datasheet")
     parser.add_argument("--windows", default="", help="tracking windows of the sweep, such as 0.5u,1u")
     arguments = parser.parse_args(argv)

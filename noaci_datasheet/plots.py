@@ -20,6 +20,7 @@ PAIR_RATE   = 50e3
 RECORD_SEED = 1
 DISPLAY_BLOCK = 500          # pairs averaged into one plotted point, 10 ms
 LOOP_TOP    = 100e6        # Hz, highest frequency plotted
+EN_RISE     = 10e-6        # s, en edge of benches/plot_wakeup.sp
 
 
 # ----------------------------------------------------------------------------
@@ -119,6 +120,39 @@ def powerup(folder, path):
     bottom.set_xlabel("time (us)")
     save(fig, path, "Power-up, 5 mV bridge, tt, extracted core")
     return {"plot_powerup.vout_mv": vout}
+
+
+def wakeup(folder, path):
+    from noaci_bench.wakeup_post import settle_time
+    wave = read_columns(folder / "wakeup.txt", "time", ["vout", "vocm", "vref", "share"])
+    levels = printed(folder / "run.log", ["zero_mv", "full_mv", "full_cm_mv", "lsb_mv"])
+    if levels["lsb_mv"] <= 0 or levels["full_mv"] == levels["zero_mv"]:
+        raise DatasheetError(f"{folder}/run.log: full code reads {levels['full_mv']:g} mV, "
+                             f"code 0 {levels['zero_mv']:g} mV and one unit {levels['lsb_mv']:g} mV")
+    after = wave["time"] >= EN_RISE
+    if after.sum() < 2:
+        raise DatasheetError(f"{folder}/wakeup.txt: no samples after en rises")
+    time = wave["time"][after] - EN_RISE
+    settled = settle_time(time, wave["vout"][after], wave["vocm"][after], levels["full_mv"] * 1e-3,
+                          levels["full_cm_mv"] * 1e-3, levels["lsb_mv"] * 0.5e-3)
+
+    fig, (top, bottom) = figure(2)
+    time_us = time * 1e6
+    top.plot(time_us, wave["share"][after] * 100, lw=0.8,
+             label="trim current read at the output, share of its en-high value")
+    top.set_ylabel("%")
+    bottom.plot(time_us, wave["vout"][after] * 1e3, lw=0.8,
+                label=f"outp - outn, en-high value {levels['full_mv']:.2f} mV")
+    bottom.plot(time_us, (wave["vocm"][after] - wave["vref"][after]) * 1e3, lw=0.8, ls="--",
+                label="output common mode minus vcm")
+    for axis in (top, bottom):
+        axis.axvline(settled * 1e6, color="grey", lw=0.6, ls=":",
+                     label=f"settled, {settled * 1e6:.1f} us" if axis is top else None)
+    bottom.set_ylabel("mV")
+    bottom.set_xlabel("time after en rises (us)")
+    save(fig, path, "Wake-up after en rises, code 127, range 2, tt, extracted core")
+    return {"plot_wakeup.settled_us": settled * 1e6, "plot_wakeup.full_mv": levels["full_mv"],
+            "plot_wakeup.lsb_mv": levels["lsb_mv"]}
 
 
 def phase_step(folder, code, path):
@@ -236,6 +270,11 @@ PARAMETER_ROWS = [
     ("lsb", "trim step per code, input-referred", "uV", 1e6),
     ("white", "white noise density", "nV/rtHz", 1e9),
     ("flicker_corner", "flicker corner", "Hz", 1),
+    ("a0_range2", "OTA open-loop gain, range 2", "V/V", 1),
+    ("rf_range2", "feedback resistance with the range switch closed", "kohm", 1e-3),
+    ("ratio_mismatch_range2", "feedback ratio mismatch, range 2", "ppm", 1e6),
+    ("cm_difference_range2", "bridge minus output common mode, range 2", "mV", 1e3),
+    ("residue_range2", "chopped residue, input-referred, range 2", "uV", 1e6),
 ]
 
 
@@ -248,6 +287,10 @@ def model_table(spec_folder, run):
         ("closed-loop gain", "V/V", lambda p: model.closed_loop_gain(p)),
         ("residual offset, input-referred", "uV", lambda p: model.residual_offset(p) * 1e6),
         ("settled output for a 5 mV bridge", "mV", lambda p: model.settled_output(p, 5e-3) * 1e3),
+        ("closed-loop gain, range 2", "V/V", lambda p: model.closed_loop_gain(p, 2)),
+        ("residual offset, input-referred, range 2", "uV", lambda p: model.residual_offset(p, 2) * 1e6),
+        ("settled output for a 47.5 mV bridge, range 2", "mV",
+         lambda p: model.settled_output(p, 47.5e-3, 2) * 1e3),
     ]
     rows += [[about, unit, *[number(function(parameters[c])) for c in CORNERS]]
              for about, unit, function in derived]
@@ -276,6 +319,7 @@ def build_all(spec_folder, runs, phase, code, out):
     typical = parameters["tt"]
     figures = {}
     figures |= powerup(run_folder(runs, "plot_powerup"), out / "powerup.png")
+    figures |= wakeup(run_folder(runs, "plot_wakeup"), out / "wakeup.png")
     figures |= phase_step(run_folder(phase, "plot_phase", f"tt_trimmed_{code}.0_sample_{TRIM_SAMPLE}"),
                           code, out / "phase_step.png")
     figures |= loop_gain(run_folder(runs, "plot_loop"), out / "loop_gain.png")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from noaci_datasheet import datasheet, plots
+from noaci_datasheet import datasheet, modes, plots
 from noaci_datasheet.datasheet import DatasheetError, Spec
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -18,8 +18,16 @@ RIPPLE = Spec("ripple", "ripple", "mV", None, 8.0, False, ["tt"])
 PSRR   = Spec("psrr", "psrr", "dB", 60.0, None, False, ["tt", "slow"])
 MODEL  = Spec("model", "model", "%", None, 2.0, False, ["tt"])
 
+# rows of both ranges and power-down
+CORNERS = ["tt", "slow", "fast"]
+MODES = (Spec("gain_range2", "gain, range 2", "dB", 19.5, 20.5, False, CORNERS, "gain.gain2_db"),
+         Spec("pd_current", "supply, en low", "uA", None, 1.0, False, CORNERS, "powerdown.idd_ua"),
+         Spec("wakeup", "wake-up", "us", None, 100.0, False, CORNERS, "wakeup.wakeup_us"),
+         Spec("model_agreement_range2", "model, range 2", "%", None, 0.2, False, CORNERS,
+              "model.error2_pct"))
 
-def summaries(rows=(GAIN, RIPPLE, PSRR), pending=frozenset()):
+
+def summaries(rows=(GAIN, RIPPLE, PSRR, *MODES), pending=frozenset()):
     values = datasheet.read_values(CASES / "values.csv")
     return {summary.spec.name: summary for summary in datasheet.summarise(list(rows), values, pending)}
 
@@ -47,6 +55,32 @@ def test_lower_limit_margin():
     psrr = summaries()["psrr"]
     assert (psrr.where, psrr.worst) == ("slow", 65.0)
     assert psrr.margin == pytest.approx(5.0)
+
+
+def test_mode_rows_worst_and_margin():
+    rows = summaries()
+    assert (rows["gain_range2"].where, rows["gain_range2"].worst) == ("slow", 20.31)
+    assert rows["gain_range2"].margin == pytest.approx(0.19)
+    assert (rows["pd_current"].where, rows["pd_current"].worst) == ("fast", 0.56)
+    assert rows["pd_current"].margin == pytest.approx(0.44)
+    assert (rows["wakeup"].where, rows["wakeup"].worst) == ("fast", 39.1)
+    assert rows["model_agreement_range2"].status == "met"
+
+
+def test_mode_row_missing_a_corner_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text((CASES / "values.csv").read_text().replace("pd_current,slow,0.01,uA,schematic\n", ""))
+    values = datasheet.read_values(path)
+    with pytest.raises(DatasheetError, match="pd_current has no figure at slow"):
+        datasheet.summarise([GAIN, RIPPLE, PSRR, *MODES], values)
+
+
+def test_model_rows_of_range2_name_the_model_as_source():
+    table = datasheet.characteristics_table(list(summaries().values()), "a run")
+    row = table.split("   * - model, range 2 (model_agreement_range2)\n")[1].split("   * -")[0]
+    assert "     - model, from block runs on the extracted core" in row.splitlines()
+    row = table.split("   * - supply, en low (pd_current)\n")[1].split("   * -")[0]
+    assert row.splitlines()[:4] == ["     - at most 1 uA", "     - 0.56 uA", "     - fast", "     - 0.44 uA"]
 
 
 def test_worst_in_both_orders():
@@ -104,8 +138,8 @@ def test_wrong_header(tmp_path):
 
 def test_row_without_figure_fails_unless_pending():
     with pytest.raises(DatasheetError, match="model has no figure"):
-        summaries((GAIN, RIPPLE, PSRR, MODEL))
-    assert summaries((GAIN, RIPPLE, PSRR, MODEL), {"model"})["model"].worst is None
+        summaries((GAIN, RIPPLE, PSRR, *MODES, MODEL))
+    assert summaries((GAIN, RIPPLE, PSRR, *MODES, MODEL), {"model"})["model"].worst is None
 
 
 def test_figure_of_an_unknown_row_fails():
@@ -116,7 +150,7 @@ def test_figure_of_an_unknown_row_fails():
 def test_unit_mismatch_fails():
     spec = Spec("gain", "gain", "V/V", 95.0, 105.0, False, ["tt"])
     with pytest.raises(DatasheetError, match="unit"):
-        summaries((spec, RIPPLE, PSRR))
+        summaries((spec, RIPPLE, PSRR, *MODES))
 
 
 def test_configuration_rows_have_limits():
@@ -172,3 +206,173 @@ def test_trimmed_code(tmp_path):
 def test_missing_model_parameters(tmp_path):
     with pytest.raises(DatasheetError, match="does not invent parameters"):
         plots.model_parameters(tmp_path, "tt")
+
+
+# ----------------------------------------------------------------------------
+# Modes
+# ----------------------------------------------------------------------------
+
+def _mode_runs(tmp_path, skip=(), extra=()):
+    # spec folder of a sign-off run and a runs folder with the range-2 supply run
+    lines = (CASES / "modes.csv").read_text().splitlines()[1:]
+    logs = {}
+    for line in lines:
+        bench, folder, log, name, value = line.split(",")
+        if (bench, folder, name) in skip:
+            continue
+        logs.setdefault(tmp_path / "spec" / bench / folder / log, []).append(f"{name} = {value}")
+    for path, text in extra:
+        logs.setdefault(tmp_path / path, []).append(text)
+    for path, entries in logs.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(entries) + "\n")
+    supply = tmp_path / "modes" / "spec" / "supply" / "tt_rng0_1.0" / "run.log"
+    supply.parent.mkdir(parents=True)
+    supply.write_text("idd_ua = 401.2\n")
+    return tmp_path / "spec", tmp_path / "modes"
+
+
+def test_mode_figures_at_every_corner(tmp_path):
+    spec, _ = _mode_runs(tmp_path)
+    figures = modes.corner_figures(spec)
+    assert figures[("gain", "gain2_db")] == {"tt": (20.25, "tt"), "slow": (20.31, "slow"),
+                                             "fast": (20.2, "fast")}
+    assert figures[("wakeup", "wakeup_en_us")]["slow"] == (35.0, "slow")
+    assert figures[("powerdown", "idd_ua")]["fast"] == (0.56, "fast")
+
+
+def test_largest_sample_in_both_orders(tmp_path):
+    spec, _ = _mode_runs(tmp_path)
+    offsets = modes.corner_figures(spec)[("trim", "offset2_uv")]
+    assert offsets == {"tt": (-30.0, "tt sample 1 of 2"), "slow": (-45.0, "slow sample 2 of 2"),
+                       "fast": (50.0, "fast sample 1 of 2")}
+
+
+def test_mode_tables(tmp_path):
+    spec, runs = _mode_runs(tmp_path)
+    tables = modes.modes_tables(spec, runs, "a run")
+    truth, corners = tables["truth.rst"], tables["modes.rst"]
+    assert truth.startswith(".. truth.rst: generated by noaci_datasheet/modes.py from a run and ")
+    assert "     - 10 (20 dB), 20.25 dB\n     - 401.2 uA\n" in truth
+    assert "     - 100 (40 dB), 39.95 dB\n     - 398.8 uA\n" in truth
+    assert "     - none, every block off\n     - 0.05 uA\n     - joined, 0.001 mV apart" in truth
+    row = corners.split("   * - Residual offset, range high, largest of the samples\n")[1].split("   * -")[0]
+    assert row.splitlines() == ["     - uV", "     - -30 (sample 1 of 2)", "     - -45 (sample 2 of 2)",
+                                "     - 50 (sample 1 of 2)", "     - trim.offset2_uv"]
+    row = corners.split("   * - Wake-up after en rises\n")[1].split("   * -")[0]
+    assert row.splitlines() == ["     - us", "     - 30", "     - 35", "     - 28", "     - wakeup.wakeup_en_us"]
+
+
+@pytest.mark.parametrize("skip", [("wakeup", "slow", "wakeup_en_us"), ("powerdown", "fast", "ibn_na"),
+                                  ("trim", "tt_sample_1", "offset2_uv"), ("supply", "tt", "idd_ua")])
+def test_missing_mode_figure_fails(tmp_path, skip):
+    spec, runs = _mode_runs(tmp_path, skip=[skip])
+    with pytest.raises(DatasheetError, match="missing|printed in 0|samples"):
+        modes.modes_tables(spec, runs, "a run")
+
+
+def test_mode_figure_without_a_run_fails(tmp_path):
+    spec, runs = _mode_runs(tmp_path)
+    shutil.rmtree(spec / "range_settling" / "fast")
+    with pytest.raises(DatasheetError, match="no run of range_settling at fast"):
+        modes.modes_tables(spec, runs, "a run")
+    spec, runs = _mode_runs(tmp_path / "second")
+    shutil.rmtree(runs / "spec" / "supply")
+    with pytest.raises(DatasheetError, match="0 run folders of supply"):
+        modes.modes_tables(spec, runs, "a run")
+
+
+@pytest.mark.parametrize("extra", [
+    ("spec/wakeup/tt/run.log", "wakeup_en_us = 31"),
+    ("spec/gain/slow/run.log", "gain2_db = 20.3"),
+    ("spec/powerdown/tt/run.log", "dout_mv = 1.0x"),
+    ("spec/model/fast/command.log", "error2_pct = nan"),
+])
+def test_twice_printed_or_garbled_mode_figure_fails(tmp_path, extra):
+    spec, runs = _mode_runs(tmp_path, extra=[extra])
+    with pytest.raises(DatasheetError):
+        modes.modes_tables(spec, runs, "a run")
+
+
+# ----------------------------------------------------------------------------
+# Wake-up plot
+# ----------------------------------------------------------------------------
+
+def _wakeup_run(folder, lsb="0.54", settle=20e-6):
+    folder.mkdir(parents=True, exist_ok=True)
+    time = np.arange(0, 160.01e-6, 0.5e-6)
+    rising = np.clip((time - 10e-6) / settle, 0, 1)
+    vout = 0.001 + 0.068 * rising
+    lines = ["time vout vocm vref share"]
+    lines += [f"{t:.6e} {v:.6e} 0.6 0.6 {(v - 0.001) / 0.068:.6e}" for t, v in zip(time, vout)]
+    (folder / "wakeup.txt").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text(f"zero_mv = 1\nfull_mv = 69\nfull_cm_mv = 600\nlsb_mv = {lsb}\n")
+    return folder
+
+
+def test_wakeup_plot_time_known_answer(tmp_path):
+    pytest.importorskip("matplotlib")
+    # a straight rise over 20 us reaches half an LSB (0.27 mV) short of 69 mV at 19.92 us
+    figures = plots.wakeup(_wakeup_run(tmp_path / "run"), tmp_path / "wakeup.png")
+    assert figures["plot_wakeup.settled_us"] == pytest.approx(20.0, abs=0.5)
+    assert (tmp_path / "wakeup.png").is_file()
+    slower = plots.wakeup(_wakeup_run(tmp_path / "slower", settle=40e-6), tmp_path / "slower.png")
+    assert slower["plot_wakeup.settled_us"] == pytest.approx(40.0, abs=0.5)
+
+
+@pytest.mark.parametrize("lsb", ["0", "x"])
+def test_wakeup_plot_fails_on_a_garbled_run(tmp_path, lsb):
+    with pytest.raises(DatasheetError):
+        plots.wakeup(_wakeup_run(tmp_path / "run", lsb=lsb), tmp_path / "wakeup.png")
+    with pytest.raises(DatasheetError, match="missing"):
+        plots.wakeup(tmp_path / "none", tmp_path / "wakeup.png")
+
+
+def test_range2_supply_must_come_from_one_range2_run(tmp_path):
+    spec, runs = _mode_runs(tmp_path)
+    folder = runs / "spec" / "supply"
+    (folder / "tt_rng0_1.0").rename(folder / "tt")
+    with pytest.raises(DatasheetError, match="0 run folders of supply"):
+        modes.modes_tables(spec, runs, "a run")
+    (folder / "tt").rename(folder / "tt_rng0_1.0")
+    sample = folder / "tt_rng0_1.0_sample_1"
+    sample.mkdir()
+    (sample / "run.log").write_text("idd_ua = 420\n")
+    with pytest.raises(DatasheetError, match="2 run folders of supply"):
+        modes.modes_tables(spec, runs, "a run")
+
+
+# ----------------------------------------------------------------------------
+# Model table
+# ----------------------------------------------------------------------------
+
+def _model_runs(tmp_path, drop=None):
+    from noaci import model
+    values = dict(corner="tt", a0=1e4, rf=1e6, rs_rin=1e4, ratio_mismatch=0.0, cm_difference=0.0,
+                  residue=2e-6, vos_core=1e-3, lsb=50e-6, white=20e-9, flicker_corner=1e3,
+                  a0_range2=1000.0, rf_range2=1e5, ratio_mismatch_range2=0.0,
+                  cm_difference_range2=0.0, residue_range2=-5e-6)
+    for corner in plots.CORNERS:
+        folder = tmp_path / "model" / corner
+        folder.mkdir(parents=True)
+        model.write_parameters(model.Parameters(**{**values, "corner": corner}),
+                               folder / "model_parameters.json")
+    if drop:
+        path = tmp_path / "model" / "slow" / "model_parameters.json"
+        path.write_text(path.read_text().replace(f'  "{drop}"', '  "unknown"'))
+    return tmp_path
+
+
+def test_model_table_holds_range2(tmp_path):
+    table, _ = plots.model_table(_model_runs(tmp_path), "a run")
+    row = table.split("   * - closed-loop gain, range 2\n")[1].split("   * -")[0]
+    assert row.splitlines()[1:] == ["     - 9.891"] * 3
+    row = table.split("   * - settled output for a 47.5 mV bridge, range 2\n")[1].split("   * -")[0]
+    assert row.splitlines()[1] == f"     - {10 * 1000 / 1011 * (47.5 - 0.005):.4g}"
+    row = table.split("   * - OTA open-loop gain, range 2\n")[1].split("   * -")[0]
+    assert row.splitlines() == ["     - V/V", "     - 1000", "     - 1000", "     - 1000"]
+
+
+def test_model_table_fails_without_a_range2_parameter(tmp_path):
+    with pytest.raises(DatasheetError, match="slow"):
+        plots.model_table(_model_runs(tmp_path, drop="rf_range2"), "a run")
