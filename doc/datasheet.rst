@@ -156,7 +156,7 @@ Figure 1 shows the power-up with a 5 mV bridge, the supply ramped from 0 V in 10
 
    Power-up with a 5 mV bridge at tt, extracted core (plot_powerup).
 
-Figure 2 shows the wake-up after en rises, with the supply up, range high, the inputs shorted, the choppers held in phase 1 and the trim at code +127. The run starts from the en-low operating point and en rises 10 us into it. The upper trace is the trim current as a share of its value at the en-high operating point, read at the output against the code-0 output, and the lower traces are the differential output and the output common mode against vcm. The dotted line marks the time after which the output stays within half an LSB of its en-high value and the common mode within 5 mV, as the wakeup row reads it.
+Figure 2 shows the wake-up after en rises, with the supply up, range high, the inputs shorted, the choppers held in phase 1 and the trim at code +127. The run starts from the en-low operating point and en rises 10 us into it. The upper trace is the trim current as a share of its value at the en-high operating point, read at the output against the code-0 output, and the lower traces are the differential output and the output common mode against vcm. The dotted line marks the time after which the output stays within half an LSB of its en-high value and the common mode within 5 mV. That is the wakeup row's criterion, though the row reads the trim current in range 1 against a bridge counter-voltage, so its time can differ a little from the plot's.
 
 .. figure:: datasheet/wakeup.png
 

@@ -2,10 +2,12 @@
 # modes.py    Range and power-down tables of the datasheet
 # ============================================================================
 
+import math
+import re
 from pathlib import Path
 
-from noaci_datasheet.common import (DatasheetError, banner, list_table, number, printed, relative,
-                                    run_folder)
+from noaci_bench.ngspice import NUMBER
+from noaci_datasheet.common import DatasheetError, banner, list_table, number, relative, run_folder
 
 CORNERS = ("tt", "slow", "fast")
 LOGS    = ("run.log", "post.log", "command.log")
@@ -34,20 +36,25 @@ FIGURES = [
 # Printed figures of a run
 # ----------------------------------------------------------------------------
 
+def log_values(text, name, path):
+    # A meas line carries its window or instant after the value (from= to= or at=).
+    values = []
+    for rest in re.findall(rf"^\s*{re.escape(name)}\s*=(.*)$", text, re.MULTILINE):
+        match = re.fullmatch(rf"\s*({NUMBER})(?:\s+(?:at|from|to)=\s*{NUMBER})*\s*", rest)
+        if not match or not math.isfinite(float(match.group(1))):
+            raise DatasheetError(f"{path}: figure {name} is not a number: {rest.strip()!r}")
+        values.append(float(match.group(1)))
+    return values
+
+
 def folder_figure(folder, name):
     logs = [folder / log for log in LOGS if (folder / log).is_file()]
     if not logs:
         raise DatasheetError(f"{folder}: no log of a run")
-    found = {}
-    for log in logs:
-        try:
-            found[log] = printed(log, [name])[name]
-        except DatasheetError as error:
-            if f"figure {name} is missing" not in str(error):
-                raise
-    if len(found) != 1:
-        raise DatasheetError(f"{folder}: figure {name} is printed in {len(found)} of its logs")
-    return found.popitem()[1]
+    values = [value for log in logs for value in log_values(log.read_text(), name, log)]
+    if len(values) != 1:
+        raise DatasheetError(f"{folder}: figure {name} is printed {len(values)} times in its logs")
+    return values[0]
 
 
 def bench_figure(spec_folder, bench, corner, name):

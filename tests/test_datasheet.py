@@ -267,7 +267,7 @@ def test_mode_tables(tmp_path):
                                   ("trim", "tt_sample_1", "offset2_uv"), ("supply", "tt", "idd_ua")])
 def test_missing_mode_figure_fails(tmp_path, skip):
     spec, runs = _mode_runs(tmp_path, skip=[skip])
-    with pytest.raises(DatasheetError, match="missing|printed in 0|samples"):
+    with pytest.raises(DatasheetError, match="printed 0 times|samples|no log"):
         modes.modes_tables(spec, runs, "a run")
 
 
@@ -282,8 +282,19 @@ def test_mode_figure_without_a_run_fails(tmp_path):
         modes.modes_tables(spec, runs, "a run")
 
 
+def test_measured_figure_with_its_window(tmp_path):
+    spec, _ = _mode_runs(tmp_path, skip=[("gain", "slow", "cm2_mv"), ("powerdown", "tt", "dout_mv")],
+                         extra=[("spec/gain/slow/run.log", "cm2_mv     =  -8.5e+00 from=  1.6e-04 to=  1.8e-04"),
+                                ("spec/powerdown/tt/run.log", "dout_mv = 2.0e-03 at= 2.1e-04")])
+    figures = modes.corner_figures(spec)
+    assert figures[("gain", "cm2_mv")]["slow"] == (-8.5, "slow")
+    assert figures[("powerdown", "dout_mv")]["tt"] == (0.002, "tt")
+
+
 @pytest.mark.parametrize("extra", [
     ("spec/wakeup/tt/run.log", "wakeup_en_us = 31"),
+    ("spec/wakeup/slow/post.log", "wakeup_en_us = 35 from="),
+    ("spec/stability/fast/run.log", "dm2_pm_deg = inf"),
     ("spec/gain/slow/run.log", "gain2_db = 20.3"),
     ("spec/powerdown/tt/run.log", "dout_mv = 1.0x"),
     ("spec/model/fast/command.log", "error2_pct = nan"),
