@@ -23,7 +23,8 @@ vph1 ph1s 0 pulse({vdd} 0 9.975u 5n 5n 10.04u {tper})
 vph2 ph2s 0 pulse(0 {vdd} 10.025u 5n 5n 9.945u {tper})
 
 .save v(outp) v(outn) v(vcm)
-* step bound 200 ns, same figures as 20 ns at fast, tt and slow
+* Step bound 200 ns, same figures as 20 ns at fast, tt and slow. In range 2 at
+* fast, gain2_db read 20.1939 dB at both bounds.
 .tran 20n 240u 0 200n
 .meas tran vpos avg par('v(outp)-v(outn)') from=40u to=60u
 .meas tran vneg avg par('v(outp)-v(outn)') from=100u to=120u

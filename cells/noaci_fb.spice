@@ -235,7 +235,7 @@ xrfn107 fn106  outp   vss rppd w=0.5u l=18.1u $ Rf unit
 
 * range switches across Rf2, both ends near the bridge common mode, so Ron
 * does not move with the output swing; Ron adds to Rf1
-xswpn   fp96   rsw    sump   vss    sg13_lv_nmos w=12u l=0.13u ng=2             $ Ron near 0.2 kohm at tt with the PMOS, 0.2% of Rf1; small to keep sump's capacitance low
+xswpn   fp96   rsw    sump   vss    sg13_lv_nmos w=12u l=0.13u ng=2             $ Ron with the PMOS 0.31 to 0.52 kohm at tt, 1.25 to 1.73 at slow, 0.15 to 0.20 at fast, bridge at 0.55 to 0.65 V; small to keep sump's capacitance low
 xswpp   fp96   rswb   sump   vdd    sg13_lv_pmos w=12u l=0.13u ng=2             $ equal to the NMOS; both see about 0.6 V of gate drive at the bridge common mode
 xswnn   fn96   rsw    sumn   vss    sg13_lv_nmos w=12u l=0.13u ng=2             $ same as xswpn
 xswnp   fn96   rswb   sumn   vdd    sg13_lv_pmos w=12u l=0.13u ng=2             $ same as xswpp
