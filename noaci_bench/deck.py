@@ -15,6 +15,7 @@ from noaci_bench.held import sweep_source
 # ----------------------------------------------------------------------------
 
 GAIN            = 100        # bridge open-circuit voltage to differential output
+GAIN_RANGE2     = 10         # the same with the range pin high
 PERIOD          = 20e-6      # 50 kHz chopper clock
 GAP             = 50e-9      # non-overlap between ph1 and ph2
 EDGE            = 5e-9
@@ -186,6 +187,17 @@ class Timing:
     def samples(self):
         return sample_instants(self.settle_periods)
 
+    # Range 2 is read over the period that starts half a period after the
+    # range pin rises at stop. A whole period of settling gave the same
+    # offset within 0.02 uV (tt, sample 10).
+    @property
+    def range2_window(self):
+        return self.stop + PERIOD / 2, self.stop + 3 * PERIOD / 2
+
+    @property
+    def range2_samples(self):
+        return sample_instants(self.settle_periods + 2)[0], sample_instants(self.settle_periods + 1)[1]
+
 
 def sample_instants(period):
     # phase 1 and phase 2 samples of one clock period, timed from the edge midpoints
@@ -264,30 +276,45 @@ def held_levels(code, vdd, phase1=True, phase2=False):
     return levels
 
 
-def cm_control(start, stop):
+def cm_control(start, stop, suffix=""):
     return [
         "let cm = (v(outp) + v(outn)) / 2 - v(vcm)",
-        f"meas tran period_cm avg cm from={start:.6g} to={stop:.6g}",
-        "let run_cm = period_cm",
-        "print run_cm",
+        f"meas tran period{suffix}_cm avg cm from={start:.6g} to={stop:.6g}",
+        f"let run{suffix}_cm = period{suffix}_cm",
+        f"print run{suffix}_cm",
     ]
 
 
-def running_control(timing):
+def period_control(start, stop, sample1, sample2, suffix=""):
+    lines = [
+        f"meas tran period{suffix}_mean avg out from={start:.6g} to={stop:.6g}",
+        f"meas tran period{suffix}_phase1 find out at={sample1:.6g}",
+        f"meas tran period{suffix}_phase2 find out at={sample2:.6g}",
+    ]
+    for figure in ("mean", "phase1", "phase2"):
+        lines.append(f"let run{suffix}_{figure} = period{suffix}_{figure}")
+    for figure in ("mean", "phase1", "phase2"):
+        lines.append(f"print run{suffix}_{figure}")
+    return lines + cm_control(start, stop, suffix)
+
+
+def running_control(timing, range2=False):
+    # Range 2 follows in the same transient, so it needs no operating point
+    # of its own.
     start, stop = timing.window
-    sample1, sample2 = timing.samples
-    return [
+    end = timing.range2_window[1] if range2 else stop
+    lines = [
         "save outp outn vcm",
-        f"tran 10n {stop:.6g} 0 {timing.max_step:g}",
+        f"tran 10n {end:.6g} 0 {timing.max_step:g}",
         "let out = v(outp) - v(outn)",
-        f"meas tran period_mean avg out from={start:.6g} to={stop:.6g}",
-        f"meas tran period_phase1 find out at={sample1:.6g}",
-        f"meas tran period_phase2 find out at={sample2:.6g}",
-        "let run_mean = period_mean",
-        "let run_phase1 = period_phase1",
-        "let run_phase2 = period_phase2",
-        "print run_mean",
-        "print run_phase1",
-        "print run_phase2",
-        *cm_control(start, stop),
+        *period_control(start, stop, *timing.samples),
     ]
+    if range2:
+        lines += period_control(*timing.range2_window, *timing.range2_samples, suffix="2")
+    return lines
+
+
+def range2_source(timing):
+    # The range pin rises at the chopper edge that ends the range-1 run.
+    stop = timing.stop
+    return f"pwl(0 0 {stop:.6g} 0 {stop + EDGE:.6g} {{vdd}})"

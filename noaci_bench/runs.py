@@ -9,8 +9,8 @@ from pathlib import Path
 
 from noaci.trim import HeldReader, TrimError, find_code
 from noaci_bench import ngspice
-from noaci_bench.deck import (GAIN, MIN_IDD, PARENTS, READ_CM, TYPICAL_VDD, Timing, deck, held_levels,
-                              measurement_cm, rewrite_header, running_control)
+from noaci_bench.deck import (GAIN, GAIN_RANGE2, MIN_IDD, PARENTS, READ_CM, TYPICAL_VDD, Timing, deck,
+                              held_levels, measurement_cm, range2_source, rewrite_header, running_control)
 from noaci_bench.held import HeldSweep
 from noaci_bench.ngspice import SimulationError
 
@@ -26,20 +26,27 @@ def held_reading(text, phase, name="read"):
     return values[f"read_phase{phase}"]
 
 
-def cm_figures(text):
-    cm = ngspice.parse_figures(text, ["run_cm"])["run_cm"]
+def cm_figures(text, name="run"):
+    cm = ngspice.parse_figures(text, [f"{name}_cm"])[f"{name}_cm"]
     return {"cm_error_mv": abs(cm) * 1e3, "cm_mv": cm * 1e3}
 
 
-def running_figures(text):
-    values = ngspice.parse_figures(text, ["run_mean", "run_phase1", "run_phase2"])
+def running_figures(text, name="run", gain=GAIN):
+    values = ngspice.parse_figures(text, [f"{name}_mean", f"{name}_phase1", f"{name}_phase2"])
+    phase1, phase2 = values[f"{name}_phase1"], values[f"{name}_phase2"]
     return {
-        "offset_uv": values["run_mean"] / GAIN * 1e6,
-        "step_mv": abs(values["run_phase1"] - values["run_phase2"]) * 1e3,
-        "phase1_mv": values["run_phase1"] * 1e3,
-        "phase2_mv": values["run_phase2"] * 1e3,
-        **cm_figures(text),
+        "offset_uv": values[f"{name}_mean"] / gain * 1e6,
+        "step_mv": abs(phase1 - phase2) * 1e3,
+        "phase1_mv": phase1 * 1e3,
+        "phase2_mv": phase2 * 1e3,
+        **cm_figures(text, name),
     }
+
+
+def range2_figures(text):
+    figures = running_figures(text, "run2", GAIN_RANGE2)
+    return {"offset2_uv": figures["offset_uv"], "step2_mv": figures["step_mv"],
+            "cm2_error_mv": figures["cm_error_mv"]}
 
 
 def trim_figures(result):
@@ -170,11 +177,15 @@ def trim_at_typical(setup):
     return search_reads(setup, reads_deck)
 
 
-def measure(setup, header_path, vdd, code, name):
+def measure(setup, header_path, vdd, code, name, range2=False):
     timing = Timing()
     text = ngspice.run(
         deck(f"noaci offset measurement, code {code}", header_path, setup.netlist, setup.root,
-             code, measurement_cm(vdd), running_control(timing), held=False),
+             code, measurement_cm(vdd), running_control(timing, range2), held=False,
+             range_pin=range2_source(timing) if range2 else "0"),
         name, setup.folder,
     )
-    return running_figures(text)
+    figures = running_figures(text)
+    if range2:
+        figures.update(range2_figures(text))
+    return figures

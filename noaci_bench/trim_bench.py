@@ -11,7 +11,7 @@ def run_trim(setup):
     print_figures(trim_figures(result))
 
     header_path = write_header(setup, "corner_header.spice", setup.header)
-    figures = measure(setup, header_path, header_vdd(setup.header), result.code, "measure")
+    figures = measure(setup, header_path, header_vdd(setup.header), result.code, "measure", range2=True)
     # A part with a collapsed slope measures a small step, so a rejected part
     # is printed at the full-scale step, with its measured step beside it.
     if result.rejected:

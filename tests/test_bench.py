@@ -254,6 +254,77 @@ def test_running_figures():
     assert figures["cm_error_mv"] == pytest.approx(12.5)
 
 
+RANGE2_LOG = RUN_LOG + """\
+period2_mean        =  4.2e-04 from=  2.000000e-05 to=  4.000000e-05
+run2_mean = 4.2e-04
+run2_phase1 = -3.0e-04
+run2_phase2 = 1.1e-03
+run2_cm = 2.0e-03
+"""
+
+
+def test_range2_figures_use_the_gain_of_ten():
+    figures = runs.range2_figures(RANGE2_LOG)
+    assert figures == pytest.approx({"offset2_uv": 42.0, "step2_mv": 1.4, "cm2_error_mv": 2.0})
+    # the range-1 figures of the same log are untouched
+    assert runs.running_figures(RANGE2_LOG)["offset_uv"] == pytest.approx(-9.40632)
+
+
+def test_range2_figures_step_and_sign_in_both_orders():
+    swapped = RANGE2_LOG.replace("run2_phase1 = -3.0e-04", "run2_phase1 = X").replace(
+        "run2_phase2 = 1.1e-03", "run2_phase2 = -3.0e-04").replace("run2_phase1 = X", "run2_phase1 = 1.1e-03")
+    negative = swapped.replace("run2_mean = 4.2e-04", "run2_mean = -4.2e-04").replace(
+        "run2_cm = 2.0e-03", "run2_cm = -2.0e-03")
+    figures = runs.range2_figures(negative)
+    assert figures == pytest.approx({"offset2_uv": -42.0, "step2_mv": 1.4, "cm2_error_mv": 2.0})
+
+
+@pytest.mark.parametrize("broken", [
+    RUN_LOG,
+    RANGE2_LOG.replace("run2_mean = 4.2e-04\n", ""),
+    RANGE2_LOG.replace("run2_phase2 = 1.1e-03", "run2_phase2 = 1.1e-0q"),
+    RANGE2_LOG.replace("run2_cm = 2.0e-03", "run2_cm = nan"),
+    RANGE2_LOG + "run2_mean = 4.2e-04\n",
+])
+def test_range2_figures_fail(broken):
+    with pytest.raises(SimulationError):
+        runs.range2_figures(broken)
+
+
+def test_range2_follows_in_the_same_transient():
+    timing = deck.Timing()
+    lines = deck.running_control(timing, range2=True)
+    assert lines[:len(deck.running_control(timing))][3:] == deck.running_control(timing)[3:]
+    assert [line for line in lines if line.startswith("tran")] == ["tran 10n 7e-05 0 2e-07"]
+    assert "meas tran period_mean avg out from=2e-05 to=4e-05" in lines
+    assert "meas tran period2_mean avg out from=5e-05 to=7e-05" in lines
+    assert "meas tran period2_phase1 find out at=6.95275e-05" in lines
+    assert "meas tran period2_phase2 find out at=5.95275e-05" in lines
+    assert "meas tran period2_cm avg cm from=5e-05 to=7e-05" in lines
+    assert lines.index("let run2_cm = period2_cm") < lines.index("print run2_cm")
+    for figure in ("mean", "phase1", "phase2", "cm"):
+        assert lines.count(f"print run_{figure}") == lines.count(f"print run2_{figure}") == 1
+
+
+def test_range_pin_rises_at_the_edge_that_ends_range1():
+    assert deck.range2_source(deck.Timing()) == "pwl(0 0 4e-05 0 4.0005e-05 {vdd})"
+    ph1, ph2 = (_pulse(line) for line in deck.clock_sources(held=False))
+    # both clocks low while the pin moves, each phase at its range-2 sample
+    for time in (40e-6, 40.005e-6):
+        assert not _level(ph1, time) and not _level(ph2, time)
+    assert _level(ph1, 69.5275e-6) and not _level(ph2, 69.5275e-6)
+    assert _level(ph2, 59.5275e-6) and not _level(ph1, 59.5275e-6)
+    assert deck.Timing().range2_samples == pytest.approx((69.5275e-6, 59.5275e-6))
+    # half a period of range 2 before its own whole period
+    assert deck.Timing(settle_periods=4).range2_window == pytest.approx((110e-6, 130e-6))
+
+
+def test_range1_measurement_keeps_the_range_pin_low():
+    lines = deck.running_control(deck.Timing())
+    assert [line for line in lines if line.startswith("tran")] == ["tran 10n 4e-05 0 2e-07"]
+    assert not any("run2" in line or "period2" in line for line in lines)
+
+
 def test_cm_error_is_a_magnitude_of_either_sign():
     above = runs.cm_figures("run_cm = 3.0e-02\n")
     below = runs.cm_figures("run_cm = -3.0e-02\n")
@@ -501,10 +572,10 @@ TT_HEADER = SLOW_HEADER.replace("_ss", "_tt").replace("wcs", "typ").replace(
 
 
 def _part(offset, residual=1e-3, drift=0.0, load="20k", supply_in=0.0, supply_out=0.0,
-          lsb=50.3e-6):
+          lsb=50.3e-6, residual2=-0.4e-3):
     return (f".param part_offset={offset} part_lsb={lsb} part_residual={residual} "
-            f"part_drift={drift} part_load={load} part_supply_in={supply_in} "
-            f"part_supply_out={supply_out}\n")
+            f"part_residual2={residual2} part_drift={drift} part_load={load} "
+            f"part_supply_in={supply_in} part_supply_out={supply_out}\n")
 
 
 def _shift_output_cm(project, shift):
@@ -537,7 +608,14 @@ def test_trim_bench_known_answer(tmp_path, monkeypatch, capsys):
     assert figures["phase2_mv"] == pytest.approx((-101 * leftover + residual) * 1e3, rel=1e-3)
     assert figures["offset_uv"] == pytest.approx(residual / 100 * 1e6, rel=1e-3)
 
+    # range 2 with the same code: noise gain 11, gain 10, its own residual
+    residual2 = -0.4e-3 - 27 * 2e-6
+    assert figures["offset2_uv"] == pytest.approx(residual2 / 10 * 1e6, rel=1e-3)
+    assert figures["step2_mv"] == pytest.approx(abs(22 * leftover) * 1e3, rel=1e-3)
+    assert figures["cm2_error_mv"] == pytest.approx(30, rel=1e-3)
+
     run = Path(environment["SIGNOFF_DIR"])
+    assert "vrange ranges 0 pwl(0 0 4e-05 0 4.0005e-05 {vdd})" in (run / "measure.sp").read_text()
     assert "mos_tt_mismatch" in (run / "typical_header.spice").read_text()
     assert "vbridgep bp 0 0.65" in (run / "measure.sp").read_text()
     assert "vbridgep bp 0 0.55" in (run / "reads.sp").read_text()
@@ -566,6 +644,8 @@ def test_drift_bench_known_answer(tmp_path, monkeypatch, capsys):
     assert figures["code"] == 42
     assert figures["drift_uv_per_c"] == pytest.approx(-5e-6 / 100 * 1e6, rel=1e-3)
     assert figures["offset_0c_uv"] == pytest.approx((1e-3 + 27 * 5e-6) / 100 * 1e6, rel=1e-3)
+    assert "offset2_uv" not in figures
+    assert "vrange ranges 0 0\n" in (Path(environment["SIGNOFF_DIR"]) / "measure_0c.sp").read_text()
 
 
 def test_bench_fails_on_dead_bias(tmp_path, monkeypatch, capsys):

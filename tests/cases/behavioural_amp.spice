@@ -4,9 +4,11 @@
 
 * Test double only. The part is set by .param lines in the header:
 * part_offset (V, chopped), part_lsb (V per code), part_residual (V at the
-* output, not chopped), part_drift (V per C at the output), part_supply_in
-* (V per V of supply change, chopped, at the input), part_supply_out (V per V
-* of supply change at the output, not chopped) and part_load.
+* output, not chopped), part_residual2 (the same in range 2), part_drift
+* (V per C at the output), part_supply_in (V per V of supply change, chopped,
+* at the input), part_supply_out (V per V of supply change at the output, not
+* chopped) and part_load. The range pin sets gain 100 (noise gain 101) when
+* low and gain 10 (noise gain 11) when high.
 
 .subckt noaci_amp vdd vss inp inn outp outn vcm ph1 ph2 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 range en
 
@@ -23,10 +25,13 @@ bsign sign vss v = max(-1, min(1, v(ph1, ph2) / 0.6))
 * supply change from its nominal value
 bripple ripple vss v = v(vdd, vss) - {vdd}
 
+* range 2 while the range pin is high
+brange high vss v = v(range, vss) > 0.6 ? 1 : 0
+
 * differential output
-bout diff vss v = 101 * (part_offset + part_lsb * v(code) + part_supply_in * v(ripple)) * v(sign)
-+ + 100 * v(inp, inn) + part_residual + part_drift * (temper - 27)
-+ + part_supply_out * v(ripple)
+bout diff vss v = (101 - 90 * v(high)) * (part_offset + part_lsb * v(code) + part_supply_in * v(ripple)) * v(sign)
++ + (100 - 90 * v(high)) * v(inp, inn) + (v(high) > 0.5 ? part_residual2 : part_residual)
++ + part_drift * (temper - 27) + part_supply_out * v(ripple)
 eoutp outp vcm diff vss 0.5
 eoutn outn vcm diff vss -0.5
 
