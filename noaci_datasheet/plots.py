@@ -122,7 +122,8 @@ def powerup(folder, path):
     return {"plot_powerup.vout_mv": vout}
 
 
-def wakeup(folder, path):
+def wakeup_reading(folder):
+    # the settling time of the plotted run, read without drawing it
     from noaci_bench.wakeup_post import settle_time
     wave = read_columns(folder / "wakeup.txt", "time", ["vout", "vocm", "vref", "share"])
     levels = printed(folder / "run.log", ["zero_mv", "full_mv", "full_cm_mv", "lsb_mv"])
@@ -135,7 +136,11 @@ def wakeup(folder, path):
     time = wave["time"][after] - EN_RISE
     settled = settle_time(time, wave["vout"][after], wave["vocm"][after], levels["full_mv"] * 1e-3,
                           levels["full_cm_mv"] * 1e-3, levels["lsb_mv"] * 0.5e-3)
+    return wave, after, time, levels, settled
 
+
+def wakeup(folder, path):
+    wave, after, time, levels, settled = wakeup_reading(folder)
     fig, (top, bottom) = figure(2)
     time_us = time * 1e6
     top.plot(time_us, wave["share"][after] * 100, lw=0.8,

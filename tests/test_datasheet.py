@@ -322,13 +322,11 @@ def _wakeup_run(folder, lsb="0.54", settle=20e-6):
 
 
 def test_wakeup_plot_time_known_answer(tmp_path):
-    pytest.importorskip("matplotlib")
     # a straight rise over 20 us reaches half an LSB (0.27 mV) short of 69 mV at 19.92 us
-    figures = plots.wakeup(_wakeup_run(tmp_path / "run"), tmp_path / "wakeup.png")
-    assert figures["plot_wakeup.settled_us"] == pytest.approx(20.0, abs=0.5)
-    assert (tmp_path / "wakeup.png").is_file()
-    slower = plots.wakeup(_wakeup_run(tmp_path / "slower", settle=40e-6), tmp_path / "slower.png")
-    assert slower["plot_wakeup.settled_us"] == pytest.approx(40.0, abs=0.5)
+    settled = plots.wakeup_reading(_wakeup_run(tmp_path / "run"))[-1]
+    assert settled * 1e6 == pytest.approx(20.0, abs=0.5)
+    slower = plots.wakeup_reading(_wakeup_run(tmp_path / "slower", settle=40e-6))[-1]
+    assert slower * 1e6 == pytest.approx(40.0, abs=0.5)
 
 
 @pytest.mark.parametrize("lsb", ["0", "x"])
