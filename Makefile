@@ -15,7 +15,7 @@ WITH_VENV := PATH="$(VENV)/bin:$$PATH"
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup tools cells layout antenna demo test check signoff crossings datasheet sar-window pending clean
+.PHONY: setup tools cells layout antenna demo test check signoff crossings datasheet sar-window wakeup-running pending clean
 
 # tools, and the Python packages in build/venv
 setup: tools $(VENV)/installed
@@ -81,6 +81,14 @@ sar-window: setup layout
 	$(WITH_VENV) $(SIGNOFF) sim sweeps/datasheet.toml sar_window --corner tt,slow,fast --at window=$(SAR_WINDOWS) -j 8 \
 		--out build/sar_window/runs | tee build/sar_window/runs.log
 	$(PYTHON) -m noaci_datasheet window --runs build/sar_window/runs --windows $(SAR_WINDOWS) --out doc/datasheet
+
+# wake-up at tt with the chopper clock running, beside the held-phase bench, outside CI
+wakeup-running: SHELL := /bin/bash
+wakeup-running: .SHELLFLAGS := -o pipefail -ec
+wakeup-running: setup layout
+	@rm -rf build/wakeup_running && mkdir -p build/wakeup_running
+	$(WITH_VENV) $(SIGNOFF) sim sweeps/wakeup_running.toml wakeup_running wakeup --corner tt -j 2 \
+		--out build/wakeup_running/runs | tee build/wakeup_running/runs.log
 
 # tables and plots of doc/datasheet.rst from the last sign-off run
 DATASHEET_SIGNOFF ?= build/signoff/noaci

@@ -1,15 +1,18 @@
-NOACI bias start-up from a supply ramp and from the zero-current state
+NOACI bias start-up from a supply ramp, from the zero-current state and on en rising
 * ============================================================================
 * startup.sp    Bias start-up time and settled reference current
 * ============================================================================
 
-.param held = 0
+.param held = 0 enfollow = 1 ten = 20u
 
 * ----------------------------------------------------------------------------
 * Supply and bias
 * ----------------------------------------------------------------------------
 vsupply  vdd  0  pwl(0 {held*vdd} 10u {vdd})
-xdut     vdd  0  vbn  vbp  vdd  enb  noaci_bias
+xdut     vdd  0  vbn  vbp  en   enb  noaci_bias
+
+* en follows the supply, or with enfollow = 0 stays low until ten and rises in 5 ns
+ven      en   0  pwl(0 {enfollow*held*vdd} 10u {enfollow*vdd} {ten} {enfollow*vdd} {ten+5n} {vdd})
 
 * ----------------------------------------------------------------------------
 * Consumers and gate load
@@ -36,11 +39,18 @@ xloadp   vbp  vdd  cparasitic c=2p
 save time i(vmeasn) i(vmeasp)
 let tstop = 100e-6
 
-* ramped supply, then supply held with the loop off
-foreach run 0 1
+* ramped supply, supply held with the loop off, then supply held with en low
+* until en rises at 20 us, where the en-rise case's time starts
+foreach run 0 1 2
+  set origin = 0
   if $run = 1
     alterparam held = 1
     reset
+  end
+  if $run = 2
+    alterparam enfollow = 0
+    reset
+    set origin = 20e-6
   end
   tran 10n 100u 0 20n uic
 
@@ -59,7 +69,7 @@ foreach run 0 1
     let outn = abs(in - finaln) ge 0.1 * finaln
     let outp = abs(ip - finalp) ge 0.1 * finalp
     let dead = (finaln lt 1e-7) + (finalp lt 1e-7)
-    let settle_us = 1e6 * (dead gt 0 ? tstop : vecmax(time * ((outn + outp) gt 0)))
+    let settle_us = 1e6 * ((dead gt 0 ? tstop : vecmax(time * ((outn + outp) gt 0))) - $origin)
     let ibias_ua = 1e6 * (finaln lt finalp ? finaln : finalp)
 
     echo settle_us = $&settle_us

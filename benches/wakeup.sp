@@ -1,6 +1,6 @@
-NOACI trim current after a supply ramp, full code against a bridge counter-voltage
+NOACI trim current after a supply ramp and after en rises, full code against a bridge counter-voltage
 * ============================================================================
-* wakeup.sp    Trim current settling after power-up
+* wakeup.sp    Trim current settling after power-up and en rising
 * ============================================================================
 
 .include fixture.spice
@@ -25,6 +25,7 @@ vph2 ph2s 0 0
 * stepping stay on, the transient method is off, and a failed op prints no figure.
 optran 1 1 1 0 0 0
 save v(outp) v(outn)
+set enrise = 1e-6
 
 * code-0 output, the level that the counter-voltage restores
 op
@@ -36,8 +37,9 @@ foreach side 1 -1
   set code = $&full
   set near = $&less
 
-  * counter-voltage at full code
+  * counter-voltage at full code, en high
   alterparam rise = 0
+  alterparam en0 = 1
   alterparam vin = 0
   alterparam code = $code
   reset
@@ -72,18 +74,30 @@ foreach side 1 -1
   set wr_singlescale
   set wr_vecnames
   if $side > 0
-    set waveform = wakeup_high.txt
-    set levels = levels_high.txt
+    set name = high
   else
-    set waveform = wakeup_low.txt
-    set levels = levels_low.txt
+    set name = low
   end
+  set waveform = wakeup_{$name}.txt
+  set levels = levels_{$name}.txt
   wrdata $waveform diff cm
+
+  * en rising at full code, from the en-low operating point with the supply up
+  alterparam rise = 0
+  alterparam en0 = 0
+  alterparam ten = $enrise
+  reset
+  tran 200n 160u 0 200n
+  let diff = v(outp) - v(outn)
+  let cm = (v(outp) + v(outn)) / 2
+  wrdata wakeup_en_{$name}.txt diff cm
+
   echo code = $code > $levels
   echo counter = $counter >> $levels
   echo settled = $settled >> $levels
   echo settled_cm = $settled_cm >> $levels
   echo near = $near_out >> $levels
+  echo en_rise = $enrise >> $levels
 end
 .endc
 .end

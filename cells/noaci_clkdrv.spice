@@ -5,16 +5,23 @@
 .subckt noaci_clkdrv vdd vss ph1 ph2 en c1 c1b c2 c2b
 
 * The clock pins have 5 ns edges, so each phase is first squared by one
-* NAND with en, which holds both phases open with en low while the SAR's
-* clock runs. Both outputs then come from that sharp edge, one through a pass
-* gate and one through an inverter, which keeps c1 and c1b within 0.1 ns at
-* every corner and lets the switch charges cancel.
+* gate with en. Both outputs of a phase then come from that sharp edge, one
+* through a pass gate and one through an inverter, which keeps c1 and c1b
+* within 0.1 ns at every corner and lets the switch charges cancel.
 
-* phase 1 input, NAND with en
-xn1i  p1   ph1  e1   vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ series pair of twice the inverter's 1u; small load on the 100 ohm clock line
-xn1e  e1   en   vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1    $ same as xn1i
-xp1i  p1   ph1  vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1    $ equal to the series pair for a centred threshold
-xp1e  p1   en   vdd  vdd  sg13_lv_pmos w=2u l=0.13u ng=1    $ holds p1 high with en low, so c1 is low and c1b high
+* With en low, phase 1 is held closed and phase 2 open while the SAR's clock
+* runs, so the choppers keep the pair gates on the summing nodes and the
+* second-stage gates on the first-stage drains instead of leaving them floating.
+
+* local enb, so the clock driver keeps its ports
+xebp  enb  en   vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1    $ static
+xebn  enb  en   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  $ static
+
+* phase 1 input, NOR with enb
+xn1i  p1   ph1  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ ph1 pin load near phase 2's NAND
+xn1e  p1   enb  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ pulls p1 low with en low, so c1 is high and c1b low
+xp1i  p1   ph1  e1   vdd  sg13_lv_pmos w=4u l=0.13u ng=1    $ series pair four times the NMOS for a centred threshold
+xp1e  e1   enb  vdd  vdd  sg13_lv_pmos w=4u l=0.13u ng=1    $ same as xp1i
 
 * phase 1 true, c1
 xn1t  t1   vdd  p1   vss  sg13_lv_nmos w=1u l=0.13u ng=1    $ always on, delay matched to xn1a and xp1a

@@ -3,12 +3,14 @@
 # ============================================================================
 #
 # Runs after benches/wakeup.sp in its run folder ($SIGNOFF_DIR). For each
-# side of the trim (codes +127 and -127) the deck writes the supply-ramp
-# transient (levels_*.txt, wakeup_*.txt) and the held operating points. The
-# wake-up time is the time from the start of the supply ramp after which the
-# differential output stays within half an output LSB of its held value and
-# the output common mode within 5 mV of its held value. A side whose last
-# sample is still outside prints twice the run's length, a time beyond its end.
+# side of the trim (codes +127 and -127) the deck writes the held operating
+# points with en high (levels_*.txt) and two transients: a supply ramp from
+# 0 V (wakeup_*.txt) and en rising from the en-low operating point with the
+# supply up (wakeup_en_*.txt). The wake-up time runs from the start of the
+# ramp or from the en edge until the differential output stays within half an
+# output LSB of its held value and the output common mode within 5 mV of its
+# held value. A case whose last sample is still outside prints twice the
+# run's length after its start, a time beyond its end.
 
 import os
 import sys
@@ -21,18 +23,23 @@ from noaci_bench.ngspice import SimulationError, check_log, parse_figures, read_
 SIDES     = {"high": 127, "low": -127}
 CM_BAND   = 5e-3             # V, output common mode against its held value
 LEVELS    = ["code", "counter", "settled", "settled_cm", "near"]
+CASES     = {"ramp": "wakeup_{side}.txt", "en": "wakeup_en_{side}.txt"}
 NEVER     = 2.0              # times the run's length, printed for a side that never settles
 
 
-def settle_time(time, diff, cm, settled, settled_cm, band, cm_band=CM_BAND):
-    """First time after which both outputs stay in their bands, or NEVER x the last time."""
+def settle_time(time, diff, cm, settled, settled_cm, band, cm_band=CM_BAND, start=0.0):
+    """Time from start after which both outputs stay in their bands, or NEVER x the run after start."""
+    after = time >= start
+    time, diff, cm = time[after], diff[after], cm[after]
+    if len(time) == 0:
+        raise SimulationError(f"no samples after {start:g} s")
     outside = (np.abs(diff - settled) > band) | (np.abs(cm - settled_cm) > cm_band)
     if not outside.any():
-        return float(time[0])
+        return float(time[0]) - start
     last = int(np.flatnonzero(outside)[-1])
     if last == len(time) - 1:
-        return NEVER * float(time[-1])
-    return float(time[last + 1])
+        return NEVER * (float(time[-1]) - start)
+    return float(time[last + 1]) - start
 
 
 def side_figures(folder, side):
@@ -40,23 +47,31 @@ def side_figures(folder, side):
     levels_path = folder / f"levels_{side}.txt"
     if not levels_path.is_file():
         raise SimulationError(f"missing {levels_path}")
-    levels = parse_figures(levels_path.read_text(), LEVELS)
+    levels = parse_figures(levels_path.read_text(), LEVELS + ["en_rise"])
     if levels["code"] != SIDES[side]:
         raise SimulationError(f"{levels_path}: code {levels['code']:g}, not {SIDES[side]}")
+    if levels["en_rise"] <= 0:
+        raise SimulationError(f"{levels_path}: en rises at {levels['en_rise']:g} s")
 
     # one unit of the trim, read at the output; its half is the band
     lsb = abs(levels["settled"] - levels["near"])
     if lsb == 0:
         raise SimulationError(f"{levels_path}: codes {SIDES[side]} and one less read alike")
-    time, diff, cm = read_wrdata(folder / f"wakeup_{side}.txt", ["diff", "cm"])
-    wakeup = settle_time(time, diff, cm, levels["settled"], levels["settled_cm"], lsb / 2)
-    return {
-        f"wakeup_{side}_us": 1e6 * wakeup,
+
+    figures = {}
+    for case, pattern in CASES.items():
+        start = levels["en_rise"] if case == "en" else 0.0
+        time, diff, cm = read_wrdata(folder / pattern.format(side=side), ["diff", "cm"])
+        wakeup = settle_time(time, diff, cm, levels["settled"], levels["settled_cm"], lsb / 2, start=start)
+        name = f"wakeup_{side}_us" if case == "ramp" else f"wakeup_en_{side}_us"
+        figures[name] = 1e6 * wakeup
+    figures.update({
         f"lsb_{side}_mv": 1e3 * lsb,
         f"settled_{side}_mv": 1e3 * levels["settled"],
         f"counter_{side}_mv": 1e3 * levels["counter"],
         f"settled_cm_{side}_mv": 1e3 * levels["settled_cm"],
-    }
+    })
+    return figures
 
 
 def wakeup_figures(folder):
@@ -71,7 +86,9 @@ def wakeup_figures(folder):
     figures = {}
     for side in SIDES:
         figures.update(side_figures(folder, side))
-    figures["wakeup_us"] = max(figures["wakeup_high_us"], figures["wakeup_low_us"])
+    figures["wakeup_ramp_us"] = max(figures["wakeup_high_us"], figures["wakeup_low_us"])
+    figures["wakeup_en_us"] = max(figures["wakeup_en_high_us"], figures["wakeup_en_low_us"])
+    figures["wakeup_us"] = max(figures["wakeup_ramp_us"], figures["wakeup_en_us"])
     return figures
 
 
