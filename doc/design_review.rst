@@ -288,6 +288,80 @@ The review of the faster second stage, the settling_sar bench and the shared tri
 
 Two items of earlier reviews were mended with these findings. find_code takes a HeldReader or an AveragingReader, so the caller states whether its reader averages running pairs, where the procedure used to read the function's signature, and tests/test_trim.py holds a bare function and each kind of reader called the wrong way, which fail. The top gate pad of xkup in layout/noaci_core.py is drawn by gate_top like every other gate, 0.19 um to the right at the gate's middle; `signoff run signoff/noaci_core.toml` passed drc, lvs and pex, core_headroom stayed 175.96 mV, `make antenna` reported the core clean, and the wiring capacitance moved from 4432.34 to 4432.38 fF, all of it on vbp.
 
+Findings of the review of the modes
+-----------------------------------
+
+The review of the plan for the two modes and the drawn macro gave findings 26 to 36. The first eight concern the modes built here, and three concern later drawing steps. The figures below come from `signoff sim` runs of signoff/noaci.toml on the extracted core (one bench at a time at tt, slow and fast, on the cells of this change) unless a CI run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 26
+     - With en low the second stage and the start-up leg stayed on. The Miller capacitor carries each stage-2 PMOS gate down with its output, and the start-up leg's only off condition is loop current, which never comes with en low.
+     - serious
+     - The bias holds vbp at vdd and vbn at vss, gates its start-up leg and opens the beta multiplier's resistor leg. Stage 2 pulls both PMOS gates to vdd on its own side of the output chopper, opens its load and diode footers and joins outp to outn. The CMFB opens its tail, the range switch opens, and the clock driver ignores the SAR's clock. The DAC's kick is off because its pull-up's gate is vbp. The plan opened both phases of both choppers, but the en-low operating point then failed to converge at slow, because the pair gates and the first-stage outputs were tied to nothing but off devices. The clock driver therefore holds phase 1 of both choppers closed and phase 2 open (doc/notes/powerdown.rst).
+     - pd_current and pd_outputs at every corner, en falling inside a transient and from the en-low operating point: 0.121, 0.478 and 0.768 uA and at most 0.055 mV at tt, slow and fast. The startup bench's en-rise case: 0.41, 0.55 and 0.34 us.
+   * - 27
+     - Drawing a block disarms a circuit fault that patches its schematic.
+     - serious
+     - No block was drawn in this step. Both circuit faults still patch schematics that every bench simulates (noaci_fb and noaci_outchop), and the fault of the drawn core patches its layout script.
+     - both circuit faults and the layout fault caught in the CI run of this change.
+   * - 28
+     - The wake-up row read the trim current in range 1 beyond full scale and held the common mode tighter than output_cm allows, so a legal part could not meet it.
+     - serious
+     - The wakeup bench reads the trim current at codes +127 and -127 against the bridge counter-voltage of the span bench, which keeps the output near the code-0 level, and compares both it and the common mode with the en-high operating point of the same corner. The en-rise case starts from the en-low operating point. A case that never settles prints twice its run's length (tests/test_wakeup.py).
+     - wakeup row at every corner, the worse of the ramp and en-rise cases: 38.18, 38.07 and 39.14 us, en rise alone 29.7, 28.3 and 32.5 us.
+   * - 29
+     - range_settling misses at the plan's slow GBW floor, and a 25 mV bridge would need 2.5 V in range 1.
+     - serious
+     - The range change runs with a 5 mV bridge in both directions at the middle of a chopper edge's gap. The differential crossover at slow is 407 kHz in range 1 (a GBW near 41 MHz), far above the floor of finding 29.
+     - range_settling at every corner: the sample 9.5 us after the change equals the final value of the same phase to the seven printed digits in both directions (below 0.0001 mV), with a step of 442.8 to 447.3 mV (range_settling_step) and a common mode within 5.8 mV of vcm (range_settling_cm).
+   * - 30
+     - An own script for LU.b and the wide-line spacing would duplicate the sign-off command, and the macro's ring and straps are the first wide lines.
+     - serious
+     - No own script is written. The kit's KLayout deck that sign-off runs holds both rules. No new block was drawn here, so the macro's ring is not drawn yet.
+     - drc of the core in the CI run of this change.
+   * - 31
+     - The CPU budget did not add up.
+     - moderate
+     - Each new deck is timed, and its step bound is shown against a finer one (gain in range 2 at 20 ns, range_settling at 20 ns, powerdown at 50 ns).
+     - CI wall and CPU time of this change, per bench, in the section below.
+   * - 32
+     - Leakage at fast and 70 C had no budget. A long NMOS at zero Vgs leaks several nA for each unit of W/L.
+     - moderate
+     - Each long device that saw the supply alone got a short series switch: the beta multiplier's resistor leg, the CMFB tail, the stage-2 load and diode footers (doc/notes/powerdown_leakage.rst). The largest paths left at fast are xpup and xpun through the closed output chopper into the pair tail.
+     - pd_current at fast, 0.768 uA, with its leakage paths in doc/notes/powerdown.rst.
+   * - 33
+     - With the outputs pulled to vss, each bridge leg would feed 0.6 uA in range 1 and 5.9 uA in range 2.
+     - moderate
+     - The outputs are joined, not pulled down, and the range switch is open with en low.
+     - the powerdown bench prints the bridge legs' currents: at most 3.2, 2.4 and 19.2 nA into inp and 1.8, 2.0 and 13.7 nA out of inn at tt, slow and fast.
+   * - 34
+     - A block's own common-mode or stage-2 row needs the whole loop or a servo.
+     - moderate
+     - Not built in this step, because it concerns the configurations of blocks not yet drawn.
+     - none yet.
+   * - 35
+     - Sharing the DAC switches is a redesign of the signed-off core.
+     - moderate
+     - The DAC switches are not shared in this step, so the array is unchanged.
+     - none needed; dnl, offset and the core's configuration ran in the CI run of this change.
+   * - 36
+     - A listed parent seems to hide its child's layout.
+     - moderate
+     - Not built in this step, because the macro is not drawn yet.
+     - none yet.
+
+The second range adds Rf2 (96 units at the summing node) and Rf1 (11 units at the output) with a transmission gate across Rf2, NMOS and PMOS 12u/0.13u with two fingers. Its on-resistance is 0.31 to 0.52 kohm at tt over a bridge common mode of 0.55 to 0.65 V, 1.25 to 1.73 kohm at slow and 0.15 to 0.20 kohm at fast, which moves the range-2 gain by at most 0.15 dB. The range-2 rows gave gain_range2 20.25, 20.36 and 20.19 dB, stability_range2 58.9, 63.5 and 53.7 degrees with crossovers of 4.52, 3.40 and 5.86 MHz, and offset_range2 at most 26.7, 32.9 and 42.8 uV in magnitude over ten samples, at tt, slow and fast. The plan's scratch bench gave 54.0 degrees at fast with a switch of twice the width, so the smaller switch keeps the margin.
+
+The trimmed phase step at fast reads at most 24.6 mV (sample 7), against 15.6 mV (sample 10) on the same cells with the clock driver's earlier NAND input gates and 15.7 mV (sample 2) in the CI run of 3e6f37a. The clock driver gained two devices for its local enb, and the samples are not the same parts on the two netlists: fast sample 1 trims to -2.44 uV with the NOR gates and 0.78 uV with the NAND gates, and the ten steps are spread differently (1.06 to 24.6 mV and 1.19 to 15.6 mV). The chopper bench at fast gave edges of 0.274 and 0.271 ns and the same skew of 0.067 ns with the two input gates, so the clock driver's change does not move the switch timing.
+
 Measured CPU time
 -----------------
 

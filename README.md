@@ -4,7 +4,7 @@ NOACI is a chopper-stabilized instrumentation amplifier hard macro on IHP SG13G2
 
 The core is a fully differential two-stage Miller OTA in an inverting rppd feedback network. The first stage is an NMOS pair near weak inversion with folded-cascode loads, and the second stage is a pair of PMOS common-source stages. Transmission-gate choppers sit between the summing nodes and the pair and between the first-stage outputs and the second-stage gates, so both are inside the loop. The sign-magnitude trim DAC sinks current at the pair's drains, between the choppers. A continuous-time CMFB holds the outputs at vcm, and a constant-gm beta multiplier with a start-up leg supplies every current.
 
-Two pins set its mode. With range high a transmission gate shorts most of each feedback resistor (Rf2, 896 kohm of the 998) and the gain is 10 for a bridge of plus or minus 50 mV. With en low every block is off: the bias rails are held, both choppers are open, the second stage's gates are pulled to vdd and its loads opened, and the outputs are joined, so the SAR samples zero.
+Two pins set its mode. With range high a transmission gate shorts most of each feedback resistor (Rf2, 896 kohm of the 998) and the gain is 10 for a bridge of plus or minus 50 mV. With en low every block is off: the bias rails are held, the clock driver ignores the SAR's clock and holds both choppers in phase 1, so no chopper node floats, the second stage's gates are pulled to vdd and its loads opened, and the outputs are joined, so the SAR samples zero.
 
 The macro holds no synthesised logic. The chopper clock comes from the SAR, the trim bits are pins held static by the meter, and the trim procedure (noaci/trim.py) runs on the tester, so no logic bench, OpenROAD flow or logic fault applies.
 
@@ -130,6 +130,7 @@ The sign-off command does not run the antenna rules, so `make antenna` runs the 
 | `make cells` | types out the regular cells noaci_fb and noaci_trimdac from cells/typeout.py |
 | `make crossings` | runs the block benches once at the crossings of the specification's ranges (sweeps/crossings.toml), outside CI; doc/crossings.rst holds the figures |
 | `make sar-window` | sweeps the SAR's tracking window from 0.5 to 4 us at tt, slow and fast with the settling_sar deck, outside CI, and writes doc/datasheet/sar_window.png and sar_window.rst |
+| `make wakeup-running` | runs the wake-up once at tt with the chopper clock running, beside the held-phase wakeup bench, outside CI; doc/wakeup_running.rst holds the comparison |
 | `make pending` | prints the open items |
 
 The project needs these tools, which the `chip` machine provides:
@@ -151,7 +152,7 @@ The project needs these tools, which the `chip` machine provides:
 | noaci_bench/ | the command line of the command benches (bench.py, run as `python3 -m noaci_bench trim`), the shared deck, header and ngspice code (deck.py, runs.py, tones.py, ngspice.py, and held.py, which steps held operating points within one DC sweep) and one file for each command bench |
 | noaci_datasheet/ | the generator of the datasheet's tables (datasheet.py) and plots (plots.py), run by `make datasheet` |
 | signoff/ | the sign-off configurations of the amplifier (noaci.toml) and of the core alone (noaci_core.toml), the locked limits and the list of open items |
-| sweeps/ | corners outside sign-off: the crossings of the specification's ranges |
+| sweeps/ | runs outside sign-off: the crossings of the specification's ranges, the datasheet's curves and the wake-up with the clock running |
 | tests/ | unit tests, test cases and the planted faults |
 | doc/ | the datasheet with its generated tables and plots, the design review and the design notes |
 
