@@ -9,7 +9,7 @@ xbias vdd vss vbn vbp en enb noaci_bias
 xclkdrv vdd vss ph1 ph2 en c1 c1b c2 c2b noaci_clkdrv
 
 * first stage
-xcore sump sumn fp fn c1 c1b c2 c2b trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbn vbp vdd vss noaci_core
+xcore sump sumn fp fn c1 c1b c2 c2b trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbn vbp enb vdd vss noaci_core
 xload1 fp fn dp dn vcmfb vbn vbp vdd vss noaci_load1
 
 * second stage

@@ -2,7 +2,7 @@
 * noaci_trimdac.spice    Sign-magnitude unit-cell trim DAC, typed out by typeout.py
 * ============================================================================
 
-.subckt noaci_trimdac fp fn trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbp vdd vss
+.subckt noaci_trimdac fp fn trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbp enb vdd vss
 
 * reference, 16 units
 * vdac holds the gates of all units, tens of pF. Its time constant after power-up is
@@ -43,6 +43,13 @@ xshare1  vdac   mirror vdd    vdd    sg13_lv_pmos w=1u l=2u ng=1                
 xkup     kick   vbp    vdd    vdd    sg13_lv_pmos w=0.3u l=20u ng=1                $ a few nA, lifts kick while vdac is low
 xksense  kick   vdac   vss    vss    sg13_lv_nmos w=1u l=10u ng=1                  $ outruns xkup once vdac nears its final value, so kick falls
 xkick    vdd    kick   vdac   vss    sg13_lv_nmos w=1u l=0.5u ng=1                 $ charges the unit gates at power-up, off once running
+
+* power-down holds
+* With en low vbp sits at vdd, and sense and vdac would fall only by subthreshold
+* current. vdac at vss turns every unit sink off, so the dump path needs no switch.
+xhsense  sense  enb    vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1              $ 0.2 nA off at fast and 70 C; the kit's shortest l leaks least
+xhvdac   vdac   enb    vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1              $ same as xhsense, vdac below 50 mV within 0.1 us of en falling
+xhkick   kick   enb    vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1              $ same as xhsense, holds xkick's gate once xkup and xksense are off
 
 * bit complements
 xinvp0   trim0b trim0  vdd    vdd    sg13_lv_pmos w=1u l=0.13u ng=1                $ static

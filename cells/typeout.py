@@ -97,7 +97,7 @@ def unit(name, sum_node, on, off, note=None):
 
 def trimdac():
     body = [banner("noaci_trimdac.spice", "Sign-magnitude unit-cell trim DAC, typed out by typeout.py").rstrip("\n"), "",
-            ".subckt noaci_trimdac fp fn trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbp vdd vss", ""]
+            ".subckt noaci_trimdac fp fn trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbp enb vdd vss", ""]
 
     body += [f"* reference, {REF_UNITS} units",
              "* vdac holds the gates of all units, tens of pF. Its time constant after power-up is",
@@ -138,6 +138,16 @@ def trimdac():
                     "outruns xkup once vdac nears its final value, so kick falls"),
              device("xkick", ["vdd", "kick", "vdac", "vss"], "sg13_lv_nmos", "w=1u l=0.5u ng=1",
                     "charges the unit gates at power-up, off once running")]
+
+    body += ["", "* power-down holds",
+             "* With en low vbp sits at vdd, and sense and vdac would fall only by subthreshold",
+             "* current. vdac at vss turns every unit sink off, so the dump path needs no switch.",
+             device("xhsense", ["sense", "enb", "vss", "vss"], "sg13_lv_nmos", "w=0.5u l=0.13u ng=1",
+                    "0.2 nA off at fast and 70 C; the kit's shortest l leaks least"),
+             device("xhvdac", ["vdac", "enb", "vss", "vss"], "sg13_lv_nmos", "w=0.5u l=0.13u ng=1",
+                    "same as xhsense, vdac below 50 mV within 0.1 us of en falling"),
+             device("xhkick", ["kick", "enb", "vss", "vss"], "sg13_lv_nmos", "w=0.5u l=0.13u ng=1",
+                    "same as xhsense, holds xkick's gate once xkup and xksense are off")]
 
     body += ["", "* bit complements"]
     for bit in range(BITS + 1):

@@ -83,6 +83,9 @@ The drawn core noaci_core (cells/noaci_core.spice, layout/noaci_core.py) holds t
    * - vbn, vbp
      - input
      - bias of the tail and of the DAC reference
+   * - enb
+     - input
+     - complement of en from the bias. While it is high, the DAC nodes sense, vdac and kick are held at vss
    * - vdd, vss
      - supply
      - supply and ground, vss also ties the substrate ring and the dummies

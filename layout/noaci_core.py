@@ -217,8 +217,9 @@ def draw_dac_periph(layout, cell):
 
     def gate_top(x, y, width, length):
         # one contact on a poly pad past the channel end, at the gate's middle
+        # The pad is at least 0.3 wide, so that it encloses the contact on a 0.13 gate.
         center = x + 0.34 + length / 2
-        half = min(length, 0.5) / 2
+        half = max(min(length, 0.5) / 2, 0.15)
         box("gatpoly", center - half, y + width + 0.18, center + half, y + width + 0.70)
         box("cont", center - 0.08, y + width + 0.36, center + 0.08, y + width + 0.52)
         box("metal1", center - 0.15, y + width + 0.29, center + 0.15, y + width + 0.59)
@@ -342,7 +343,7 @@ def draw_dac_periph(layout, cell):
     horizontal("metal2", 12.95, xm + 18.67, xm + 20.68)
 
     # vdac: left pad line and its drops
-    horizontal("metal3", left_y["vdac"], 0.0, xm + 19.9, 0.25)
+    horizontal("metal3", left_y["vdac"], 0.0, xm + 23.91, 0.25)
     via(cell, "via1", xm + 13.34, 4.44)
     vertical("metal2", xm + 13.34, 4.29, 5.2)
     contact_pad(xm + 19.65, 3.5)
@@ -354,6 +355,35 @@ def draw_dac_periph(layout, cell):
     contact_pad(xm + 20.53, 3.5)
     vertical("metal2", xm + 20.53, 3.3, 9.1)
     via(cell, "via1", xm + 20.53, 8.9)
+
+    # power-down holds: xhkick, xhvdac, xhsense
+    # sense reaches its hold on a Metal3 line at y 7, over the reference row from the sense riser.
+    holds = {"kick": xm + 21.5, "vdac": xm + 23.0, "sense": xm + 24.5}
+    for net, x in holds.items():
+        device("nmos", "0.5u", "0.13u", x, 3.0)
+        gate_top(x, 3.0, 0.5, 0.13)
+        box("metal1", x + 0.07, 1.55, x + 0.23, 3.2)
+        contact_pad(x + 0.66, 3.25)
+    enb_x = xm + 22.9
+    box("metal1", holds["kick"] + 0.255, 3.79, holds["sense"] + 0.555, 4.09)
+    via(cell, "via1", enb_x, 3.94)
+    vertical("metal2", enb_x, 0.3, 4.09)
+    via(cell, "via2", enb_x, 0.5)
+    pad("enb", enb_x - 0.25, 0.0, enb_x + 0.25, 1.0)
+
+    kick_x = holds["kick"] + 0.66
+    vertical("metal2", kick_x, 3.05, 13.08)
+    horizontal("metal2", 12.95, xm + 20.5, kick_x + 0.13)
+
+    vdac_x = holds["vdac"] + 0.66
+    vertical("metal2", vdac_x, 3.05, 5.2)
+    via(cell, "via2", vdac_x, left_y["vdac"])
+
+    sense_x = holds["sense"] + 0.66
+    vertical("metal2", sense_x, 3.05, 7.2)
+    via(cell, "via2", sense_x, 7.0)
+    via(cell, "via2", xm + 4.43, 7.0)
+    horizontal("metal3", 7.0, xm + 4.18, sense_x + 0.25, 0.25)
 
     # mirror and share row: xshare1 at i = 3, its drain (left) down to vdac, then the two mirror units;
     # all three sources (right) up to the vdd tie
@@ -648,7 +678,7 @@ MARGIN  = 4.0     # ring to the blocks and the vdd rail
 SPACING = 2.0     # unit array to periphery
 CHANNEL = 14.0    # periphery to chopper and pair, for fp, fn and vss
 PORTS   = ["sump", "sumn", "fp", "fn", "c1", "c1b", "c2", "c2b", "vbn",
-           "trim7", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "vbp"]
+           "trim7", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "vbp", "enb"]
 
 
 def vias(cell, name, x, y, width):
@@ -760,7 +790,7 @@ def draw_core(layout):
 
     # port labels
     for net in PORTS:
-        block = "periphery" if net.startswith(("trim", "vbp")) else "front"
+        block = "periphery" if net.startswith(("trim", "vbp", "enb")) else "front"
         box = pads(block, net)[0]
         label(top, "metal3.text", net, box.center().x, box.center().y)
     label(top, "metal3.text", "vdd", array_vdd.center().x, rail_y)

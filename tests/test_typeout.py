@@ -55,3 +55,24 @@ def test_trimdac_antenna_diodes():
     assert all(row[4:6] == ["w=0.78u", "l=0.78u"] and row[6] == "$" for row in rows)
     drawn = (CELLS.parent / "layout" / "noaci_core.py").read_text()
     assert f"ANTENNA_BITS = {generator.ANTENNA_BITS}" in drawn
+
+
+def test_trimdac_powerdown_holds():
+    rows = load_generator().trimdac().splitlines()
+    header = next(row.split() for row in rows if row.startswith(".subckt"))
+    assert header[-4:] == ["vbp", "enb", "vdd", "vss"]
+    holds = {row.split()[1]: row.split() for row in rows if row.startswith("xh")}
+    assert sorted(holds) == ["kick", "sense", "vdac"]
+    assert all(row[2:6] == ["enb", "vss", "vss", "sg13_lv_nmos"] for row in holds.values())
+
+
+def test_core_passes_enb_to_the_trimdac():
+    core = (CELLS / "noaci_core.spice").read_text().splitlines()
+    ports = next(row.split() for row in core if row.startswith(".subckt"))[2:]
+    assert ports[-5:] == ["vbn", "vbp", "enb", "vdd", "vss"]
+    dac = next(row.split() for row in core if row.startswith("xtrimdac"))
+    assert dac[-5:] == ["vbp", "enb", "vdd", "vss", "noaci_trimdac"]
+    ota = (CELLS / "noaci_ota.spice").read_text().splitlines()
+    bias = next(row.split() for row in ota if row.startswith("xbias"))
+    instance = next(row.split() for row in ota if row.startswith("xcore"))
+    assert instance[-4] == bias[-2] == "enb"

@@ -73,8 +73,82 @@ The devices that carry most of the current from vdd were read at the en-low oper
 
 Slow tail after en falls
 ------------------------
-At tt and slow the run in which en falls still reads a falling current at 200 us, so the two runs do not agree there. The row takes the worse run, which bounds the figure from above. At fast the two runs agree within 0.01% and the period before the measured one reads the same. Before this change a scratch run at tt (outside CI) read 0.112 uA at 200 us and 0.0439 uA at 600 us, against 0.041 uA from the en-low operating point, falling roughly as 1/t.
+On the first drawing of the core, the run in which en falls still read a falling current at 200 us at tt and slow, so the two runs did not agree there (table above). A scratch run at tt before the clock-driver change (outside CI) read 0.112 uA at 200 us and 0.0439 uA at 600 us, against 0.041 uA from the en-low operating point, falling roughly as 1/t.
 
-At slow, 200 us after en falls, the DAC's Vgs share carried 74 nA (xmirror into xfollow and xvgsres) and xshare1 37 nA into vdac, while the bit units' steering devices carried about 2.9 nA each. The node sense, which sets the Vgs share, is discharged only by xsense, whose gate follows sense down through xfollow, so sense falls ever more slowly. xshare1 meanwhile keeps vdac up, and every unit sink with it.
+At slow, 200 us after en falls, the DAC's Vgs share carried 74 nA (xmirror into xfollow and xvgsres) and xshare1 37 nA into vdac, while the bit units' steering devices carried about 2.9 nA each. The node sense, which sets the Vgs share, was discharged only by xsense, whose gate follows sense down through xfollow, so sense fell ever more slowly. xshare1 meanwhile kept vdac up, and every unit sink with it. The kick node was left floating as well, since xkup is off with vbp at vdd and xksense turns off as vdac falls, so the gate of xkick was undefined.
 
-No fix was made, because the DAC is in the drawn core and the core has no en input. On the schematic at slow (outside CI), a 0.5u/0.13u NMOS from sense to vss driven by enb brought the falling run to 24.2 nA at 200 us, and a second one on vdac brought it to 2.665 nA, against 2.615 nA from the en-low operating point, with the period before reading 2.671 nA. Both devices and an enb port on the core are the fix for the next drawing of the core.
+The core now has an input enb, which noaci_ota connects to the enb of the bias. Three 0.5u/0.13u NMOS in the trim DAC, gated by enb, hold sense, vdac and kick at vss with en low (xhsense, xhvdac, xhkick). With vdac at vss every unit sink is off, so the dump path has no switch of its own. In scratch transients on the extracted core (outside CI), vdac fell below 50 mV within 0.08 us of en falling at slow and at fast. The shortest channel is used because it leaks least at zero Vgs in this kit. With en high at fast and 70 C, xhvdac and xhsense leak 0.18 and 0.23 nA at their operating voltages, where an l of 0.5 um leaks about 3 nA at 0.6 V (kit models alone, outside CI), and kick sits near vss.
+
+The following table gives the powerdown bench with the holds, on the extracted core (`signoff sim signoff/noaci.toml powerdown --corner C -j 1`). The period before is the en-falling run from 180 to 200 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - en falling (uA)
+     - Period before (uA)
+     - en-low point (uA)
+     - Outputs apart (mV)
+   * - tt
+     - 0.03130
+     - 0.03130
+     - 0.03126
+     - 0.011
+   * - slow
+     - 0.002653
+     - 0.002659
+     - 0.002605
+     - 0.055
+   * - fast
+     - 0.5905
+     - 0.5905
+     - 0.5905
+     - 0.005
+
+The two runs agree within 0.2% at tt and within 0.001% at fast. At slow the falling run reads 49 pA (1.9%) above the en-low point, and that difference lies outside the core. A scratch run at slow (outside CI) compared the node voltages at 210 us with those of the en-low operating point and found sense, vdac, kick and vgs equal within 1 nV and mirror within 10 uV, while the second stage's load bias vbl, the first-stage load's vcms and the CMFB output still differed by 0.05 to 0.32 V.
+
+The en-low point itself fell, from 0.0519 to 0.0313 uA at tt, from 0.0053 to 0.0026 uA at slow and from 0.768 to 0.591 uA at fast. At fast, vdac had settled at 64 mV with en low, held up by the leakage of the PMOS devices on it, and with xhvdac it sits at 0.14 mV (operating points of the extracted core before and after, outside CI).
+
+The holds move the DAC's figures by no more than 0.03%. The following table compares runs on the extracted core before (commit 4847dee) and with the holds (`signoff sim signoff/noaci.toml BENCH --corner C -j 1`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - With the holds
+   * - span, code +127 and -127
+     - tt
+     - 7.1480, -7.1481 mV
+     - 7.1479, -7.1481 mV
+   * - LSB in the wakeup bench
+     - tt
+     - 5.6296 mV
+     - 5.6295 mV
+   * - LSB in the wakeup bench
+     - fast
+     - 5.5766 mV
+     - 5.5750 mV
+   * - wakeup, supply ramp
+     - tt
+     - 38.18 us
+     - 38.00 us
+   * - wakeup, en rising
+     - tt
+     - 29.7 us
+     - 29.3 us
+   * - wakeup, supply ramp
+     - fast
+     - 39.14 us
+     - 39.11 us
+   * - wakeup, en rising
+     - fast
+     - 32.5 us
+     - 31.3 us
+   * - startup_time
+     - tt, fast
+     - 7.646, 7.300 us
+     - 7.646, 7.300 us
+
+The LSB at fast moved by 0.03%, about the share of the reference current that xhvdac leaks off vdac. The dnl bench at tt with two samples (`--samples 2`) read dac_dnl_max 0.070 to 0.241 LSB and dac_dnl_min -0.071 to -0.029 LSB, against 0.019 to 0.038 and -0.139 to -0.087 LSB before. Those draws are different parts, because ngspice takes its mismatch draws in the order of the netlist and the three devices enter the extracted netlist among the others. With the three devices' terminals all tied to vss in the netlist of sample 1, which keeps every draw, the deck read dnl_max 0.240791 against 0.240793 LSB and an LSB of 5.70383 against 5.70378 mV.
