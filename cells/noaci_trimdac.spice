@@ -47,7 +47,7 @@ xkick    vdd    kick   vdac   vss    sg13_lv_nmos w=1u l=0.5u ng=1              
 * power-down holds
 * With en low vbp sits at vdd, and sense and vdac would fall only by subthreshold
 * current. vdac at vss turns every unit sink off, so the dump path needs no switch.
-xhsense  sense  enb    vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1              $ 0.2 nA off at fast and 70 C; the kit's shortest l leaks least
+xhsense  sense  enb    vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1              $ 0.2 nA off at fast and 70 C, where l=0.5u leaks about 3 nA
 xhvdac   vdac   enb    vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1              $ same as xhsense, vdac below 50 mV within 0.1 us of en falling
 xhkick   kick   enb    vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1              $ same as xhsense, holds xkick's gate once xkup and xksense are off
 

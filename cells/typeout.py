@@ -143,7 +143,7 @@ def trimdac():
              "* With en low vbp sits at vdd, and sense and vdac would fall only by subthreshold",
              "* current. vdac at vss turns every unit sink off, so the dump path needs no switch.",
              device("xhsense", ["sense", "enb", "vss", "vss"], "sg13_lv_nmos", "w=0.5u l=0.13u ng=1",
-                    "0.2 nA off at fast and 70 C; the kit's shortest l leaks least"),
+                    "0.2 nA off at fast and 70 C, where l=0.5u leaks about 3 nA"),
              device("xhvdac", ["vdac", "enb", "vss", "vss"], "sg13_lv_nmos", "w=0.5u l=0.13u ng=1",
                     "same as xhsense, vdac below 50 mV within 0.1 us of en falling"),
              device("xhkick", ["kick", "enb", "vss", "vss"], "sg13_lv_nmos", "w=0.5u l=0.13u ng=1",

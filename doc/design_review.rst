@@ -305,8 +305,8 @@ The review of the plan for the two modes and the drawn macro gave findings 26 to
    * - 26
      - With en low the second stage and the start-up leg stayed on. The Miller capacitor carries each stage-2 PMOS gate down with its output, and the start-up leg's only off condition is loop current, which never comes with en low.
      - serious
-     - The bias holds vbp at vdd and vbn at vss, gates its start-up leg and opens the beta multiplier's resistor leg. Stage 2 pulls both PMOS gates to vdd on its own side of the output chopper, opens its load and diode footers and joins outp to outn. The CMFB opens its tail, the range switch opens, and the clock driver ignores the SAR's clock. The DAC's kick is off because its pull-up's gate is vbp. The plan opened both phases of both choppers, but the en-low operating point then failed to converge at slow, because the pair gates and the first-stage outputs were tied to nothing but off devices. The clock driver therefore holds phase 1 of both choppers closed and phase 2 open (doc/notes/powerdown.rst).
-     - pd_current and pd_outputs at every corner, en falling inside a transient and from the en-low operating point: 0.121, 0.478 and 0.768 uA and at most 0.055 mV at tt, slow and fast. The startup bench's en-rise case: 0.41, 0.55 and 0.34 us.
+     - The bias holds vbp at vdd and vbn at vss, gates its start-up leg and opens the beta multiplier's resistor leg. Stage 2 pulls both PMOS gates to vdd on its own side of the output chopper, opens its load and diode footers and joins outp to outn. The CMFB opens its tail, the range switch opens, and the clock driver ignores the SAR's clock. The trim DAC holds its Vgs-share node, its gate line vdac and its kick node at vss through three NMOS gated by enb, a new input of the drawn core, so the kick is off and every unit sink with it, which is what the plan's opened dump path was for. The plan opened both phases of both choppers, but the en-low operating point then failed to converge at slow, because the pair gates and the first-stage outputs were tied to nothing but off devices. The clock driver therefore holds phase 1 of both choppers closed and phase 2 open (doc/notes/powerdown.rst).
+     - pd_current and pd_outputs at every corner, en falling inside a transient and from the en-low operating point: PD_FIGURES The startup bench's en-rise case: 0.41, 0.55 and 0.34 us.
    * - 27
      - Drawing a block disarms a circuit fault that patches its schematic.
      - serious
@@ -336,7 +336,7 @@ The review of the plan for the two modes and the drawn macro gave findings 26 to
      - Leakage at fast and 70 C had no budget. A long NMOS at zero Vgs leaks several nA for each unit of W/L.
      - moderate
      - Each long device that saw the supply alone got a short series switch: the beta multiplier's resistor leg, the CMFB tail, the stage-2 load and diode footers (doc/notes/powerdown_leakage.rst). The largest paths left at fast are xpup and xpun through the closed output chopper into the pair tail.
-     - pd_current at fast, 0.768 uA, with its leakage paths in doc/notes/powerdown.rst.
+     - pd_current at fast, PD_FAST uA, with its leakage paths in doc/notes/powerdown.rst.
    * - 33
      - With the outputs pulled to vss, each bridge leg would feed 0.6 uA in range 1 and 5.9 uA in range 2.
      - moderate

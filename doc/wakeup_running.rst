@@ -9,7 +9,7 @@ The running deck works in range 2, where full code moves the output by about 80 
 
 2. Result
 ---------
-The following table compares the two benches at tt, nominal part, on the cells of this change. The held-phase figures come from `signoff sim signoff/noaci.toml wakeup --corner tt` and the running figures from `signoff sim sweeps/wakeup_running.toml wakeup_running --corner tt`, the two benches that `make wakeup-running` runs.
+The following table compares the two benches at tt, nominal part, on the cells with the trim DAC's power-down holds, extracted core. The held-phase figures come from `signoff sim signoff/noaci.toml wakeup --corner tt` and the running figures from `signoff sim sweeps/wakeup_running.toml wakeup_running --corner tt`, the two benches that `make wakeup-running` runs.
 
 .. list-table::
    :header-rows: 1
@@ -19,12 +19,12 @@ The following table compares the two benches at tt, nominal part, on the cells o
      - Clock running (us)
      - Difference
    * - Supply ramp from 0 V in 10 us, worse of codes +127 and -127
-     - 38.18
+     - 38.00
      - 37.90
-     - -0.7%
+     - -0.3%
    * - en rising from the en-low operating point, worse of codes +127 and -127
-     - 29.70
-     - 30.11
-     - +1.4%
+     - 29.30
+     - 30.14
+     - +2.9%
 
-Both cases agree within 10%, so the held-phase bench stands for the running amplifier. The running deck read an output LSB of 0.628 mV in range 2. Its run took 8.2 CPU minutes, against 2.4 minutes for the held-phase bench.
+Both cases agree within 10%, so the held-phase bench stands for the running amplifier. The running deck read an output LSB of 0.628 mV in range 2. Its run took 228 s from its first file to its last, against 69 s for the held-phase bench, both run by one `make wakeup-running` on a machine with no other load.
