@@ -74,7 +74,8 @@ def side_figures(folder, side):
     return figures
 
 
-def wakeup_figures(folder):
+def case_figures(folder, deck, side_figures, prefix):
+    """Each side's figures and the worse side of each case, from a checked run folder."""
     folder = Path(folder)
     log = folder / "run.log"
     if not log.is_file():
@@ -82,29 +83,37 @@ def wakeup_figures(folder):
 
     # The held reads are operating points, and one that fell back to a
     # transient operating point may be wrong without an error.
-    check_log(log.read_text(), "wakeup")
+    check_log(log.read_text(), deck)
     figures = {}
     for side in SIDES:
         figures.update(side_figures(folder, side))
-    figures["wakeup_ramp_us"] = max(figures["wakeup_high_us"], figures["wakeup_low_us"])
-    figures["wakeup_en_us"] = max(figures["wakeup_en_high_us"], figures["wakeup_en_low_us"])
-    figures["wakeup_us"] = max(figures["wakeup_ramp_us"], figures["wakeup_en_us"])
+    figures[f"{prefix}_ramp_us"] = max(figures[f"{prefix}_high_us"], figures[f"{prefix}_low_us"])
+    figures[f"{prefix}_en_us"] = max(figures[f"{prefix}_en_high_us"], figures[f"{prefix}_en_low_us"])
+    figures[f"{prefix}_us"] = max(figures[f"{prefix}_ramp_us"], figures[f"{prefix}_en_us"])
     return figures
 
 
-def main():
+def wakeup_figures(folder):
+    return case_figures(folder, "wakeup", side_figures, "wakeup")
+
+
+def post(deck, figures_of):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("wakeup: SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"{deck}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        figures = wakeup_figures(folder)
+        figures = figures_of(folder)
     except SimulationError as error:
-        print(f"wakeup: {error}", file=sys.stderr)
+        print(f"{deck}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main():
+    return post("wakeup", wakeup_figures)
 
 
 if __name__ == "__main__":

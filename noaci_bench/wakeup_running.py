@@ -2,14 +2,13 @@
 # wakeup_running.py    Wake-up time with the chopper clock running
 # ============================================================================
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from noaci_bench.ngspice import SimulationError, check_log, parse_figures, read_wrdata
-from noaci_bench.wakeup_post import CM_BAND, NEVER, SIDES
+from noaci_bench.ngspice import SimulationError, parse_figures, read_wrdata
+from noaci_bench.wakeup_post import CM_BAND, NEVER, SIDES, case_figures, post
 
 LEVELS  = ["code", "en_rise"]
 CASES   = {"ramp": "running_{side}.txt", "en": "running_en_{side}.txt"}
@@ -101,33 +100,11 @@ def side_figures(folder, side):
 
 
 def running_figures(folder):
-    folder = Path(folder)
-    log = folder / "run.log"
-    if not log.is_file():
-        raise SimulationError(f"missing {log}")
-    check_log(log.read_text(), "wakeup_running")
-    figures = {}
-    for side in SIDES:
-        figures.update(side_figures(folder, side))
-    figures["running_ramp_us"] = max(figures["running_high_us"], figures["running_low_us"])
-    figures["running_en_us"] = max(figures["running_en_high_us"], figures["running_en_low_us"])
-    figures["running_us"] = max(figures["running_ramp_us"], figures["running_en_us"])
-    return figures
+    return case_figures(folder, "wakeup_running", side_figures, "running")
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("wakeup_running: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = running_figures(folder)
-    except SimulationError as error:
-        print(f"wakeup_running: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post("wakeup_running", running_figures)
 
 
 if __name__ == "__main__":
