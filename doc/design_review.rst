@@ -291,7 +291,7 @@ Two items of earlier reviews were mended with these findings. find_code takes a 
 Findings of the review of the modes
 -----------------------------------
 
-The review of the plan for the two modes and the drawn macro gave findings 26 to 36. The first eight concern the modes built here, and three concern later drawing steps. The figures below come from `signoff sim` runs of signoff/noaci.toml on the extracted core (one bench at a time at tt, slow and fast, on the cells of this change) unless a CI run is named.
+The review of the plan for the two modes and the drawn macro gave findings 26 to 36. The first eight concern the modes built here, and three concern later drawing steps. The figures below come from the CI run of 03ff2df (`bash .ci/run` on a clean clone, extracted core) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -306,17 +306,17 @@ The review of the plan for the two modes and the drawn macro gave findings 26 to
      - With en low the second stage and the start-up leg stayed on. The Miller capacitor carries each stage-2 PMOS gate down with its output, and the start-up leg's only off condition is loop current, which never comes with en low.
      - serious
      - The bias holds vbp at vdd and vbn at vss, gates its start-up leg and opens the beta multiplier's resistor leg. Stage 2 pulls both PMOS gates to vdd on its own side of the output chopper, opens its load and diode footers and joins outp to outn. The CMFB opens its tail, the range switch opens, and the clock driver ignores the SAR's clock. The trim DAC holds its Vgs-share node, its gate line vdac and its kick node at vss through three NMOS gated by enb, a new input of the drawn core, so the kick is off and every unit sink with it, which is what the plan's opened dump path was for. The plan opened both phases of both choppers, but the en-low operating point then failed to converge at slow, because the pair gates and the first-stage outputs were tied to nothing but off devices. The clock driver therefore holds phase 1 of both choppers closed and phase 2 open (doc/notes/powerdown.rst).
-     - pd_current and pd_outputs at every corner, en falling inside a transient and from the en-low operating point: PD_FIGURES The startup bench's en-rise case: 0.41, 0.55 and 0.34 us.
+     - pd_current and pd_outputs at every corner, en falling inside a transient and from the en-low operating point: 0.031, 0.0027 and 0.591 uA, the two runs within 2% of each other, and at most 0.055 mV, at tt, slow and fast. The startup bench's en-rise case: 0.41, 0.55 and 0.34 us.
    * - 27
      - Drawing a block disarms a circuit fault that patches its schematic.
      - serious
      - No block was drawn in this step. Both circuit faults still patch schematics that every bench simulates (noaci_fb and noaci_outchop), and the fault of the drawn core patches its layout script.
-     - both circuit faults and the layout fault caught in the CI run of this change.
+     - both circuit faults and the layout fault caught in the CI run.
    * - 28
      - The wake-up row read the trim current in range 1 beyond full scale and held the common mode tighter than output_cm allows, so a legal part could not meet it.
      - serious
      - The wakeup bench reads the trim current at codes +127 and -127 against the bridge counter-voltage of the span bench, which keeps the output near the code-0 level, and compares both it and the common mode with the en-high operating point of the same corner. The en-rise case starts from the en-low operating point. A case that never settles prints twice its run's length (tests/test_wakeup.py).
-     - wakeup row at every corner, the worse of the ramp and en-rise cases: 38.18, 38.07 and 39.14 us, en rise alone 29.7, 28.3 and 32.5 us.
+     - wakeup row at every corner, the worse of the ramp and en-rise cases: 38.00, 37.87 and 39.11 us, en rise alone 29.3, 28.5 and 31.3 us.
    * - 29
      - range_settling misses at the plan's slow GBW floor, and a 25 mV bridge would need 2.5 V in range 1.
      - serious
@@ -326,17 +326,17 @@ The review of the plan for the two modes and the drawn macro gave findings 26 to
      - An own script for LU.b and the wide-line spacing would duplicate the sign-off command, and the macro's ring and straps are the first wide lines.
      - serious
      - No own script is written. The kit's KLayout deck that sign-off runs holds both rules. No new block was drawn here, so the macro's ring is not drawn yet.
-     - drc of the core in the CI run of this change.
+     - drc of the core in the CI run.
    * - 31
      - The CPU budget did not add up.
      - moderate
      - Each new deck is timed, and its step bound is shown against a finer one (gain in range 2 at 20 ns, range_settling at 20 ns, powerdown at 50 ns).
-     - CI wall and CPU time of this change, per bench, in the section below.
+     - CI wall and CPU time of the CI run, per bench, in the section below.
    * - 32
      - Leakage at fast and 70 C had no budget. A long NMOS at zero Vgs leaks several nA for each unit of W/L.
      - moderate
      - Each long device that saw the supply alone got a short series switch: the beta multiplier's resistor leg, the CMFB tail, the stage-2 load and diode footers (doc/notes/powerdown_leakage.rst). The largest paths left at fast are xpup and xpun through the closed output chopper into the pair tail.
-     - pd_current at fast, PD_FAST uA, with its leakage paths in doc/notes/powerdown.rst.
+     - pd_current at fast, 0.591 uA, with its leakage paths in doc/notes/powerdown.rst.
    * - 33
      - With the outputs pulled to vss, each bridge leg would feed 0.6 uA in range 1 and 5.9 uA in range 2.
      - moderate
@@ -351,16 +351,16 @@ The review of the plan for the two modes and the drawn macro gave findings 26 to
      - Sharing the DAC switches is a redesign of the signed-off core.
      - moderate
      - The DAC switches are not shared in this step, so the array is unchanged.
-     - none needed; dnl, offset and the core's configuration ran in the CI run of this change.
+     - none needed; dnl, offset and the core's configuration ran in the CI run.
    * - 36
      - A listed parent seems to hide its child's layout.
      - moderate
      - Not built in this step, because the macro is not drawn yet.
      - none yet.
 
-The second range adds Rf2 (96 units at the summing node) and Rf1 (11 units at the output) with a transmission gate across Rf2, NMOS and PMOS 12u/0.13u with two fingers. Its on-resistance is 0.31 to 0.52 kohm at tt over a bridge common mode of 0.55 to 0.65 V, 1.25 to 1.73 kohm at slow and 0.15 to 0.20 kohm at fast, which moves the range-2 gain by at most 0.15 dB. The range-2 rows gave gain_range2 20.25, 20.36 and 20.19 dB, stability_range2 58.9, 63.5 and 53.7 degrees with crossovers of 4.52, 3.40 and 5.86 MHz, and offset_range2 at most 26.7, 32.9 and 42.8 uV in magnitude over ten samples, at tt, slow and fast. The plan's scratch bench gave 54.0 degrees at fast with a switch of twice the width, so the smaller switch keeps the margin.
+The second range adds Rf2 (96 units at the summing node) and Rf1 (11 units at the output) with a transmission gate across Rf2, NMOS and PMOS 12u/0.13u with two fingers. Its on-resistance is 0.31 to 0.52 kohm at tt over a bridge common mode of 0.55 to 0.65 V, 1.25 to 1.73 kohm at slow and 0.15 to 0.20 kohm at fast, which moves the range-2 gain by at most 0.15 dB. The range-2 rows gave gain_range2 20.25, 20.36 and 20.19 dB, stability_range2 58.9, 63.5 and 53.7 degrees with crossovers of 4.52, 3.40 and 5.86 MHz, and offset_range2 at most 53.4, 55.8 and 81.4 uV in magnitude over ten samples, at tt, slow and fast. The plan's scratch bench gave 54.0 degrees at fast with a switch of twice the width, so the smaller switch keeps the margin.
 
-The trimmed phase step at fast reads at most 24.6 mV (sample 7), against 15.6 mV (sample 10) on the same cells with the clock driver's earlier NAND input gates and 15.7 mV (sample 2) in the CI run of 3e6f37a. The clock driver gained two devices for its local enb, and the samples are not the same parts on the two netlists: fast sample 1 trims to -2.44 uV with the NOR gates and 0.78 uV with the NAND gates, and the ten steps are spread differently (1.06 to 24.6 mV and 1.19 to 15.6 mV). The chopper bench at fast gave edges of 0.274 and 0.271 ns and the same skew of 0.067 ns with the two input gates, so the clock driver's change does not move the switch timing.
+The mismatch samples of the CI run are other parts than those of the run of 3e6f37a, because the clock driver gained two devices for its local enb and the trim DAC three holds, and ngspice draws the mismatch in netlist order. The trimmed phase step at fast reads at most 22.4 mV (sample 2) against 15.7 mV (sample 2) before, and on the netlist before the holds a `signoff sim` run of the trim bench at fast gave 24.6 mV (sample 7) with the clock driver's NOR input gates and 15.6 mV (sample 10) with its earlier NAND gates, each sample trimming to another offset. With the holds' terminals tied to vss in the netlist of dnl sample 1 at tt, which keeps every draw, the deck read the same DNL within 0.000002 LSB as with the holds in place, so the holds do not move the DAC. The chopper bench at fast gave edges of 0.274 and 0.271 ns and the same skew of 0.067 ns with the NOR and the NAND gates, so the clock driver's change does not move the switch timing.
 
 Measured CPU time
 -----------------
@@ -708,3 +708,35 @@ Total                             116.8        169.7
 ============  ====  ============  ===========  ==================
 
 The benches whose decks did not change (cm, gain, settling, function) also ran faster per run than in the run of acde361, so these totals compare two whole runs on a shared machine and not the benches alone. The CPU seconds of single runs before and after the stepped reads are in the first table above. settling_sar runs 150 us in place of 110 us for its two edges from the rails, and supply runs eleven times for the supply_samples row.
+
+CPU time with the modes
+-----------------------
+
+The CI run of 03ff2df, with both modes, took 18.1 minutes of wall time and 118.9 CPU minutes (118.1 user, 0.8 system) on a clean clone with an empty HOME and only the system's directories in PATH, 8 cores, one ngspice thread a run, timed with /usr/bin/time. The spec check took 14.9 minutes, the two circuit faults 124 s, and the core's configuration drc 11 s, lvs 6 s, pex 6 s, its spec check (core_headroom) 10 s and the layout fault 12 s. Every row was met. The table gives, for each bench of that run, the number of runs, the mean time from the first file to the last of a run folder, and their sum, beside the sums of the run of 3e6f37a. As before, these are wall times of runs that shared the machine.
+
+============== ====  ============  ===========  ==================
+Bench          Runs  Mean run (s)  Total (min)  3e6f37a total (min)
+============== ====  ============  ===========  ==================
+trim           30    51            25.6         21.5
+psrr           3     460           23.0         32.1
+cm             30    39            19.4         22.9
+drift          10    43            7.2          11.1
+settling_sar   3     127           6.3          7.1
+gain           3     113           5.6          2.6
+wakeup         3     96            4.8          3.7
+range_settling 3     71            3.6          no bench
+model          3     67            3.4          2.9
+dnl            10    16            2.6          2.8
+supply         11    14            2.6          3.3
+powerdown      3     52            2.6          no bench
+settling       3     45            2.2          2.8
+function       3     28            1.4          1.9
+stability      3     25            1.2          1.0
+noise          3     8             0.4          0.5
+span           1     15            0.2          0.4
+startup        3     2             0.1          0.1
+headroom       1     5             0.1          0.1
+Total                              112.5        116.8
+============== ====  ============  ===========  ==================
+
+The new benches cost 6.2 minutes (range_settling and powerdown), and the range-2 reads lengthen gain (a second 120 us in range 2), trim (a range-2 period after each measurement), stability (a second differential pass), wakeup (the en-rise case of each side), startup (the en-rise run) and model (the range-2 runs). The benches whose decks did not change (psrr, cm, drift) ran faster than in the run of 3e6f37a, so the two totals compare whole runs on a shared machine and not the benches alone.
