@@ -82,6 +82,12 @@ let fall = $dout_fall
 let low = $dout_low
 let dout_mv = fall gt low ? fall : low
 echo idd_ua = $&idd_ua
+
+* distance of the en-falling run from the en-low floor
+let fall = $idd_fall
+let low = $idd_low
+let tail_na = 1000 * abs(fall - low)
+echo tail_na = $&tail_na
 echo ibp_na = $&ibp_na
 echo ibn_na = $&ibn_na
 echo dout_mv = $&dout_mv

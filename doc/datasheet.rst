@@ -134,7 +134,7 @@ Wake-up. The wakeup row holds the time after which the trim current at codes +12
 
 The range pin selects the gain. Each feedback resistor is a chain of 107 rppd units, of which the 96 at the summing node (Rf2) can be shorted by a transmission gate (NMOS and PMOS 12 um by 0.13 um, two fingers each). With range high the gate closes and Rf1, the 11 units at the output end (about 102.6 kohm), sets a gain of about 10.3 with the gate's on-resistance in series. Both ends of the gate sit near the bridge common mode, so its on-resistance does not move with the output swing. Rin is the same in both ranges, so the bridge sees the same load. The full scale of the output stays 0.5 V differential, which range 2 reaches with a bridge of about 48 mV. The trim code found in range 1 also serves range 2, because the DAC cancels the OTA's own offset. A range change settles within the range_settling row's limit when it is made at a chopper edge.
 
-With en low every block is off. The bias holds vbp at vdd and vbn at vss, opens the beta multiplier's resistor leg and gates its start-up leg. The clock driver's input gates hold phase 1 of both choppers closed and phase 2 open while the SAR clock runs, so no switch moves and no chopper node floats; the trim DAC's kick is off with vbp held. Stage 2 pulls its PMOS gates to vdd and joins outp to outn, so the SAR samples zero and no current flows from the bridge through the feedback network into vss. The CMFB opens its tail, and the range switch opens whatever the range pin. Rising en is a start from zero current, whose slowest part is the trim DAC's gate line.
+With en low every block is off. The bias holds vbp at vdd and vbn at vss, opens the beta multiplier's resistor leg and gates its start-up leg. The clock driver's input gates hold phase 1 of both choppers closed and phase 2 open while the SAR clock runs, so no switch moves and no chopper node floats. The trim DAC holds its gate line, its Vgs-share node and its kick at vss, so every unit sink is off. Stage 2 pulls its PMOS gates to vdd and joins outp to outn, so the SAR samples zero and no current flows from the bridge through the feedback network into vss. The CMFB opens its tail, and the range switch opens whatever the range pin. Rising en is a start from zero current, whose slowest part is the trim DAC's gate line.
 
 The following table gives the function of the two pins. The gain and supply figures are typical values at tt, and the power-down current and output figures are those of the en-low runs at tt.
 

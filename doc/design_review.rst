@@ -306,7 +306,7 @@ The review of the plan for the two modes and the drawn macro gave findings 26 to
      - With en low the second stage and the start-up leg stayed on. The Miller capacitor carries each stage-2 PMOS gate down with its output, and the start-up leg's only off condition is loop current, which never comes with en low.
      - serious
      - The bias holds vbp at vdd and vbn at vss, gates its start-up leg and opens the beta multiplier's resistor leg. Stage 2 pulls both PMOS gates to vdd on its own side of the output chopper, opens its load and diode footers and joins outp to outn. The CMFB opens its tail, the range switch opens, and the clock driver ignores the SAR's clock. The trim DAC holds its Vgs-share node, its gate line vdac and its kick node at vss through three NMOS gated by enb, a new input of the drawn core, so the kick is off and every unit sink with it, which is what the plan's opened dump path was for. The plan opened both phases of both choppers, but the en-low operating point then failed to converge at slow, because the pair gates and the first-stage outputs were tied to nothing but off devices. The clock driver therefore holds phase 1 of both choppers closed and phase 2 open (doc/notes/powerdown.rst).
-     - pd_current and pd_outputs at every corner, en falling inside a transient and from the en-low operating point: 0.031, 0.0027 and 0.591 uA, the two runs within 2% of each other, and at most 0.055 mV, at tt, slow and fast. The startup bench's en-rise case: 0.41, 0.55 and 0.34 us.
+     - pd_current and pd_outputs at every corner, en falling inside a transient and from the en-low operating point: 0.031, 0.0027 and 0.591 uA, and at most 0.055 mV, at tt, slow and fast; pd_settled holds the two runs within 10 nA of each other (0.034, 0.049 and 0.002 nA). The startup bench's en-rise case: 0.41, 0.55 and 0.34 us.
    * - 27
      - Drawing a block disarms a circuit fault that patches its schematic.
      - serious
@@ -357,6 +357,8 @@ The review of the plan for the two modes and the drawn macro gave findings 26 to
      - moderate
      - Not built in this step, because the macro is not drawn yet.
      - none yet.
+
+The range switch got no new fault, because a slip in it moves a row: its gate lines swapped or a switch left out moves gain or gain_range2. This was reasoned from the benches and not run as a patch. The trim DAC's three holds were tried one at a time by deleting each from a scratch copy of the schematic (powerdown at slow, `--schematic`, outside CI). Without xhsense the supply current 180 us after en falls read 0.112 uA, without xhvdac 0.024 uA, and without xhkick 0.0027 uA, against 0.0027 uA with all three, so each slip met pd_current and every other row. The row pd_settled therefore holds the en-falling run within 10 nA of the en-low operating point (0.034, 0.049 and 0.002 nA at tt, slow and fast), and the fault dac_sense_hold_missing deletes xhsense from the layout script and the schematic alike, which read 10.4 and 110.1 nA at tt and slow in a `signoff sim` run of the patched copy. Without xhkick the current did not move, so no row can see that hold, which keeps xkick's gate from floating, and no fault is planted for it.
 
 The second range adds Rf2 (96 units at the summing node) and Rf1 (11 units at the output) with a transmission gate across Rf2, NMOS and PMOS 12u/0.13u with two fingers. Its on-resistance is 0.31 to 0.52 kohm at tt over a bridge common mode of 0.55 to 0.65 V, 1.25 to 1.73 kohm at slow and 0.15 to 0.20 kohm at fast, which moves the range-2 gain by at most 0.15 dB. The range-2 rows gave gain_range2 20.25, 20.36 and 20.19 dB, stability_range2 58.9, 63.5 and 53.7 degrees with crossovers of 4.52, 3.40 and 5.86 MHz, and offset_range2 at most 53.4, 55.8 and 81.4 uV in magnitude over ten samples, at tt, slow and fast. The plan's scratch bench gave 54.0 degrees at fast with a switch of twice the width, so the smaller switch keeps the margin.
 

@@ -94,10 +94,11 @@ The figures below come from one run of `bash .ci/run` on a clean clone of the co
 | Model against transistors in range 2, 47.5 mV bridge (project row model_agreement_range2, model) | at most 0.2% | 0.0030% (fast) | 0.0015 to 0.0030% | no row | met |
 | Supply current with en low over one chopper period, clock running, worse of en falling and the en-low operating point (project row pd_current) | at most 1 uA | 0.591 uA (fast) | 0.0027 to 0.591 uA | no row | met |
 | outp and outn apart with en low (project row pd_outputs) | at most 10 mV | 0.055 mV (slow) | 0.005 to 0.055 mV | no row | met |
+| Supply current 180 us after en falls against the en-low operating point (project row pd_settled) | at most 10 nA | 0.049 nA (slow) | 0.002 to 0.049 nA | no row | met |
 | Wake-up: trim current at codes +127 and -127 within half an LSB and output common mode within 5 mV of their en-high operating-point values, worse of a 10 us supply ramp and en rising (project row wakeup) | at most 100 us | 39.1 us (fast) | 37.9 to 39.1 us | 39.1 us (fast), ramp only | met |
 | Least Vds - Vdsat of the core's pair and tail, signoff/noaci_core.toml (core_headroom) | at least 0 mV | 174.57 mV (slow) | | 174.42 mV (slow) | met |
 
-The verdict was SIGNOFF PASS on both configurations, and signoff/pending lists no open item. drc, lvs (475 devices, 21 ports) and pex passed on the core, and `make antenna` reported the core clean. The planted faults were caught: the swapped output-chopper phases failed the gain row, the open Rf segment failed the model_gain row, and the missing tie strip on the chopper's side of the pair failed drc (LU.b).
+The verdict was SIGNOFF PASS on both configurations, and signoff/pending lists no open item. drc, lvs (475 devices, 21 ports) and pex passed on the core, and `make antenna` reported the core clean. The planted faults were caught: the swapped output-chopper phases failed the gain row, the open Rf segment failed the model_gain row, the missing hold on the trim DAC's sense node failed the pd_settled row, and the missing tie strip on the chopper's side of the pair failed drc (LU.b).
 
 In range 2 the stability bench gave differential crossovers of 4.52, 3.40 and 5.86 MHz at tt, slow and fast, against 548, 407 and 729 kHz in range 1, and the range switch's on-resistance of 0.15 to 1.73 kohm over the corners and the bridge common mode moves the gain by at most 0.15 dB. In range 2 the ratio mismatch of the 11 Rf1 units against Rin enters about nine times more strongly than in range 1, and a residue at the output is divided by 10 instead of 100, so the offset spreads wider. Its ten samples spread with a standard deviation of 23, 28 and 35 uV at tt, slow and fast. With en low the supply current is 0.031, 0.0027 and 0.591 uA at tt, slow and fast, and the en-falling run agrees with the run from the en-low operating point within 2%. The bridge legs carry at most 3.2, 2.4 and 19.2 nA. The largest paths at fast are the stage-2 gate pull-ups through the closed output chopper into the pair tail (doc/notes/powerdown.rst). After en rises the trim current settles in 29.3, 28.5 and 31.3 us, faster than after a supply ramp (38.0, 37.9 and 39.1 us), and the bias in 0.41, 0.55 and 0.34 us. With the chopper clock running in place of the held phase, the wake-up at tt took 37.90 us after the ramp and 30.14 us after en rose (`make wakeup-running`, doc/wakeup_running.rst).
 
