@@ -291,7 +291,7 @@ Two items of earlier reviews were mended with these findings. find_code takes a 
 Findings of the review of the modes
 -----------------------------------
 
-The review of the plan for the two modes and the drawn macro gave findings 26 to 36. The first eight concern the modes built here, and three concern later drawing steps. The figures below come from the CI run of 03ff2df (`bash .ci/run` on a clean clone, extracted core) unless another run is named.
+The review of the plan for the two modes and the drawn macro gave findings 26 to 36. The first eight concern the modes built here, and three concern later drawing steps. The figures below come from the CI run of d98b052 (`bash .ci/run` on a clean clone, extracted core) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -714,31 +714,31 @@ The benches whose decks did not change (cm, gain, settling, function) also ran f
 CPU time with the modes
 -----------------------
 
-The CI run of 03ff2df, with both modes, took 18.1 minutes of wall time and 118.9 CPU minutes (118.1 user, 0.8 system) on a clean clone with an empty HOME and only the system's directories in PATH, 8 cores, one ngspice thread a run, timed with /usr/bin/time. The spec check took 14.9 minutes, the two circuit faults 124 s, and the core's configuration drc 11 s, lvs 6 s, pex 6 s, its spec check (core_headroom) 10 s and the layout fault 12 s. Every row was met. The table gives, for each bench of that run, the number of runs, the mean time from the first file to the last of a run folder, and their sum, beside the sums of the run of 3e6f37a. As before, these are wall times of runs that shared the machine.
+The CI run of d98b052, with both modes and the pd_settled row, took 21.2 minutes of wall time and 136.1 CPU minutes (135.2 user, 0.9 system) on a clean clone with an empty HOME and only the system's directories in PATH, 8 cores, one ngspice thread a run, timed with /usr/bin/time. The spec check took 16.5 minutes, the three circuit faults 226 s, and the core's configuration drc 10 s, lvs 6 s, pex 5 s, its spec check (core_headroom) 10 s and the layout fault 14 s. Every row was met. The CI run of 03ff2df before it, without pd_settled and its fault, printed the same figure for every other row and took 18.1 minutes and 118.9 CPU minutes, with a spec check of 14.9 minutes and two circuit faults in 124 s. The table gives, for each bench of the run of d98b052, the number of runs, the mean time from the first file to the last of a run folder, and their sum, beside the sums of the run of 3e6f37a. These are wall times of runs that shared the machine, not CPU time alone.
 
 ============== ====  ============  ===========  ==================
 Bench          Runs  Mean run (s)  Total (min)  3e6f37a total (min)
 ============== ====  ============  ===========  ==================
-trim           30    51            25.6         21.5
-psrr           3     460           23.0         32.1
-cm             30    39            19.4         22.9
-drift          10    43            7.2          11.1
-settling_sar   3     127           6.3          7.1
-gain           3     113           5.6          2.6
-wakeup         3     96            4.8          3.7
-range_settling 3     71            3.6          no bench
-model          3     67            3.4          2.9
-dnl            10    16            2.6          2.8
-supply         11    14            2.6          3.3
-powerdown      3     52            2.6          no bench
-settling       3     45            2.2          2.8
-function       3     28            1.4          1.9
-stability      3     25            1.2          1.0
+psrr           3     528           26.4         32.1
+trim           30    47            23.3         21.5
+cm             30    42            21.1         22.9
+drift          10    55            9.1          11.1
+settling_sar   3     175           8.8          7.1
+wakeup         3     133           6.7          3.7
+gain           3     95            4.8          2.6
+model          3     92            4.6          2.9
+powerdown      3     86            4.3          no bench
+range_settling 3     71            3.5          no bench
+supply         11    18            3.3          3.3
+settling       3     48            2.4          2.8
+dnl            10    13            2.2          2.8
+function       3     37            1.9          1.9
+stability      3     33            1.7          1.0
 noise          3     8             0.4          0.5
-span           1     15            0.2          0.4
-startup        3     2             0.1          0.1
-headroom       1     5             0.1          0.1
-Total                              112.5        116.8
+span           1     18            0.3          0.4
+startup        3     3             0.1          0.1
+headroom       1     6             0.1          0.1
+Total                              124.8        116.8
 ============== ====  ============  ===========  ==================
 
-The new benches cost 6.2 minutes (range_settling and powerdown), and the range-2 reads lengthen gain (a second 120 us in range 2), trim (a range-2 period after each measurement), stability (a second differential pass), wakeup (the en-rise case of each side), startup (the en-rise run) and model (the range-2 runs). The benches whose decks did not change (psrr, cm, drift) ran faster than in the run of 3e6f37a, so the two totals compare whole runs on a shared machine and not the benches alone.
+The new benches cost 7.8 minutes (powerdown and range_settling), and the range-2 and en-rise cases lengthen gain (a second run of 120 us in range 2), trim (a range-2 period after each measurement), stability (a second differential pass), wakeup (the en-rise case of each side), startup (the en-rise run) and model (the range-2 runs). The fault dac_sense_hold_missing adds one powerdown run at each corner to the fault check. Benches whose decks did not change moved by up to a third between runs (settling_sar 6.3 minutes in the run of 03ff2df, 8.8 here), so the totals compare whole runs on a shared machine and not the benches alone.

@@ -53,7 +53,7 @@ The SAR samples once in each chopper phase. A SAR that resets its sampling capac
 
 ## 2. Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone of the commit that added the two modes (03ff2df): the range pin with Rf split into Rf2 and Rf1 and its switch, the en pin with the power-down holds of every block, and the range-2, power-down and en-rise rows. Its `make check` built the layout, ran the antenna check and ran `signoff run` on signoff/noaci.toml and signoff/noaci_core.toml. The drawn core (input chopper, pair and trim DAC) was simulated from its extraction, with the wiring capacitance of its layout, and every other cell from its schematic with estimated wire loads. The five model rows come from the model, whose parameters come from block runs on the same netlists, and are labelled so. Rows with samples ran a fixed-seed mismatch run. The worst figure and the corner or sample where it occurred are given first, then the range over all runs. The column Before gives the worst figure of the CI run of 3e6f37a, the commit before the modes, also on the extracted core.
+The figures below come from one run of `bash .ci/run` on a clean clone of the commit that added the two modes and the pd_settled row (d98b052): the range pin with Rf split into Rf2 and Rf1 and its switch, the en pin with the power-down holds of every block, and the range-2, power-down and en-rise rows. Its `make check` built the layout, ran the antenna check and ran `signoff run` on signoff/noaci.toml and signoff/noaci_core.toml. The drawn core (input chopper, pair and trim DAC) was simulated from its extraction, with the wiring capacitance of its layout, and every other cell from its schematic with estimated wire loads. The five model rows come from the model, whose parameters come from block runs on the same netlists, and are labelled so. Rows with samples ran a fixed-seed mismatch run. The worst figure and the corner or sample where it occurred are given first, then the range over all runs. The column Before gives the worst figure of the CI run of 3e6f37a, the commit before the modes, also on the extracted core.
 
 | Row | Limit | Worst (where) | Range | Before: worst | Status |
 |---|---|---|---|---|---|
@@ -104,7 +104,7 @@ In range 2 the stability bench gave differential crossovers of 4.52, 3.40 and 5.
 
 The mismatch samples are other parts than those of the run of 3e6f37a, because the clock driver and the trim DAC gained devices and ngspice draws the mismatch in netlist order. So the sample that sets a worst figure differs between the two runs, as with the trimmed phase step at fast (22.4 mV against 15.7 mV). The common mode at the SAR's sample instant moved from 4.32 to 6.36 mV at slow.
 
-That run took 18.1 minutes of wall time and 118.9 CPU minutes (118.1 user, 0.8 system) on 8 cores (`bash .ci/run` on a clean clone, empty HOME, only the system's directories in PATH, one ngspice thread a run, /usr/bin/time), within the project's aim of 30 minutes and 200 CPU minutes. The run of 3e6f37a took 18.3 minutes and 125.7 CPU minutes. The spec check took 14.9 minutes and the two circuit faults 124 s. doc/design_review.rst gives the time of each bench. doc/crossings.rst gives the block benches at the crossings of the ranges on the cells of f353d05, which CI does not run.
+That run took 21.2 minutes of wall time and 136.1 CPU minutes (135.2 user, 0.9 system) on 8 cores (`bash .ci/run` on a clean clone, empty HOME, only the system's directories in PATH, one ngspice thread a run, /usr/bin/time), within the project's aim of 30 minutes and 200 CPU minutes. The run of 03ff2df before it, without pd_settled and its fault, printed the same figure for every other row in 18.1 minutes and 118.9 CPU minutes, and the run of 3e6f37a took 18.3 minutes and 125.7 CPU minutes. The spec check took 16.5 minutes and the three circuit faults 226 s. doc/design_review.rst gives the time of each bench. doc/crossings.rst gives the block benches at the crossings of the ranges on the cells of f353d05, which CI does not run.
 
 ## 3. Layout
 
@@ -129,7 +129,7 @@ The sign-off command does not run the antenna rules, so `make antenna` runs the 
 
 ## 4. Use
 
-`make setup` makes a virtual environment in build/venv with the python3 first in PATH (or HOST_PYTHON) and installs the pinned packages of requirements.txt into it from PyPI. Every target that runs Python runs it first, and the sign-off calls put build/venv/bin first in PATH, so the benches that signoff starts as python3 run there too. On a fresh machine `make demo` does all set-up and one short run. On a clean clone of 87bd759, with an empty HOME and only the system's directories in PATH, where python3 is 3.13 and marked externally managed, `make demo`, `make test` and `make antenna` passed, and the model bench started by `signoff sim` ran on build/venv. `bash .ci/run` passed in the same way on a clean clone of 03ff2df (section 2). Its install of python3-venv was not needed on this machine, where the package is present, so that step has not been run.
+`make setup` makes a virtual environment in build/venv with the python3 first in PATH (or HOST_PYTHON) and installs the pinned packages of requirements.txt into it from PyPI. Every target that runs Python runs it first, and the sign-off calls put build/venv/bin first in PATH, so the benches that signoff starts as python3 run there too. On a fresh machine `make demo` does all set-up and one short run. On a clean clone of 87bd759, with an empty HOME and only the system's directories in PATH, where python3 is 3.13 and marked externally managed, `make demo`, `make test` and `make antenna` passed, and the model bench started by `signoff sim` ran on build/venv. `bash .ci/run` passed in the same way on a clean clone of d98b052 (section 2). Its install of python3-venv was not needed on this machine, where the package is present, so that step has not been run.
 
 | Command | What it does |
 |---|---|
