@@ -22,7 +22,7 @@ from noaci_bench.ngspice import SimulationError, check_log, parse_figures, read_
 
 SIDES     = {"high": 127, "low": -127}
 CM_BAND   = 5e-3             # V, output common mode against its held value
-LEVELS    = ["code", "counter", "settled", "settled_cm", "near"]
+LEVELS    = ["counter", "settled", "settled_cm", "near"]
 CASES     = {"ramp": "wakeup_{side}.txt", "en": "wakeup_en_{side}.txt"}
 NEVER     = 2.0              # times the run's length, printed for a side that never settles
 
@@ -42,16 +42,22 @@ def settle_time(time, diff, cm, settled, settled_cm, band, cm_band=CM_BAND, star
     return float(time[last + 1]) - start
 
 
-def side_figures(folder, side):
-    folder = Path(folder)
-    levels_path = folder / f"levels_{side}.txt"
+def side_levels(folder, side, names):
+    """The levels file of one side, with its code and en edge checked."""
+    levels_path = Path(folder) / f"levels_{side}.txt"
     if not levels_path.is_file():
         raise SimulationError(f"missing {levels_path}")
-    levels = parse_figures(levels_path.read_text(), LEVELS + ["en_rise"])
+    levels = parse_figures(levels_path.read_text(), ["code", "en_rise", *names])
     if levels["code"] != SIDES[side]:
         raise SimulationError(f"{levels_path}: code {levels['code']:g}, not {SIDES[side]}")
     if levels["en_rise"] <= 0:
         raise SimulationError(f"{levels_path}: en rises at {levels['en_rise']:g} s")
+    return levels_path, levels
+
+
+def side_figures(folder, side):
+    folder = Path(folder)
+    levels_path, levels = side_levels(folder, side, LEVELS)
 
     # one unit of the trim, read at the output; its half is the band
     lsb = abs(levels["settled"] - levels["near"])

@@ -7,10 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from noaci_bench.ngspice import SimulationError, parse_figures, read_wrdata
-from noaci_bench.wakeup_post import CM_BAND, NEVER, SIDES, case_figures, post
+from noaci_bench.ngspice import SimulationError, read_wrdata
+from noaci_bench.wakeup_post import CM_BAND, NEVER, case_figures, post, side_levels
 
-LEVELS  = ["code", "en_rise"]
 CASES   = {"ramp": "running_{side}.txt", "en": "running_en_{side}.txt"}
 COLUMNS = ["diff", "cm", "ph1", "ph2"]
 BLANK   = 1e-6               # s after each clock edge, while the output swings to the other phase
@@ -79,14 +78,7 @@ def phase_settle_time(time, diff, cm, ph1, ph2, code, start=0.0, blank=BLANK):
 
 def side_figures(folder, side):
     folder = Path(folder)
-    levels_path = folder / f"levels_{side}.txt"
-    if not levels_path.is_file():
-        raise SimulationError(f"missing {levels_path}")
-    levels = parse_figures(levels_path.read_text(), LEVELS)
-    if levels["code"] != SIDES[side]:
-        raise SimulationError(f"{levels_path}: code {levels['code']:g}, not {SIDES[side]}")
-    if levels["en_rise"] <= 0:
-        raise SimulationError(f"{levels_path}: en rises at {levels['en_rise']:g} s")
+    _, levels = side_levels(folder, side, [])
 
     figures = {}
     for case, pattern in CASES.items():

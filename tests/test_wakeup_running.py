@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from noaci_bench import wakeup_running
+from noaci_bench.wakeup_post import SIDES
 from noaci_bench.ngspice import SimulationError
 
 STEP     = 0.2e-6
@@ -56,7 +57,7 @@ def write_waveform(path, diff, cm=None):
 def folder_with(tmp_path, high, low, en_high=None, en_low=None, log="Note: done\n"):
     (tmp_path / "run.log").write_text(log)
     for side, ramp, en in (("high", high, en_high), ("low", low, en_low)):
-        (tmp_path / f"levels_{side}.txt").write_text(levels_text(wakeup_running.SIDES[side]))
+        (tmp_path / f"levels_{side}.txt").write_text(levels_text(SIDES[side]))
         write_waveform(tmp_path / f"running_{side}.txt", ramp)
         write_waveform(tmp_path / f"running_en_{side}.txt", ramp if en is None else en)
     return tmp_path
