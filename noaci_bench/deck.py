@@ -110,6 +110,20 @@ def header_vdd(text):
     return value
 
 
+def typical_header(text):
+    """True for a header at the typical process, 27 C and 1.2 V, with or without mismatch."""
+    sections = [lib.group(2) for lib in map(LIB_LINE.match, text.splitlines()) if lib]
+    temps = [match.group(1) for match in map(TEMP_LINE.match, text.splitlines()) if match]
+    if len(temps) != 1:
+        raise HeaderError(f"header holds {len(temps)} .temp lines, expected one")
+    try:
+        temp = float(temps[0])
+    except ValueError:
+        raise HeaderError(f"temperature {temps[0]!r} is not a number") from None
+    return (all(typical_section(section).lower() == section.lower() for section in sections)
+            and temp == TYPICAL_TEMP and header_vdd(text) == TYPICAL_VDD)
+
+
 def header_seed(text):
     values = [match.group(2) for line in text.splitlines() if OPTION_LINE.match(line)
               for match in SEED_OPTION.finditer(line)]

@@ -177,11 +177,12 @@ def trim_at_typical(setup):
     return search_reads(setup, reads_deck)
 
 
-def measure(setup, header_path, vdd, code, name, range2=False):
+def measure(setup, header_path, vdd, code, name, range2=False, bridge_cm=None):
     timing = Timing()
+    bridge_cm = measurement_cm(vdd) if bridge_cm is None else bridge_cm
     text = ngspice.run(
         deck(f"noaci offset measurement, code {code}", header_path, setup.netlist, setup.root,
-             code, measurement_cm(vdd), running_control(timing, range2), held=False,
+             code, bridge_cm, running_control(timing, range2), held=False,
              range_pin=range2_source(timing) if range2 else "0"),
         name, setup.folder,
     )

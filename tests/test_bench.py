@@ -94,6 +94,20 @@ def test_header_vdd():
             deck.header_vdd(broken)
 
 
+def test_typical_header_is_told_from_corners():
+    assert deck.typical_header(TT_HEADER)
+    assert deck.typical_header(deck.rewrite_header(SLOW_HEADER))
+    assert not deck.typical_header(SLOW_HEADER)
+    assert not deck.typical_header(FAST_HEADER)
+    assert not deck.typical_header(TT_HEADER.replace(".temp 27", ".temp 70"))
+    assert not deck.typical_header(TT_HEADER.replace("vdd=1.2", "vdd=1.26"))
+    assert not deck.typical_header(TT_HEADER.replace("res_typ", "res_wcs"))
+    for broken in (TT_HEADER.replace(".temp 27\n", ""), TT_HEADER.replace(".temp 27", ".temp warm"),
+                   TT_HEADER.replace("mos_tt", "mos_nokit", 1)):
+        with pytest.raises(HeaderError):
+            deck.typical_header(broken)
+
+
 @pytest.mark.parametrize("vdd, common_mode", [(1.14, 0.65), (1.2, 0.55), (1.26, 0.55), (1.19, 0.65)])
 def test_measurement_common_mode(vdd, common_mode):
     assert deck.measurement_cm(vdd) == common_mode
@@ -572,8 +586,8 @@ TT_HEADER = SLOW_HEADER.replace("_ss", "_tt").replace("wcs", "typ").replace(
 
 
 def _part(offset, residual=1e-3, drift=0.0, load="20k", supply_in=0.0, supply_out=0.0,
-          lsb=50.3e-6, residual2=-0.4e-3):
-    return (f".param part_offset={offset} part_lsb={lsb} part_residual={residual} "
+          lsb=50.3e-6, residual2=-0.4e-3, lsb_cm=0.0):
+    return (f".param part_offset={offset} part_lsb={lsb} part_lsb_cm={lsb_cm} part_residual={residual} "
             f"part_residual2={residual2} part_drift={drift} part_load={load} "
             f"part_supply_in={supply_in} part_supply_out={supply_out}\n")
 
@@ -619,6 +633,8 @@ def test_trim_bench_known_answer(tmp_path, monkeypatch, capsys):
     assert "mos_tt_mismatch" in (run / "typical_header.spice").read_text()
     assert "vbridgep bp 0 0.65" in (run / "measure.sp").read_text()
     assert "vbridgep bp 0 0.55" in (run / "reads.sp").read_text()
+    assert "step_cm_range_mv" not in figures
+    assert not (run / "measure_far.sp").exists()
     printed = re.findall(r"^read_phase1 = ", (run / "reads.log").read_text(), re.MULTILINE)
     assert figures["reads"] == len(printed)
 
@@ -634,7 +650,28 @@ def test_trim_bench_prints_a_rejected_part_at_full_scale(tmp_path, monkeypatch, 
     assert figures["slope_ratio"] == pytest.approx(0.5, rel=1e-3)
     assert figures["measured_step_mv"] == pytest.approx(202 * 7.5e-6 * 1e3, rel=1e-3)
     assert figures["step_mv"] == 1000
+    assert figures["step_cm_range_mv"] == 1000
     assert figures["cm_error_mv"] < 1e-3
+
+
+@pytest.mark.parametrize("lsb_cm, worse", [(0.5, "high"), (0.03, "low")])
+def test_trim_bench_reads_both_ends_of_the_bridge_range_at_typical(tmp_path, monkeypatch, capsys,
+                                                                    lsb_cm, worse):
+    # code -85 found at 0.55 V; at 0.65 V the LSB is (1 + lsb_cm / 10) times larger
+    project, environment = _project(tmp_path, TT_HEADER, _part(4.3e-3, lsb_cm=lsb_cm))
+    status, figures, err = _run(monkeypatch, capsys, project, environment, "trim")
+    assert status == 0, err
+    assert figures["code"] == -85
+    low = abs(202 * (4.3e-3 - 85 * 50.3e-6)) * 1e3
+    high = abs(202 * (4.3e-3 - 85 * 50.3e-6 * (1 + lsb_cm / 10))) * 1e3
+    assert figures["step_mv"] == pytest.approx(low, rel=1e-3)
+    assert figures["step_low_cm_mv"] == pytest.approx(low, rel=1e-3)
+    assert figures["step_high_cm_mv"] == pytest.approx(high, rel=1e-3)
+    assert figures["step_cm_range_mv"] == pytest.approx(max(low, high), rel=1e-3)
+    assert (figures["step_high_cm_mv"] > figures["step_low_cm_mv"]) == (worse == "high")
+    run = Path(environment["SIGNOFF_DIR"])
+    assert "vbridgep bp 0 0.55" in (run / "measure.sp").read_text()
+    assert "vbridgep bp 0 0.65" in (run / "measure_far.sp").read_text()
 
 
 def test_drift_bench_known_answer(tmp_path, monkeypatch, capsys):
