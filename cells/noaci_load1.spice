@@ -2,7 +2,7 @@
 * noaci_load1.spice    Folded-cascode loads of the first stage
 * ============================================================================
 
-.subckt noaci_load1 fp fn dp dn vcmfb vbn vbp vdd vss
+.subckt noaci_load1 fp fn dp dn vcmfb vbn vbp vcn vdd vss
 
 * top sources
 * The whole 40 uA of each top source follows the CMFB, so its current at zero
@@ -31,7 +31,7 @@ xsinkn sinkn  vbn    vss    vss  sg13_lv_nmos w=4u l=1u ng=1 m=4     $ same as x
 
 * cascode bias
 xbcn   vcn    vbp    vdd    vdd  sg13_lv_pmos w=8u l=1u ng=1         $ one bias unit, 5 uA
-xdcn   vcn    vcn    vss    vss  sg13_lv_nmos w=1u l=2u ng=1         $ W/L 0.5 sets vcn near 0.47 V, 0.2 V across the sink
+xdcn   vcn    vcn    vss    vss  sg13_lv_nmos w=1u l=2u ng=1         $ W/L 0.5 sets vcn near 0.47 V, 0.2 V across the sink; vcn also holds the core's tail cascode
 xbcp   vcp    vbn    vss    vss  sg13_lv_nmos w=4u l=1u ng=1         $ one bias unit, 5 uA
 xdcp   vcp    vcp    vdd    vdd  sg13_lv_pmos w=2u l=2u ng=1         $ W/L 1 sets vcp near vdd - 0.78 V, fp near vdd - 0.22 V
 

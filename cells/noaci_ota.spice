@@ -9,8 +9,8 @@ xbias vdd vss vbn vbp en enb noaci_bias
 xclkdrv vdd vss ph1 ph2 en c1 c1b c2 c2b noaci_clkdrv
 
 * first stage
-xcore sump sumn fp fn c1 c1b c2 c2b trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbn vbp enb vdd vss noaci_core
-xload1 fp fn dp dn vcmfb vbn vbp vdd vss noaci_load1
+xcore sump sumn fp fn c1 c1b c2 c2b trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vbn vcn vbp enb vdd vss noaci_core
+xload1 fp fn dp dn vcmfb vbn vbp vcn vdd vss noaci_load1
 
 * second stage
 xoutchop dp dn xp xn c1 c1b c2 c2b vdd vss noaci_outchop
@@ -28,6 +28,7 @@ xwon outn vss cparasitic c=40f
 xwcm vcmfb vss cparasitic c=20f
 xwbn vbn vss cparasitic c=50f
 xwbp vbp vss cparasitic c=50f
+xwcn vcn vss cparasitic c=50f
 xwc1 c1 vss cparasitic c=30f
 xwc1b c1b vss cparasitic c=30f
 xwc2 c2 vss cparasitic c=30f

@@ -502,7 +502,8 @@ def draw_dac_periph(layout, cell):
 
 def draw_front(layout, cell):
     axis = 20.0
-    nmos_y, pmos_y = 37.7, 55.3
+    lift = 5.5                  # the tail cascode's row, between the tail row and the pair
+    nmos_y, pmos_y = 37.7 + lift, 55.3 + lift
     top = pmos_y + 17.2
     clock_y = {"c1": nmos_y - 1.15, "c2": nmos_y - 2.35, "c1b": pmos_y + 13.15, "c2b": pmos_y + 14.35}
     strap_y = {"gp": nmos_y + 12.9, "sum": nmos_y + 14.3, "gn": nmos_y + 15.7}
@@ -525,7 +526,7 @@ def draw_front(layout, cell):
         return pya.DTrans(rotation, mirror, x, y)
 
     # substrate and well ties
-    for name, x1, y0, length in (("ptap1", axis - 19.6, 0.5, 39.2), ("ptap1", axis - 19.6, 32.3, 39.2),
+    for name, x1, y0, length in (("ptap1", axis - 19.6, 0.5, 39.2), ("ptap1", axis - 19.6, 32.3 + lift, 39.2),
                                  ("ntap1", axis - 13.5, pmos_y + 15.4, 27.0)):
         place(cell, pcell(layout, name, w="1u", l=f"{length}u"), x1 + length, y0, rotation=1)
     rect(cell, "nwell", axis - 14.0, pmos_y - 0.31, axis + 14.0, pmos_y + 16.7)
@@ -533,9 +534,9 @@ def draw_front(layout, cell):
     # input pair, A B B A over B A A B
     unit_x = [axis - 16.2, axis - 7.8, axis + 0.6, axis + 9.0]
     dummy_x = [axis - 19.08, axis + 17.4]
-    gate_line = {"A": 20.45, "B": 19.25}
+    gate_line = {"A": 20.45 + lift, "B": 19.25 + lift}
     drain = {"A": "fp", "B": "fn"}
-    rows = [(21.7, False, "ABBA", 2.6, 32.8), (8.0, True, "BAAB", 4.6, 1.0)]
+    rows = [(21.7 + lift, False, "ABBA", 2.6, 32.8 + lift), (8.0 + lift, True, "BAAB", 4.6, 1.0)]
     for y0, flip_y, pattern, stub_x, tie_y in rows:
         offset = {drain[pattern[0]]: 2.0, drain[pattern[1]]: 5.0, "tail": 8.0}
 
@@ -570,7 +571,7 @@ def draw_front(layout, cell):
                 rect(cell, "metal1", left, outer, left + 0.16 * (1 if i == 0 else -1), tie_y)
             if flip_y:
                 corner = trans * pya.DPoint(1.61, 0)
-                rect(cell, "metal1", x0 + (0.07 if i == 0 else 1.61), 18.25, corner.x, 21.45)
+                rect(cell, "metal1", x0 + (0.07 if i == 0 else 1.61), 18.25 + lift, corner.x, 21.45 + lift)
 
         for net, position in offset.items():
             y = (pya.DTrans(0, flip_y, 0, y0 + (10.0 if flip_y else 0)) * pya.DPoint(0, position)).y
@@ -579,27 +580,51 @@ def draw_front(layout, cell):
     for y in gate_line.values():
         rect(cell, "metal2", axis - 16.2, y - 0.3, axis + 16.2, y + 0.3)
 
-    # tail row, eight units on one gate bar
-    device = pcell(layout, "nmos", w="4u", l="1u", ng="1")
-    for j in range(4):
-        for flip_x, x0 in ((False, axis - 1.98 - 2.28 * j), (True, axis + 0.3 + 2.28 * j)):
-            trans = orient(device, x0, 2.5, 1.68, 4.0, flip_x, False)
-            local(trans, "metal1", 0.07, -1.5, 0.23, 0)
+    # a row of 4u/1u units on one gate bar, mirrored about the axis (an odd count
+    # puts one unit on it), with a tied dummy at each end
+    def unit_row(count, y0):
+        pitch = 2.28
+        if count % 2:
+            origins = [(False, axis - 0.84)] + [(flip, axis - 0.84 + sign * pitch * j)
+                                                 for j in range(1, count // 2 + 1)
+                                                 for flip, sign in ((False, -1), (True, 1))]
+        else:
+            origins = [(flip, axis - 1.98 - pitch * j if not flip else axis + 0.3 + pitch * j)
+                       for j in range(count // 2) for flip in (False, True)]
+        reach = max(abs(x0 + 0.84 - axis) for _, x0 in origins) + 0.84
+        device = pcell(layout, "nmos", w="4u", l="1u", ng="1")
+        units = [orient(device, x0, y0, 1.68, 4.0, flip_x, False) for flip_x, x0 in origins]
+        rect(cell, "gatpoly", axis - reach + 0.34, y0 + 4.18, axis + reach - 0.34, y0 + 4.62)
+        rect(cell, "metal1", axis - reach + 0.34, y0 + 4.25, axis + reach - 0.34, y0 + 4.55)
+        for trans in units:
             local(trans, "cont", 0.76, 4.32, 0.92, 4.48)
-            point = trans * pya.DPoint(1.53, 2.0)
-            via1(point.x, point.y)
-    rect(cell, "gatpoly", axis - 8.48, 6.68, axis + 8.48, 7.12)
-    rect(cell, "metal1", axis - 8.48, 6.75, axis + 8.48, 7.05)
-    rect(cell, "metal2", axis - 8.82, 4.1, axis + 8.82, 4.9)
 
-    device = pcell(layout, "nmos", w="4u", l="1u", ng="1")
-    for flip_x, x0 in ((False, axis - 11.5), (True, axis + 9.82)):
-        trans = orient(device, x0, 2.5, 1.68, 4.0, flip_x, False)
-        local(trans, "gatpoly", 0.34, 4.18, 1.34, 4.62)
-        local(trans, "cont", 0.76, 4.32, 0.92, 4.48)
-        local(trans, "metal1", 0.07, 4.25, 1.61, 4.55)
-        for x in (0.07, 1.45):
-            local(trans, "metal1", x, -1.5, x + 0.16, 4.55)
+        # dummies one gap further out, every terminal on the ptap strip at y 1.0
+        for flip_x, x0 in ((False, axis - reach - 2.68), (True, axis + reach + 1.0)):
+            trans = orient(device, x0, y0, 1.68, 4.0, flip_x, False)
+            local(trans, "gatpoly", 0.34, 4.18, 1.34, 4.62)
+            local(trans, "cont", 0.76, 4.32, 0.92, 4.48)
+            local(trans, "metal1", 0.07, 4.25, 1.61, 4.55)
+            for x in (0.07, 1.45):
+                local(trans, "metal1", x, 1.0 - y0, x + 0.16, 4.55)
+        return units, reach
+
+    # tail row, nine units: sources down to the ptap strip, drains on the tsink line
+    units, reach = unit_row(9, 2.5)
+    for trans in units:
+        local(trans, "metal1", 0.07, -1.5, 0.23, 0)
+        point = trans * pya.DPoint(1.53, 2.0)
+        via1(point.x, point.y)
+    rect(cell, "metal2", axis - reach, 4.1, axis + reach, 4.9)
+
+    # cascode row, twelve units: sources on the tsink line, drains on the tail line
+    units, reach = unit_row(12, 8.0)
+    for trans in units:
+        for x, y in ((0.15, 1.0), (1.53, 3.0)):
+            point = trans * pya.DPoint(x, y)
+            via1(point.x, point.y)
+    rect(cell, "metal2", axis - reach, 8.6, axis + reach, 9.4)
+    rect(cell, "metal2", axis - reach, 10.6, axis + reach, 11.4)
 
     # chopper, sump gates left and their sumn mirror right
     nmos = pcell(layout, "nmos", w="24u", l="0.13u", ng="2")
@@ -628,17 +653,25 @@ def draw_front(layout, cell):
     for y in clock_y.values():
         rect(cell, "metal2", axis - 9.66, y - 0.3, axis + 9.66, y + 0.3)
 
-    # gate of the tail
+    # gates of the tail and of its cascode
     rect(cell, "metal2", axis - 0.2, 6.7, axis + 0.2, 7.1)
     via1(axis, 6.9)
+    for x in (axis - 10.0, axis + 10.0):
+        rect(cell, "metal2", x - 0.2, 12.2, x + 0.2, 12.6)
+        via1(x, 12.4)
 
     # Metal3 risers and pads
     # Each mirrored pair of risers spans the same height, so that gp and gn (and fp and fn) see equal crossings.
+    tail_landings = [11.0, 10.0 + lift, 29.7 + lift]
     risers = [("vbn", axis, 6.7, top, [6.9]),
-              ("gp", axis - 2.1, 18.95, strap_y["gn"] + 0.4, [strap_y["gp"], 20.45]),
-              ("gn", axis + 2.1, 18.95, strap_y["gn"] + 0.4, [strap_y["gn"], 19.25]),
-              ("tail", axis - 4.2, 4.1, 30.1, [4.5, 10.0, 29.7]), ("tail", axis + 4.2, 4.1, 30.1, [4.5, 10.0, 29.7]),
-              ("fp", axis - 18.24, 0.0, 27.1, [13.0, 23.7]), ("fn", axis + 18.24, 0.0, 27.1, [16.0, 26.7])]
+              ("gp", axis - 2.1, 18.95 + lift, strap_y["gn"] + 0.4, [strap_y["gp"], 20.45 + lift]),
+              ("gn", axis + 2.1, 18.95 + lift, strap_y["gn"] + 0.4, [strap_y["gn"], 19.25 + lift]),
+              ("tail", axis - 4.2, 10.6, 30.1 + lift, tail_landings),
+              ("tail", axis + 4.2, 10.6, 30.1 + lift, tail_landings),
+              ("tsink", axis - 6.3, 4.1, 9.4, [4.5, 9.0]), ("tsink", axis + 6.3, 4.1, 9.4, [4.5, 9.0]),
+              ("vcn", axis - 10.0, 12.1, top, [12.4]), ("vcn", axis + 10.0, 12.1, top, [12.4]),
+              ("fp", axis - 18.24, 0.0, 27.1 + lift, [13.0 + lift, 23.7 + lift]),
+              ("fn", axis + 18.24, 0.0, 27.1 + lift, [16.0 + lift, 26.7 + lift])]
     for net, x in (("sump", axis - 8.4), ("sumn", axis + 8.4)):
         risers.append((net, x, strap_y["sum"] - 0.3, top, [strap_y["sum"]]))
     for net, x in (("c1b", axis - 2.1), ("c2b", axis + 2.1)):
@@ -677,7 +710,7 @@ RING    = 2.0     # substrate-tie ring width
 MARGIN  = 4.0     # ring to the blocks and the vdd rail
 SPACING = 2.0     # unit array to periphery
 CHANNEL = 14.0    # periphery to chopper and pair, for fp, fn and vss
-PORTS   = ["sump", "sumn", "fp", "fn", "c1", "c1b", "c2", "c2b", "vbn",
+PORTS   = ["sump", "sumn", "fp", "fn", "c1", "c1b", "c2", "c2b", "vbn", "vcn",
            "trim7", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "vbp", "enb"]
 
 

@@ -60,6 +60,10 @@ def load_config(path):
     return {key: included[key] + config.get(key, []) for key in merged}
 
 
+# project rows that the table prints right under a row of the specification
+BESIDE = {"ripple_cm_range": "ripple"}
+
+
 def specs(config):
     corners = [corner["name"] for corner in config["corner"]]
     rows = []
@@ -69,6 +73,12 @@ def specs(config):
         rows.append(Spec(entry["name"], entry.get("about", ""), entry.get("unit", ""),
                          entry.get("min"), entry.get("max"), bool(entry.get("stretch")),
                          entry.get("corners", corners), entry.get("figure", "")))
+    for name, anchor in BESIDE.items():
+        names = [row.name for row in rows]
+        if name not in names or anchor not in names:
+            raise DatasheetError(f"row {name} or {anchor} is not in the configuration")
+        row = rows.pop(names.index(name))
+        rows.insert([row.name for row in rows].index(anchor) + 1, row)
     return rows
 
 

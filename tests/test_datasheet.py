@@ -158,6 +158,14 @@ def test_configuration_rows_have_limits():
     names = [row.name for row in rows]
     assert "gain" in names and "output_cm" in names
     assert all(row.low is not None or row.high is not None for row in rows)
+    assert names[names.index("ripple") + 1] == "ripple_cm_range"
+
+
+def test_row_printed_beside_a_missing_row_fails():
+    config = datasheet.load_config(datasheet.ROOT / datasheet.CONFIG)
+    config["spec"] = [entry for entry in config["spec"] if entry["name"] != "ripple"]
+    with pytest.raises(DatasheetError, match="ripple_cm_range or ripple"):
+        datasheet.specs(config)
 
 
 # ----------------------------------------------------------------------------

@@ -69,10 +69,13 @@ def test_trimdac_powerdown_holds():
 def test_core_passes_enb_to_the_trimdac():
     core = (CELLS / "noaci_core.spice").read_text().splitlines()
     ports = next(row.split() for row in core if row.startswith(".subckt"))[2:]
-    assert ports[-5:] == ["vbn", "vbp", "enb", "vdd", "vss"]
+    assert ports[-6:] == ["vbn", "vcn", "vbp", "enb", "vdd", "vss"]
     dac = next(row.split() for row in core if row.startswith("xtrimdac"))
     assert dac[-5:] == ["vbp", "enb", "vdd", "vss", "noaci_trimdac"]
     ota = (CELLS / "noaci_ota.spice").read_text().splitlines()
     bias = next(row.split() for row in ota if row.startswith("xbias"))
     instance = next(row.split() for row in ota if row.startswith("xcore"))
     assert instance[-4] == bias[-2] == "enb"
+    # the tail cascode's gate comes from the fold cascodes' bias in load1
+    load1 = next(row.split() for row in ota if row.startswith("xload1"))
+    assert instance[-6] == load1[-4] == "vcn"
