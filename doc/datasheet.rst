@@ -83,6 +83,9 @@ The drawn core noaci_core (cells/noaci_core.spice, layout/noaci_core.py) holds t
    * - vbn, vbp
      - input
      - bias of the tail and of the DAC reference
+   * - vcn
+     - input
+     - gate of the tail's cascode, the fold cascodes' bias from the first-stage load
    * - enb
      - input
      - complement of en from the bias. While it is high, the DAC nodes sense, vdac and kick are held at vss
@@ -198,7 +201,7 @@ Figure 7 shows a 20 s record of the model, chopped and unchopped, at the meter's
 7. Trim procedure
 -----------------
 
-The ripple trim runs once on the tester, at 27 C and the typical supply, with the inputs shorted at the bridge common mode. noaci/trim.py holds the procedure behind a tester-shaped interface, a function that returns the two held-phase outputs for a code. It reads code 0, then a code 32 away on the side that shrinks the step (64 away when code 0 is clipped), and interpolates the code that nulls the step. A reading within 5% of full scale counts as clipped and is never interpolated. The interpolation repeats from the two in-range readings nearest the null until the code stops moving, three rounds at most, and the code is confirmed against its neighbours, clamped to plus or minus 127. The procedure fails on a code beyond plus or minus 127, a slope of the wrong sign or a garbled reading, and rejects a part whose best step exceeds 8 mV. The trim code is then written to the trim pins. The README gives the trim bench that runs the procedure in sign-off.
+The ripple trim runs once on the tester, at 27 C and the typical supply, with the inputs shorted at a bridge common mode of 0.55 V, the lower end of the bridge's range. The one code serves a bridge anywhere from 0.55 to 0.65 V: the project row ripple_cm_range, printed under the ripple row in section 4, reads the trimmed step at both ends. The pair's tail is cascoded, so that its current, the pair's gm and with it the trim DAC's input-referred weight do not follow the bridge. noaci/trim.py holds the procedure behind a tester-shaped interface, a function that returns the two held-phase outputs for a code. It reads code 0, then a code 32 away on the side that shrinks the step (64 away when code 0 is clipped), and interpolates the code that nulls the step. A reading within 5% of full scale counts as clipped and is never interpolated. The interpolation repeats from the two in-range readings nearest the null until the code stops moving, three rounds at most, and the code is confirmed against its neighbours, clamped to plus or minus 127. The procedure fails on a code beyond plus or minus 127, a slope of the wrong sign or a garbled reading, and rejects a part whose best step exceeds 8 mV. The trim code is then written to the trim pins. The README gives the trim bench that runs the procedure in sign-off.
 
 A tester reads the outputs through the SAR, with the amplifier's noise on every sample and the SAR's 10-bit steps. The procedure therefore passes a count of sample pairs with each code, and the tester's reader returns the mean of that many running pairs of phase-1 and phase-2 samples. The count is a parameter of find_code (pairs), 40 unless given. It comes from the noise of one sample: the noise row's worst density, 27.83 nV/rtHz at slow, times the noise gain of 101 over the loop's noise bandwidth, pi/2 times the largest differential crossover of 727.5 kHz (fast, stability bench), is 3.00 mV rms, and with the SAR's step of 0.98 mV (0.28 mV rms of quantization) 3.02 mV rms a sample. The density comes from the CI run of ae1117f and the crossover from that of acde361, whose noise row gave the same 27.83 nV/rtHz. The CI run of 3e6f37a, with the second stage's 8u/4u loads, gave 27.71 nV/rtHz and 731.6 kHz, which make the same 3.00 mV rms. The faster loop that the SAR's tracking window needs (section 3) raised the crossover from 287 kHz, so the count rose from 16 pairs to keep the same error. A step read from 40 pairs then has 0.67 mV rms of error, and a good part's best step, at most half a code's slope or 5.6 mV, sits 3.6 times that under the 8 mV reject. The procedure is given the kind of its reader: a tester's is an AveragingReader, which takes the count with each code, and the trim bench of sign-off keeps held reads, which agree with running reads in simulation, through a HeldReader, which takes only the code.
 
@@ -239,7 +242,7 @@ tests/test_tester.py trims 1000 seeded parts (seed 1; core offset 1 mV rms, trim
 8. Layout
 ---------
 
-layout/noaci_core.py draws the core with the kit's PCells, and `make layout` writes build/layout/noaci_core.gds and the picture below. The core measures 210.66 um by 275.34 um. The trim DAC's 143 units (16 reference units, 127 bit units) and 4 spares form a common-centroid array of 3 rows by 49 columns inside a ring of dummies. The pair is split into four units a side in two rows, A B B A over B A A B, with the eight tail units under them on the same axis, and the four transmission gates of the input chopper are mirrored about that axis.
+layout/noaci_core.py draws the core with the kit's PCells, and `make layout` writes build/layout/noaci_core.gds and the picture below. The core measures 210.66 um by 275.34 um. The trim DAC's 143 units (16 reference units, 127 bit units) and 4 spares form a common-centroid array of 3 rows by 49 columns inside a ring of dummies. The pair is split into four units a side in two rows, A B B A over B A A B, with the tail under them on the same axis, a row of twelve cascode units over a row of nine sink units, each row with a dummy at each end, and the four transmission gates of the input chopper are mirrored about that axis.
 
 .. figure:: noaci_core_layout.png
 

@@ -110,7 +110,7 @@ The third review read the cells, benches and configuration of the circuit that m
    * - 13
      - The CMFB ran out of range. With 5 uA of each 40 uA top source under its control, the output common mode of the nominal amplifier missed vcm by 35.6 and 66.6 mV at tt and by 101.7 and 145.0 mV at fast, with the bridge at 0.55 and 0.65 V (cmfb_range.rst).
      - serious
-     - The whole 40 uA of each top source follows the CMFB, one unit directly and seven through an rppd filter that keeps the common-mode crossover near 1.4 MHz; feed-forward capacitors across the sense resistors hold its phase margin (cmfb_loop.rst). The bridge common mode now moves the output common mode by about 3 mV for 100 mV, so the tail needs no cascode and keeps its headroom.
+     - The whole 40 uA of each top source follows the CMFB, one unit directly and seven through an rppd filter that keeps the common-mode crossover near 1.4 MHz; feed-forward capacitors across the sense resistors hold its phase margin (cmfb_loop.rst). The bridge common mode now moves the output common mode by about 3 mV for 100 mV.
      - cm bench and project row output_cm, 10 samples at every corner: worst error 12.5 mV (slow, sample 6), 9.95 mV at tt (sample 6) and 9.11 mV at fast (sample 6). stability_cm: 66.9, 64.7 and 68.0 degrees at tt, slow and fast.
    * - 14
      - Every mismatch figure was differential, so a saturated amplifier read near zero offset and passed. The trim procedure checked for clipped reads but never for the size of the slope.
@@ -363,6 +363,24 @@ The range switch got no new fault, because a slip in it moves a row: its gate li
 The second range adds Rf2 (96 units at the summing node) and Rf1 (11 units at the output) with a transmission gate across Rf2, NMOS and PMOS 12u/0.13u with two fingers. Its on-resistance is 0.31 to 0.52 kohm at tt over a bridge common mode of 0.55 to 0.65 V, 1.25 to 1.73 kohm at slow and 0.15 to 0.20 kohm at fast, which moves the range-2 gain by at most 0.15 dB. The range-2 rows gave gain_range2 20.25, 20.36 and 20.19 dB, stability_range2 58.9, 63.5 and 53.7 degrees with crossovers of 4.52, 3.40 and 5.86 MHz, and offset_range2 at most 53.4, 55.8 and 81.4 uV in magnitude over ten samples, at tt, slow and fast. The plan's scratch bench gave 54.0 degrees at fast with a switch of twice the width, so the smaller switch keeps the margin.
 
 The mismatch samples of the CI run are other parts than those of the run of 3e6f37a, because the clock driver gained two devices for its local enb and the trim DAC three holds, and ngspice draws the mismatch in netlist order. The trimmed phase step at fast reads at most 22.4 mV (sample 2) against 15.7 mV (sample 2) before, and on the netlist before the holds a `signoff sim` run of the trim bench at fast gave 24.6 mV (sample 7) with the clock driver's NOR input gates and 15.6 mV (sample 10) with its earlier NAND gates, each sample trimming to another offset. With the holds' terminals tied to vss in the netlist of dnl sample 1 at tt, which keeps every draw, the deck read the same DNL within 0.000002 LSB as with the holds in place, so the holds do not move the DAC. The chopper bench at fast gave edges of 0.274 and 0.271 ns and the same skew of 0.067 ns with the NOR and the NAND gates, so the clock driver's change does not move the switch timing.
+
+Finding of the review of the trim over the bridge's range
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 45
+     - A trim found at 0.55 V left 8.71 mV at 0.65 V: the uncascoded tail's current, hence gm and the DAC's input-referred weight, followed the bridge.
+     - serious
+     - Cascoded tail on vcn (doc/notes/tail_cascode.rst).
+     - ripple_cm_range: 5.62 mV at tt.
 
 Measured CPU time
 -----------------
@@ -742,3 +760,35 @@ Total                              124.8        116.8
 ============== ====  ============  ===========  ==================
 
 The new benches cost 7.8 minutes (powerdown and range_settling), and the range-2 and en-rise cases lengthen gain (a second run of 120 us in range 2), trim (a range-2 period after each measurement), stability (a second differential pass), wakeup (the en-rise case of each side), startup (the en-rise run) and model (the range-2 runs). The fault dac_sense_hold_missing adds one powerdown run at each corner to the fault check. Benches whose decks did not change moved by up to a third between runs (settling_sar 6.3 minutes in the run of 03ff2df, 8.8 here), so the totals compare whole runs on a shared machine and not the benches alone.
+
+CPU time with the tail's cascode
+--------------------------------
+
+The CI run of ba45ed2, which cascoded the pair's tail and added ripple_cm_range, took 25.9 minutes of wall time and 166.2 CPU minutes (165.2 user, 1.0 system) on a clean clone with an empty HOME and only the system's directories in PATH, 8 cores, one ngspice thread a run, timed with /usr/bin/time. The spec check took 19.2 minutes, the three circuit faults 329 s, and the core's configuration drc 16 s, lvs 10 s, pex 9 s, its spec check (core_headroom) 16 s and the layout fault 20 s. Every row was met. The table gives the same sums as above for this run beside those of d98b052; they are wall times of runs that shared the machine, not CPU time alone.
+
+============== ====  ============  ===========  ==================
+Bench          Runs  Mean run (s)  Total (min)  d98b052 total (min)
+============== ====  ============  ===========  ==================
+psrr           3     647           32.4         26.4
+trim           30    63            31.5         23.3
+cm             30    53            26.4         21.1
+drift          10    59            9.8          9.1
+settling_sar   3     160           8.0          8.8
+wakeup         3     126           6.3          6.7
+gain           3     103           5.2          4.8
+model          3     102           5.1          4.6
+supply         11    21            3.9          3.3
+powerdown      3     74            3.7          4.3
+range_settling 3     66            3.3          3.5
+settling       3     51            2.5          2.4
+dnl            10    15            2.5          2.2
+function       3     41            2.0          1.9
+stability      3     33            1.6          1.7
+noise          3     10            0.5          0.4
+span           1     20            0.3          0.3
+startup        3     2             0.1          0.1
+headroom       1     4             0.1          0.1
+Total                              145.3        124.8
+============== ====  ============  ===========  ==================
+
+The trim bench's run at 0.65 V took 20 to 24 s at each tt sample, about 3.6 minutes in all. cm and psrr, whose decks did not change apart from the core's netlist, took a fifth to a quarter longer than in the run of d98b052, and so did trim apart from its new run. `signoff sim signoff/noaci.toml cm --corner tt -j 4` on d94a55e and on ba45ed2, run side by side on the same machine, took 560 and 565 user CPU seconds, so the cascode does not slow the cm deck, and the difference between the two CI runs comes mostly from the machine.
