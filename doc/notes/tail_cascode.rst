@@ -17,4 +17,4 @@ The tail is now a cascode of twelve 4u/1u units over nine bias units (cells/noac
 
 The cascode takes headroom from the sinks. At slow, 1.14 V, 0 C and 0.55 V the tail node is at 0.29 V; ten cascode units left the sinks 15 mV over Vdsat and sixteen would not fit beside the pair's dummies, so twelve leave 39 mV to the cascode and 22 mV to the sinks (core_headroom, extracted core, against 174.6 mV before the cascode). layout/noaci_core.py draws the cascode row with a dummy at each end between the tail row and the pair, lifts the pair and the chopper by 5.5 um and brings vcn up on two mirrored Metal3 risers. drc, lvs (476 devices, 22 ports) and pex pass and `make antenna` reports the core clean.
 
-On the extracted core the trim bench at tt read ripple_cm_range at most 5.62 mV (sample 8 at 0.55 V), with every sample within 1.5 mV between the two ends of the range. The mismatch samples are other parts than before, because the core gained devices and ngspice draws the mismatch in netlist order.
+On the extracted core the trim bench at tt read ripple_cm_range at most 5.62 mV (sample 8 at 0.55 V), with each sample's step moving by at most 1.53 mV between the two ends of the range. The mismatch samples are other parts than before, because the core gained devices and ngspice draws the mismatch in netlist order.

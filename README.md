@@ -60,7 +60,7 @@ The figures below come from one run of `bash .ci/run` on a clean clone of the co
 | Gain from the bridge's open-circuit voltage | 39.5 to 40.5 dB | 39.89 dB (fast) | 39.89 to 39.99 dB | 39.89 dB (fast) | met |
 | Residual input offset after trim, 10 samples at each corner | -40 to 40 uV | 3.98 uV (fast, sample 6) | -3.59 to 3.98 uV | -5.07 uV (fast, sample 8) | met |
 | Output step between phases after trim, 10 samples, code found and step read at a bridge common mode of 0.55 V | at most 8 mV | 5.62 mV (tt, sample 8) | 0.07 to 5.62 mV | 4.07 mV (tt, sample 8) | met |
-| Output step after that trim, worse of a bridge common mode of 0.55 and 0.65 V (project row ripple_cm_range), 10 samples at tt | at most 8 mV | 5.62 mV (sample 8, at 0.55 V) | 0.97 to 5.62 mV | 8.71 mV (sample 8, at 0.65 V), run of cd96cdf below | met |
+| Output step after that trim, worse of a bridge common mode of 0.55 and 0.65 V (project row ripple_cm_range), 10 samples at tt | at most 8 mV | 5.62 mV (sample 8, at 0.55 V) | 0.97 to 5.62 mV | 8.71 mV (sample 8, at 0.65 V), trim run of cd96cdf | met |
 | Rejection of a 20 mV, 10 kHz supply tone, worst of five trimmed mismatch draws | at least 60 dB | 85.7 dB (slow) | worst draw 85.7 to 88.3 dB over the corners | 86.7 dB (slow) | met |
 | Input noise density at 50 kHz, estimated from .noise of the unchopped amplifier | at most 40 nV/rtHz | 27.9 nV/rtHz (slow) | 27.3 to 27.9 nV/rtHz | 27.7 nV/rtHz (slow) | met |
 | Settling error 8 us after a chopper edge, phase step of at least 100 mV | at most 0.8 mV | 0.000049 mV (slow) | 0.0000015 to 0.000049 mV | 0.000038 mV (slow) | met |
