@@ -103,7 +103,7 @@ The verdict was SIGNOFF PASS on both configurations, and signoff/pending lists n
 
 In range 2 the stability bench gave differential crossovers of 4.46, 3.35 and 5.86 MHz at tt, slow and fast, against 541, 400 and 730 kHz in range 1. The range switch's on-resistance of 0.15 to 1.73 kohm over the corners and the bridge common mode moves the gain by at most 0.15 dB (the CI run of d98b052). In range 2 the ratio mismatch of the 11 Rf1 units against Rin enters about nine times more strongly than in range 1, and a residue at the output is divided by 10 instead of 100, so the offset spreads wider. Its ten samples spread with a standard deviation of 11.7, 17.9 and 18.3 uV at tt, slow and fast (23, 28 and 35 uV on the other samples of d98b052). With en low the supply current is 0.027, 0.0025 and 0.493 uA at tt, slow and fast, and the en-falling run agrees with the run from the en-low operating point within 2%. The bridge legs carry at most 3.2, 2.4 and 19.4 nA. On the circuit of d98b052 the largest paths at fast were the stage-2 gate pull-ups through the closed output chopper into the pair tail (doc/notes/powerdown.rst). The tail's cascode, whose gate vcn falls with the bias, now stands in series with that path, which is the likely cause of the drop from 0.591 to 0.493 uA at fast; no run has separated the paths since. After en rises the trim current settles in 29.3, 28.5 and 31.3 us, faster than after a supply ramp (38.0, 37.9 and 39.0 us), and the bias in 0.41, 0.55 and 0.34 us. With the chopper clock running in place of the held phase, the wake-up at tt took 37.90 us after the ramp and 30.14 us after en rose on the circuit of d98b052 (`make wakeup-running`, doc/wakeup_running.rst).
 
-The mismatch samples are other parts than those of the run of d98b052, because the core gained the cascode and a ninth tail unit and ngspice draws the mismatch in netlist order, so the sample that sets a worst figure differs between the two runs. On the nominal schematic at tt the cascode holds the tail current at 41.02 to 41.14 uA from a bridge common mode of 0.55 to 0.65 V (41.70 to 44.00 uA before), and the pair's gm within 0.2%. In the trim bench at tt each sample's step moved by at most 1.53 mV between the two ends of the range. The cascode takes headroom: at slow, 1.14 V, 0 C and 0.55 V the least Vds - Vdsat fell from 174.57 to 22.01 mV, now on the tail's sinks, with 39.05 mV on the cascode. The error with a 1 us tracking window moved from 0.597 to 0.621 mV at slow.
+The mismatch samples are other parts than those of the run of d98b052, because the core gained the cascode and a ninth tail unit and ngspice draws the mismatch in netlist order, so the sample that sets a worst figure differs between the two runs. The tail's cascode holds the tail current within 0.3% from a bridge common mode of 0.55 to 0.65 V (nominal schematic at tt, 41.02 to 41.14 uA), and in the trim bench at tt each sample's trimmed step moved by at most 1.53 mV between those two ends. At slow, 1.14 V, 0 C and 0.55 V it leaves 22.01 mV over Vdsat on the tail's sinks and 39.05 mV on the cascode (doc/notes/tail_cascode.rst).
 
 That run took 25.9 minutes of wall time and 166.2 CPU minutes (165.2 user, 1.0 system) on 8 cores (`bash .ci/run` on a clean clone, empty HOME, only the system's directories in PATH, one ngspice thread a run, /usr/bin/time), within the project's aim of 30 minutes and 200 CPU minutes. The spec check took 19.2 minutes and the three circuit faults 329 s. The run of d98b052 took 21.2 minutes and 136.1 CPU minutes. The trim bench's run at the far end of the bridge's range adds about 21 s to each sample at tt, 3.6 minutes in all. The rest of the difference comes from the machine and not the circuit, as far as one bench shows: the cm bench, whose deck did not change, took 53 s a run against 42 s in the run of d98b052, and `signoff sim signoff/noaci.toml cm --corner tt -j 4` on d94a55e and on ba45ed2, side by side on this machine, took 560 and 565 user CPU seconds. doc/design_review.rst gives the time of each bench. doc/crossings.rst gives the block benches at the crossings of the ranges on the cells of f353d05, which CI does not run.
 
