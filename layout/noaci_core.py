@@ -584,16 +584,10 @@ def draw_front(layout, cell):
     # puts one unit on it), with a tied dummy at each end
     def unit_row(count, y0):
         pitch = 2.28
-        if count % 2:
-            origins = [(False, axis - 0.84)] + [(flip, axis - 0.84 + sign * pitch * j)
-                                                 for j in range(1, count // 2 + 1)
-                                                 for flip, sign in ((False, -1), (True, 1))]
-        else:
-            origins = [(flip, axis - 1.98 - pitch * j if not flip else axis + 0.3 + pitch * j)
-                       for j in range(count // 2) for flip in (False, True)]
-        reach = max(abs(x0 + 0.84 - axis) for _, x0 in origins) + 0.84
+        centres = [axis + pitch * (k - (count - 1) / 2) for k in range(count)]
+        reach = pitch * (count - 1) / 2 + 0.84
         device = pcell(layout, "nmos", w="4u", l="1u", ng="1")
-        units = [orient(device, x0, y0, 1.68, 4.0, flip_x, False) for flip_x, x0 in origins]
+        units = [orient(device, centre - 0.84, y0, 1.68, 4.0, centre > axis, False) for centre in centres]
         rect(cell, "gatpoly", axis - reach + 0.34, y0 + 4.18, axis + reach - 0.34, y0 + 4.62)
         rect(cell, "metal1", axis - reach + 0.34, y0 + 4.25, axis + reach - 0.34, y0 + 4.55)
         for trans in units:
