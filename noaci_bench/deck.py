@@ -94,17 +94,22 @@ def rewrite_header(text, temp=TYPICAL_TEMP, vdd=TYPICAL_VDD):
     return "\n".join(lines) + "\n"
 
 
+def single_number(values, name):
+    # the one value that a header gives for name, as a number
+    if len(values) != 1:
+        raise HeaderError(f"header sets {name} {len(values)} times, expected once")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise HeaderError(f"{name} {values[0]!r} is not a number") from None
+
+
 def header_vdd(text):
     values = []
     for line in text.splitlines():
         if PARAM_LINE.match(line):
             values += [match.group(2) for match in VDD_PARAM.finditer(line)]
-    if len(values) != 1:
-        raise HeaderError(f"header sets vdd {len(values)} times, expected once")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise HeaderError(f"vdd {values[0]!r} is not a number") from None
+    value = single_number(values, "vdd")
     if not math.isfinite(value) or value <= 0:
         raise HeaderError(f"vdd {values[0]!r} is not a supply voltage")
     return value
@@ -114,12 +119,7 @@ def typical_header(text):
     """True for a header at the typical process, 27 C and 1.2 V, with or without mismatch."""
     sections = [lib.group(2) for lib in map(LIB_LINE.match, text.splitlines()) if lib]
     temps = [match.group(1) for match in map(TEMP_LINE.match, text.splitlines()) if match]
-    if len(temps) != 1:
-        raise HeaderError(f"header holds {len(temps)} .temp lines, expected one")
-    try:
-        temp = float(temps[0])
-    except ValueError:
-        raise HeaderError(f"temperature {temps[0]!r} is not a number") from None
+    temp = single_number(temps, "the temperature")
     return (all(typical_section(section).lower() == section.lower() for section in sections)
             and temp == TYPICAL_TEMP and header_vdd(text) == TYPICAL_VDD)
 
