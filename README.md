@@ -105,7 +105,7 @@ In range 2 the stability bench gave differential crossovers of 4.46, 3.35 and 5.
 
 The mismatch samples are other parts than those of the run of d98b052, because the core gained the cascode and a ninth tail unit and ngspice draws the mismatch in netlist order, so the sample that sets a worst figure differs between the two runs. The tail's cascode holds the tail current within 0.3% from a bridge common mode of 0.55 to 0.65 V (nominal schematic at tt, 41.02 to 41.14 uA), and in the trim bench at tt each sample's trimmed step moved by at most 1.53 mV between those two ends. At slow, 1.14 V, 0 C and 0.55 V it leaves 22.01 mV over Vdsat on the tail's sinks and 39.05 mV on the cascode (doc/notes/tail_cascode.rst).
 
-That run took 25.9 minutes of wall time and 166.2 CPU minutes (165.2 user, 1.0 system) on 8 cores (`bash .ci/run` on a clean clone, empty HOME, only the system's directories in PATH, one ngspice thread a run, /usr/bin/time), within the project's aim of 30 minutes and 200 CPU minutes. The spec check took 19.2 minutes and the three circuit faults 329 s. The run of d98b052 took 21.2 minutes and 136.1 CPU minutes. The trim bench's run at the far end of the bridge's range adds about 21 s to each sample at tt, 3.6 minutes in all. The rest of the difference comes from the machine and not the circuit, as far as one bench shows: the cm bench, whose deck did not change, took 53 s a run against 42 s in the run of d98b052, and `signoff sim signoff/noaci.toml cm --corner tt -j 4` on d94a55e and on ba45ed2, side by side on this machine, took 560 and 565 user CPU seconds. doc/design_review.rst gives the time of each bench. doc/crossings.rst gives the block benches at the crossings of the ranges on the cells of f353d05, which CI does not run.
+That run took 25.9 minutes of wall time and 166.2 CPU minutes (165.2 user, 1.0 system) on 8 cores (`bash .ci/run` on a clean clone, empty HOME, only the system's directories in PATH, one ngspice thread a run, /usr/bin/time), within the project's aim of 30 minutes and 200 CPU minutes. The spec check took 19.2 minutes and the three circuit faults 329 s. The run of c260d52, which only reworded two helpers (the layout script's unit rows and the header's one-value reads), printed the same value for every row in 27.7 minutes and 178.7 CPU minutes (177.7 user, 1.0 system). The run of d98b052 took 21.2 minutes and 136.1 CPU minutes. The trim bench's run at the far end of the bridge's range adds about 21 s to each sample at tt, 3.6 minutes in all. The rest of the difference comes from the machine and not the circuit, as far as one bench shows: the cm bench, whose deck did not change, took 53 s a run against 42 s in the run of d98b052, and `signoff sim signoff/noaci.toml cm --corner tt -j 4` on d94a55e and on ba45ed2, side by side on this machine, took 560 and 565 user CPU seconds. doc/design_review.rst gives the time of each bench. doc/crossings.rst gives the block benches at the crossings of the ranges on the cells of f353d05, which CI does not run.
 
 ## 3. Layout
 
